@@ -1,0 +1,60 @@
+import sys
+
+import numpy as np
+
+from measure import MeasureError, run
+from measure.data import read
+from measure.wave import edge_start
+
+PINS = ["pd", "sel0", "sel1", "fast"]
+INPUTS = ["in0", "in1", "in2", "in3"]
+POWER_UP = 20e-6
+
+
+def logic(wave):
+    return {pin: wave[pin] > wave["vdd"] / 2 for pin in PINS}
+
+
+def window_ends(wave, levels):
+    """sample indices that close a window: before every pin change, and the last sample"""
+    changed = np.zeros(len(wave["time"]) - 1, dtype=bool)
+    for pin in PINS:
+        changed |= levels[pin][1:] != levels[pin][:-1]
+
+    ends = []
+    floor = 0
+    for j in np.flatnonzero(changed) + 1:
+        moving = [wave[pin] for pin in PINS if levels[pin][j] != levels[pin][j - 1]]
+
+        # step back to where the pin began its edge, so the judged sample sees no feedthrough of it
+        ends.append(edge_start(moving, j, floor))
+        floor = j
+    return ends + [len(wave["time"]) - 1]
+
+
+def error_at(wave, levels, end):
+    selected = int(levels["sel0"][end]) + 2 * int(levels["sel1"][end])
+    return abs(wave["pad"][end] - wave[INPUTS[selected]][end])
+
+
+def figures(folder):
+    wave = read(folder / "func.dat", ["time", "vdd"] + PINS + ["pad"] + INPUTS)
+    levels = logic(wave)
+
+    # a hair of slack keeps a window closing exactly at the end of power-up out of the judging
+    judged = [end for end in window_ends(wave, levels)
+              if not levels["pd"][end] and wave["time"][end] > POWER_UP * (1 + 1e-9)]
+    if not judged:
+        raise MeasureError("no window ends after power-up with pd low")
+
+    errors = [error_at(wave, levels, end) for end in judged]
+    worst = int(np.argmax(errors))
+    return {"error_mv": errors[worst] * 1e3, "worst_time_us": wave["time"][judged[worst]] * 1e6}
+
+
+def main(argv=None):
+    return run("func", figures, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

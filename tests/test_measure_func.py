@@ -1,0 +1,150 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+from measure import MeasureError
+from measure.data import write
+from measure.func import figures
+
+STEP = 20e-9
+EDGE = 100e-9
+END = 175e-6
+TAU = 0.5e-6
+LEVELS = [0.3, 0.6, 0.9, 1.2]
+
+# (start, pd, sel, fast, pad error) of every window
+SCHEDULE = [
+    (0.0, 0, 3, 0, 0.0),
+    (15e-6, 0, 0, 0, 0.6e-3),
+    (35e-6, 0, 1, 0, -1.1e-3),
+    (55e-6, 0, 2, 1, 0.9e-3),
+    (75e-6, 0, 3, 1, -0.4e-3),
+    (95e-6, 1, 3, 1, 0.0),
+    (115e-6, 0, 2, 0, 1.3e-3),
+    (135e-6, 0, 1, 0, -0.7e-3),
+    (155e-6, 0, 0, 0, 0.2e-3),
+]
+
+
+def command(folder):
+    return subprocess.run([sys.executable, "-m", "measure.func", "--dir", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def pin(time, vdd, starts, levels):
+    """logic levels times vdd, with a linear edge from each window start"""
+    corners = np.ravel([starts[1:], np.array(starts[1:]) + EDGE], "F")
+    return vdd * np.interp(time, np.concatenate([[0.0], corners]), np.repeat(levels, 2)[:-1])
+
+
+def bench(schedule=SCHEDULE, channel=lambda sel: sel):
+    """pad follows the channel a few samples after every pin edge starts, off by each window's error"""
+    time = np.round(STEP * np.arange(int(round(END / STEP)) + 1), 12)
+    vdd = 1.8 * np.clip(time / 5e-6, 0, 1)
+    starts = [row[0] for row in schedule]
+    wave = {"time": time, "vdd": vdd}
+    wave["pd"] = pin(time, vdd, starts, [row[1] for row in schedule])
+    wave["sel0"] = pin(time, vdd, starts, [row[2] & 1 for row in schedule])
+    wave["sel1"] = pin(time, vdd, starts, [row[2] >> 1 for row in schedule])
+    wave["fast"] = pin(time, vdd, starts, [row[3] for row in schedule])
+
+    ripple = 0.01 * np.sin(2 * np.pi * time / 50e-6)
+    inputs = [level + ripple * (k + 1) for k, level in enumerate(LEVELS)]
+    pad = np.zeros_like(time)
+    before = 0.0
+    for index, (start, pd, sel, fast, error) in enumerate(schedule):
+        stop = schedule[index + 1][0] if index + 1 < len(schedule) else np.inf
+        inside = (time > start) & (time <= stop) if index else time <= stop
+        target = 0.0 if pd else inputs[channel(sel)][inside] + error
+        pad[inside] = target + (before - target) * np.exp(-(time[inside] - start) / TAU)
+        before = pad[inside][-1]
+    wave["pad"] = pad
+    wave.update({f"in{k}": inputs[k] for k in range(4)})
+    return wave
+
+
+def measure(folder, schedule=SCHEDULE, **options):
+    write(folder / "func.dat", bench(schedule, **options))
+    return figures(folder)
+
+
+def with_errors(errors):
+    return [row[:4] + (error,) for row, error in zip(SCHEDULE, errors)]
+
+
+@pytest.mark.parametrize("errors, worst, at", [
+    ([0, 0.6e-3, -1.1e-3, 0.9e-3, -0.4e-3, 0, 1.3e-3, -0.7e-3, 0.2e-3], 1.3, 135.0),
+    ([0, -2.1e-3, -1.1e-3, 0.9e-3, -0.4e-3, 0, 1.3e-3, -0.7e-3, 0.2e-3], 2.1, 35.0),
+    ([0, 0.6e-3, -1.1e-3, 0.9e-3, -0.4e-3, 0, 1.3e-3, -0.7e-3, 1.8e-3], 1.8, 175.0),
+    ([0, 0.6e-3, -1.1e-3, 0.9e-3, -2.4e-3, 0, 1.3e-3, -0.7e-3, 1.8e-3], 2.4, 95.0),
+])
+def test_worst_window(tmp_path, errors, worst, at):
+    result = measure(tmp_path, with_errors(errors))
+    assert result["error_mv"] == pytest.approx(worst, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(at, abs=1e-6)
+
+
+def test_wrong_channel(tmp_path):
+    result = measure(tmp_path, channel=lambda sel: sel ^ 1)
+    assert result["error_mv"] > 250
+
+
+def test_select_bits_swapped(tmp_path):
+    result = measure(tmp_path, channel=lambda sel: (sel & 1) << 1 | sel >> 1)
+    assert result["error_mv"] == pytest.approx(300, rel=0.05)
+
+
+def test_power_up_and_power_down_not_judged(tmp_path):
+    wave = bench()
+    assert abs(wave["pad"][0] - wave["in3"][0]) > 0.5
+    assert abs(wave["pad"][int(115e-6 / STEP)] - wave["in3"][int(115e-6 / STEP)]) > 0.5
+    assert measure(tmp_path)["error_mv"] == pytest.approx(1.3, rel=1e-3)
+
+
+def test_fast_alone_closes_a_window(tmp_path):
+    schedule = SCHEDULE[:3] + [(45e-6, 0, 1, 1, 0.1e-3)] + SCHEDULE[3:]
+    schedule[2] = schedule[2][:4] + (-4.0e-3,)
+    result = measure(tmp_path, schedule)
+    assert result["error_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(45.0, abs=1e-6)
+
+
+def test_nothing_judged(tmp_path):
+    schedule = SCHEDULE[:2] + [(18e-6, 1, 0, 0, 0.0)]
+    with pytest.raises(MeasureError, match="no window"):
+        measure(tmp_path, schedule)
+
+
+def test_command_line(tmp_path):
+    write(tmp_path / "func.dat", bench())
+    result = command(tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["error_mv"]) == pytest.approx(1.3, rel=1e-3)
+    assert float(lines["worst_time_us"]) == pytest.approx(135.0, abs=1e-6)
+
+
+def test_missing_file(tmp_path):
+    result = command(tmp_path)
+    assert result.returncode != 0
+    assert "func.dat" in result.stderr
+
+
+def test_garbled_file(tmp_path):
+    wave = bench()
+    wave["pad"][100] = np.nan
+    write(tmp_path / "func.dat", wave)
+    assert command(tmp_path).returncode != 0
+
+
+def test_missing_column(tmp_path):
+    wave = bench()
+    del wave["fast"]
+    write(tmp_path / "func.dat", wave)
+    result = command(tmp_path)
+    assert result.returncode != 0
+    assert "fast" in result.stderr
