@@ -9,20 +9,20 @@ xinvb_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * beta multiplier
 xbm_n1 vbm_n vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA in weak inversion, long for mirror accuracy
 xbm_n2a vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
-xbm_n2b vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbm_n2c vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbm_n2d vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xbm_r1 bm_src bm_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ sets 0.5 uA with the ratio of 4
-xbm_r2 bm_r_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
-xbm_p1 vbm_p vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, weak inversion so copies work at 0.15 V
-xbm_p2 vbm_n vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, weak inversion so copies work at 0.15 V
+xbm_n2b vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
+xbm_n2c vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
+xbm_n2d vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
+xbm_r1 bm_src bm_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ half of 95 kOhm, sets 0.5 uA with the ratio of 4
+xbm_r2 bm_r_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ half of 95 kOhm, sets 0.5 uA with the ratio of 4
+xbm_p1 vbm_p vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, long for output resistance
+xbm_p2 vbm_n vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, long for output resistance
 
 * start-up
 * the capacitor holds sg high on a slow supply ramp, and sg is precharged while run is low
 xsu_c vdd sg sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, far above the junctions on sg
 xsu_pre sg run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, precharge only
 xsu_det sg vbm_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges sg once the core current flows
-xsu_kick vbm_p sg kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak kick, off once sg falls
+xsu_kick vbm_p sg kick vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbm_p down until sg falls
 xsu_en kick run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, switch
 
 * power-down clamps
@@ -39,22 +39,22 @@ xoff_ncas vbn_cas run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 * one unit always, seven more in fast mode
 xref_u1 ref_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
 xref_s1 vbp run ref_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, few mV drop
-xref_u2 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u3 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_u4 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_u5 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_u6 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_u7 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_u8 ref_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xref_s2 vbp boost ref_fast vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths for seven units
+xref_u2 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u3 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u4 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u5 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u6 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u7 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u8 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_s2 vbp boost ref_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths for seven units
 xd_fold vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one tenth of a folding source
 
 * sink and nmos cascode lines
 xcp_sink vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xd_fold
 xd_sink vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one 28th of the output sink
 xcp_ncas vbn_cas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xd_fold
-xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one tenth of a cascode, same density
-xd_ncas_low ncas_low vbn_cas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ triode, mirror drains at 0.1 V low power, 0.23 V fast
+xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of a cascode, same density
+xd_ncas_low ncas_low vbn_cas vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ triode, mirror drains at 0.1 V low power, 0.23 V fast
 
 * tail and pmos cascode lines
 xcn_tail vbp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xd_sink
@@ -66,24 +66,24 @@ xd_pcas vbp_cas vbp_cas pcas_high vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3
 * current-switch reference
 * the drop resistor is cut to one eighth in fast mode, so the 0.15 V holds in both modes
 xd_vref vref_top vref_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ pair current density
-xvr_r1 vref_top vref_fast vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ one eighth of the drop, 37.5 kOhm
-xvr_r2 vref_fast vr_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
-xvr_r3 vr_r_2 vr_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_r4 vr_r_3 vr_r_4 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_r5 vr_r_4 vr_r_5 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_r6 vr_r_5 vr_r_6 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_r7 vr_r_6 vr_r_7 vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_r8 vr_r_7 vref vss sky130_fd_pr__res_high_po w=0.35 l=39.4
-xvr_short vref boost_b vref_fast vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1 kOhm, small against 37.5 kOhm
+xvr_r1 vref_top vref_tap vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ one eighth of the drop, 37.5 kOhm
+xvr_r2 vref_tap vr_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r3 vr_r_2 vr_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r4 vr_r_3 vr_r_4 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r5 vr_r_4 vr_r_5 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r6 vr_r_5 vr_r_6 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r7 vr_r_6 vr_r_7 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_r8 vr_r_7 vref vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
+xvr_short vref boost_b vref_tap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1 kOhm, small against 37.5 kOhm
 xvr_u1 vr_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
 xvr_s1 vref run vr_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xvr_u2 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u3 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_u4 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_u5 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_u6 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_u7 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_u8 vr_fast vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvr_s2 vref boost vr_fast vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths
+xvr_u2 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u3 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u4 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u5 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u6 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u7 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_u8 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_s2 vref boost vr_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths
 
 .ends tap_bias

@@ -23,8 +23,8 @@ xfs_b ftop_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=10 ad=17.4 as=20.8
 * cascodes
 xpc_a x1 vbp_cas ftop_a vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ Vdsat below 0.15 V at 40 uA, L for output resistance
 xpc_b drive vbp_cas ftop_b vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ Vdsat below 0.15 V at 40 uA, L for output resistance
-xnc_a x1 vbn_cas fbot_a vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ Vdsat below 0.15 V at 40 uA
-xnc_b drive vbn_cas fbot_b vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ Vdsat below 0.15 V at 40 uA
+xnc_a x1 vbn_cas fbot_a vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ Vdsat below 0.15 V at 40 uA, L for output resistance
+xnc_b drive vbn_cas fbot_b vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ Vdsat below 0.15 V at 40 uA, L for output resistance
 
 * summing mirror
 xmir_a fbot_a x1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ long for matching at 3 to 7 uA, wide for 0.2 V at 56 uA

@@ -9,6 +9,7 @@ from measure.wave import edge_start
 PINS = ["pd", "sel0", "sel1", "fast"]
 INPUTS = ["in0", "in1", "in2", "in3"]
 POWER_UP = 20e-6
+RAIL_BAND = 0.01
 
 
 def logic(wave):
@@ -24,10 +25,11 @@ def window_ends(wave, levels):
     ends = []
     floor = 0
     for j in np.flatnonzero(changed) + 1:
-        moving = [wave[pin] for pin in PINS if levels[pin][j] != levels[pin][j - 1]]
+        moving = [pin for pin in PINS if levels[pin][j] != levels[pin][j - 1]]
+        rails = [wave["vdd"] if levels[pin][j - 1] else 0 * wave["vdd"] for pin in moving]
 
-        # step back to where the pin began its edge, so the judged sample sees no feedthrough of it
-        ends.append(edge_start(moving, j, floor))
+        # step back to where the pin left its rail, so the judged sample sees no feedthrough of it
+        ends.append(edge_start([wave[pin] for pin in moving], rails, j, floor, RAIL_BAND * wave["vdd"][j]))
         floor = j
     return ends + [len(wave["time"]) - 1]
 

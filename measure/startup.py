@@ -8,6 +8,7 @@ from measure.wave import edge_start, first_reach, last_entry
 
 RAMP_END = 0.999
 BAND = 0.01
+RAIL_BAND = 0.01
 
 
 def ramp_end(wave):
@@ -28,8 +29,9 @@ def pd_edges(wave, ramped):
                            f"found {len(changes)} edges")
 
     # the windows meet pd where its edge begins, so the pad is judged before pd can disturb it
-    rise = edge_start([pd], changes[0], first)
-    fall = edge_start([pd], changes[1], changes[0])
+    band = RAIL_BAND * wave["vdd"][-1]
+    rise = edge_start([pd], [0 * wave["vdd"]], changes[0], first, band)
+    fall = edge_start([pd], [wave["vdd"]], changes[1], changes[0], band)
     return time[rise], time[fall]
 
 

@@ -1,8 +1,5 @@
 import numpy as np
 
-STILL = 1e-6
-
-
 def edges(values):
     """(first, last) sample of every run in which values move in one direction"""
     # moves under a millionth of the swing are rounding in the printed values, not edges
@@ -58,9 +55,9 @@ def first_reach(time, values, level):
     return time[j - 1] + fraction * (time[j] - time[j - 1])
 
 
-def edge_start(signals, j, floor=0):
-    """last sample before j at which every signal was still flat, not before floor"""
+def edge_start(signals, rails, j, floor, band):
+    """last sample before j at which every signal still sat within band of its rail, not before floor"""
     start = j - 1
-    while start > floor and any(abs(signal[start] - signal[start - 1]) > STILL for signal in signals):
+    while start > floor and any(abs(signal[start] - rail[start]) > band for signal, rail in zip(signals, rails)):
         start -= 1
     return start

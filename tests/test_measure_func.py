@@ -88,6 +88,18 @@ def test_worst_window(tmp_path, errors, worst, at):
     assert result["worst_time_us"] == pytest.approx(at, abs=1e-6)
 
 
+def test_pins_with_simulator_noise(tmp_path):
+    # pins from a simulation wander by millivolts on their rails, which must not move the window ends
+    wave = bench(with_errors([0, 0.6e-3, -1.1e-3, 0.9e-3, -0.4e-3, 0, 1.3e-3, -0.7e-3, 0.2e-3]))
+    noise = np.random.default_rng(7)
+    for name in ["pd", "sel0", "sel1", "fast"]:
+        wave[name] = wave[name] + noise.normal(0, 2e-3, wave[name].shape)
+    write(tmp_path / "func.dat", wave)
+    result = figures(tmp_path)
+    assert result["error_mv"] == pytest.approx(1.3, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(135.0, abs=1e-6)
+
+
 def test_wrong_channel(tmp_path):
     result = measure(tmp_path, channel=lambda sel: sel ^ 1)
     assert result["error_mv"] > 250

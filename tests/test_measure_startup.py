@@ -80,11 +80,14 @@ def test_outside_at_end_of_data(tmp_path):
 
 
 def test_pad_disturbed_along_pd_edge(tmp_path):
-    # a slow pd edge pulls the pad away before pd reaches mid-rail, which must not count as a miss
+    # a slow pd edge pulls the pad away once pd leaves its rail, well before mid-rail, which must not count as a miss
     wave = bench(1e-6, 1e-6)
     slow = (wave["time"] > RISE) & (wave["time"] < RISE + 2e-6)
     wave["pd"][slow] = wave["vdd"][slow] * 0.25 * (wave["time"][slow] - RISE) / 1e-6
-    wave["pad"][wave["time"] > RISE] = 0.0
+    high = (wave["time"] > RISE) & (wave["time"] < FALL)
+    quiet = high & (wave["pd"] <= 0.02 * wave["vdd"])
+    wave["pad"][quiet] = wave["pad"][wave["time"] <= RISE][-1]
+    wave["pad"][high & ~quiet] = 0.0
     write(tmp_path / "startup.dat", wave)
     assert figures(tmp_path)["t_ramp_us"] == pytest.approx(expected(1e-6) * 1e6, rel=1e-3)
 
