@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ff_hot
 TABLES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),gmid/tables/$(d)_$(c).csv))
 GENERATED := $(TABLES) cir/tap_control.spice
 
-.PHONY: all build tables headroom check-generated pytest signoff sim test pending clean
+.PHONY: all build tables headroom check-generated pytest signoff sim offset-300 test pending clean
 
 all: build
 
@@ -37,6 +37,10 @@ pending:
 sim: cir/tap_control.spice
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+# recorded outside CI, doc/design_review.rst
+offset-300: cir/tap_control.spice
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
 
 test: check-generated pytest
 	$(MAKE) --no-print-directory pending

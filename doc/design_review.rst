@@ -21,12 +21,12 @@ The plan was reviewed before design work by working concrete cases through it at
      - The offset budget added to 3.67 mV, so a 30-sample estimate reads above 4 mV for about one seed in five.
      - serious
      - Design target of 3.3 mV in each mode (pairs 2.2, sources and mirror 2.2, the rest 0.8 mV).
-     - offset_sigma at fast = 0 and 1; a 300-sample run outside CI is not run yet and is listed as pending
+     - offset_sigma at fast = 0 and 1, and the 300-sample run ``make offset-300`` (below)
    * - R3
      - With the input held, the pad already sits within 10 mV when pd falls, so a bias that never restarts passes.
      - serious
      - The input moves from 0.3 to 1.3 V while pd is high, and t_start_us is the longer of the times from the ramp's end and from pd falling.
-     - startup row; one run with the start-up device removed by a patch on a copy (doc/startup_fault.rst)
+     - startup row, and the fault no_startup (the start-up device's gate tied to vss by a patch on a copy), which must fail it
    * - R4
      - A transient through the patterns reads about 2.4 uA of edge current against 1 nA.
      - serious
@@ -80,10 +80,25 @@ The plan was reviewed before design work by working concrete cases through it at
    * - S1
      - The random offsets of the two pairs differ, so the offset steps at the handover by about 3.1 mV sigma. That moves the best-fit slope by about 0.34% sigma, while the gain bench runs without mismatch.
      - serious
-     - A project row runs the gain bench under mismatch. The pairs would need about a tenth of their offset sigma to hold 0.1% on most samples, which is not built, so the row stays unmet and listed.
+     - A project row runs the gain bench under mismatch. The effect is smaller than the estimate, since three of 60 samples miss 0.1% (worst 0.157% at fast = 1), but it is real. Larger pairs are not built yet, so the row stays unmet and listed.
      - gain_error_mismatch (project row, 30 samples at tt)
    * - S2
      - A gain or model error defined as a signed difference passes a lone maximum whenever the error is negative, which finite loop gain always makes it.
      - minor
      - gain.error_pct is 100 |slope - 1|, and the model's settle_error_pct is to be a magnitude too.
      - tests of measure.gain with slopes of 0.995 and 1.005
+
+Recorded runs
+-------------
+
+These runs stand outside CI. Each was run once on the schematic, and its result is kept here.
+
+=============================  ===============================================  ============================================================
+Run                            Command                                          Result
+=============================  ===============================================  ============================================================
+offset, 300 samples at tt      ``make offset-300``                              sigma 1.27 to 1.66 mV over both modes and 0.3, 0.9, 1.3 V;
+                                                                                the worst is fast = 0 at 0.3 V, against 4 mV
+start-up device disabled       tests/faults/no_startup.patch on a copy,         t_start_us 40.1 in both modes at tt (the pad never enters
+                               ``signoff sim signoff/tap.toml startup``         10 mV in either window), against 20 us; CI repeats it at
+                                                                                every corner as the fault no_startup
+=============================  ===============================================  ============================================================

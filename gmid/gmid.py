@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Sweep the kit's core devices in ngspice and write gm/ID tables.
-
-Output: gmid/tables/DEVICE_CORNER.csv with columns
-l_um, vgs, vds, id_per_um, gm_id, gm_gds, ft_hz, vth.
-For PMOS devices vgs, vds and vth are magnitudes and the current flows out of the drain.
-"""
+"""Sweep the kit's core devices in ngspice and write gm/ID tables to gmid/tables/."""
 
 import argparse
 import math
@@ -168,6 +163,7 @@ def at_gm_id(device, corner, length, vds, target):
 
 
 def write_table(device, corner, rows):
+    # pmos rows carry magnitudes of vgs, vds and vth
     TABLES.mkdir(exist_ok=True)
     path = TABLES / f"{device}_{corner}.csv"
     with open(path, "w") as handle:

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Input-pair headroom: the input range over which each pair keeps its tail in saturation.
-
-Each pair half is one device fed from an ideal current of I_T/2 with its tail node held
-by the current; the NMOS body is at vss, the PMOS body at its common source. A pair works
-while its tail node keeps the tail source's headroom (TAIL_VDS) to its rail. The pairs are
-sized at tt for fast mode from the gm/ID tables and keep that size in low-power mode, and the bias current follows the corner as the beta
-multiplier's estimate does (0.7 at ss_cold, 1.15 at ff_hot).
-"""
+"""Input range over which each pair leaves its tail source TAIL_VDS of headroom."""
 
 import pathlib
 import subprocess

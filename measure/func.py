@@ -29,7 +29,12 @@ def window_ends(wave, levels):
         rails = [wave["vdd"] if levels[pin][j - 1] else 0 * wave["vdd"] for pin in moving]
 
         # step back to where the pin left its rail, so the judged sample sees no feedthrough of it
-        ends.append(edge_start([wave[pin] for pin in moving], rails, j, floor, RAIL_BAND * wave["vdd"][j]))
+        start = edge_start([wave[pin] for pin in moving], rails, j, floor, RAIL_BAND * wave["vdd"][j])
+
+        # a pin that left its rail before the previous change belongs to the same event, as two
+        # select pins do when their drivers differ by a fraction of a nanosecond
+        if not ends or start > floor:
+            ends.append(start)
         floor = j
     return ends + [len(wave["time"]) - 1]
 

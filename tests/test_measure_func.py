@@ -100,6 +100,19 @@ def test_pins_with_simulator_noise(tmp_path):
     assert result["worst_time_us"] == pytest.approx(135.0, abs=1e-6)
 
 
+def test_select_pins_with_skew(tmp_path):
+    # sel0 and sel1 change together, one a fraction of an edge late, so for a moment the pins name a
+    # third channel; the window still ends before both edges and is judged against the old channel
+    schedule = [(0.0, 0, 0, 1, 0.0), (25e-6, 0, 1, 1, 0.4e-3), (50e-6, 0, 2, 1, -0.3e-3), (75e-6, 0, 1, 1, 0.2e-3)]
+    wave = bench(schedule)
+    late = np.interp(wave["time"] - 0.3 * EDGE, wave["time"], wave["sel1"])
+    wave["sel1"] = late
+    write(tmp_path / "func.dat", wave)
+    result = figures(tmp_path)
+    assert result["error_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(50.0, abs=1e-6)
+
+
 def test_wrong_channel(tmp_path):
     result = measure(tmp_path, channel=lambda sel: sel ^ 1)
     assert result["error_mv"] > 250
