@@ -42,10 +42,13 @@ sim: cir/tap_control.spice
 offset-300: cir/tap_control.spice
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
 
+# every row's value at each corner, then the open items, whatever the verdict
 test: check-generated pytest
-	$(MAKE) --no-print-directory pending
-	$(SIGNOFF) run $(CONFIG)
-	$(MAKE) --no-print-directory pending
+	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	echo "values of every row, build/signoff/tap/spec/values.csv:"; \
+	cat build/signoff/tap/spec/values.csv; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -43,12 +43,15 @@ offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes
 
 ## Running
 
-On a fresh machine of this kind (ngspice, Yosys, the SKY130 kit under $PDK_ROOT and signoff on the PATH), the whole check is `bash .ci/run`, which installs the Python packages (numpy, scipy, matplotlib, gdstk, pytest) and calls `make test`. The two make targets are:
+The project needs ngspice, Yosys, the SKY130 kit under $PDK_ROOT and signoff on the PATH, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest. On a fresh machine:
 
 ```
+python3 -m pip install numpy scipy matplotlib gdstk pytest
 make sim     # function and settling benches at tt, with their figures
-make test    # rebuild generated files, pytest, signoff run signoff/tap.toml, then print signoff/pending
+make test    # rebuild generated files, pytest, signoff run signoff/tap.toml, every row's values, signoff/pending
 ```
+
+`bash .ci/run` does the same as CI: it installs the Python packages and calls `make test`.
 
 `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables.
 
