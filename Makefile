@@ -5,16 +5,35 @@ DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 CORNERS := tt ss_cold ff_hot
 TABLES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),gmid/tables/$(d)_$(c).csv))
 GENERATED := $(TABLES) cir/tap_control.spice
+LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all build tables headroom check-generated pytest signoff sim offset-300 test pending clean
+.PHONY: all setup build layout tables headroom check-generated pytest signoff sim offset-300 test pending clean
 
 all: build
 
 include rtl/rules.mk
 
-build: tables cir/tap_control.spice
+# debian packages the make rules call, and the python packages, once per requirements change
+APT_PACKAGES := git patch
 
-tables: gmid/gmid.py
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	missing=""; for tool in $(APT_PACKAGES); do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	mkdir -p build
+	touch $@
+
+build: setup tables cir/tap_control.spice layout
+
+layout: build/gds/tap_core.gds
+
+build/gds/tap_core.gds: $(LAYOUT) | setup
+	mkdir -p build/gds
+	$(PYTHON) layout/tap_core.py $@
+
+tables: gmid/gmid.py | setup
 	$(PYTHON) gmid/gmid.py
 
 headroom: tables
@@ -24,29 +43,34 @@ headroom: tables
 check-generated: build
 	git diff --exit-code --stat -- $(GENERATED)
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
+	$(SIGNOFF) run signoff/tap_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: cir/tap_control.spice
+sim: build
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 
 # recorded outside CI, doc/design_review.rst
-offset-300: cir/tap_control.spice
+offset-300: build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
 
-# every row's value at each corner, then the open items, whatever the verdict
+# every configuration, every row's value at each corner, then the open items, whatever the verdicts
 test: check-generated pytest
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	echo "values of every row, build/signoff/tap/spec/values.csv:"; \
-	cat build/signoff/tap/spec/values.csv; \
+	status=0; \
+	$(SIGNOFF) run signoff/tap_core.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	for name in tap_core tap; do \
+		echo "values of every row, build/signoff/$$name/spec/values.csv:"; \
+		cat build/signoff/$$name/spec/values.csv || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

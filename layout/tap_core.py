@@ -1,0 +1,123 @@
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import tap_bias  # noqa: E402
+import tap_input_stage  # noqa: E402
+import tap_output_stage  # noqa: E402
+from devices import box, label, snap, via1, via2  # noqa: E402
+
+# gaps between the bands, holding the met2 tracks between blocks
+CHANNEL = 8.0
+TRACK_PITCH = 0.8
+WIRE = 0.3
+
+# supply spines on met3, left of the bands
+VDD_SPINE = (-3.5, -1.5)
+VSS_SPINE = (-7.0, -5.0)
+EDGE_LEFT = -8.0
+
+
+def centre(pin, origin):
+    _, x0, y0, x1, y1 = pin
+    return snap(origin[0] + (x0 + x1) / 2), snap(origin[1] + (y0 + y1) / 2)
+
+
+def vertical(cell, x, ya, yb):
+    box(cell, "met3", x - WIRE / 2, ya, x + WIRE / 2, yb)
+
+
+def horizontal(cell, y, xa, xb):
+    box(cell, "met2", xa, y - WIRE / 2, xb, y + WIRE / 2)
+
+
+def route(cell, ends, y):
+    """join met2 pins through met3 drops to one met2 track at y"""
+    xs = [x for x, _ in ends]
+    horizontal(cell, y, min(xs) - 0.2, max(xs) + 0.2)
+    for x, ya in ends:
+        via2(cell, x, ya)
+        vertical(cell, x, min(ya, y), max(ya, y))
+        via2(cell, x, y)
+
+
+def rail_to_spine(cell, rail, origin, spine):
+    _, x0, y0, x1, y1 = rail
+    y0, y1 = origin[1] + y0, origin[1] + y1
+    box(cell, "met1", spine[0], y0, origin[0] + x0 + 1.0, y1)
+    xm = snap((spine[0] + spine[1]) / 2)
+    ym = snap((y0 + y1) / 2)
+    rows = 2 if y1 - y0 >= 0.9 else 1
+    via1(cell, xm, ym, nx=4, ny=rows)
+    via2(cell, xm, ym, nx=3, ny=rows)
+
+
+def draw(lib):
+    bias = tap_bias.draw(lib)
+    stage = tap_input_stage.draw(lib)
+    output = tap_output_stage.draw(lib)
+    core = lib.new_cell("tap_core")
+
+    # three bands, output at the bottom
+    def size(block):
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        return x1 - x0, y1 - y0
+
+    output_origin = (0.0, 0.0)
+    stage_origin = (0.0, snap(size(output)[1] + CHANNEL))
+    bias_origin = (0.0, snap(stage_origin[1] + size(stage)[1] + CHANNEL))
+    for block, origin in ((output, output_origin), (stage, stage_origin), (bias, bias_origin)):
+        core.add(gdstk.Reference(block.cell, origin))
+
+    def at(block, origin, net):
+        return centre(block.pins[net], origin)
+
+    # bias lines between the bias band and the input stage
+    lower = stage_origin[1] + size(stage)[1]
+    tracks = ["vbp", "vbp_tail", "vbp_cas", "vref", "vbn_cas", "run"]
+    for k, net in enumerate(tracks):
+        y = snap(lower + 1.5 + k * TRACK_PITCH)
+        route(core, [at(bias, bias_origin, net), at(stage, stage_origin, net)], y)
+
+    # drive, and vbn and boost down the right of the input stage
+    lower = output_origin[1] + size(output)[1]
+    y = snap(lower + 1.5)
+    route(core, [at(stage, stage_origin, "drive"), at(output, output_origin, "drive")], y)
+    for k, net in enumerate(["vbn", "boost"]):
+        y = snap(lower + 1.5 + (k + 1) * TRACK_PITCH)
+        route(core, [at(bias, bias_origin, net), at(output, output_origin, net)], y)
+
+    # supplies
+    for block, origin in ((output, output_origin), (stage, stage_origin), (bias, bias_origin)):
+        rail_to_spine(core, block.pins["vdd"], origin, VDD_SPINE)
+        rail_to_spine(core, block.pins["vss"], origin, VSS_SPINE)
+    top = bias_origin[1] + size(bias)[1]
+    box(core, "met3", VDD_SPINE[0], 0, VDD_SPINE[1], top)
+    box(core, "met3", VSS_SPINE[0], 0, VSS_SPINE[1], top)
+
+    # core ports
+    label(core, "vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)
+    label(core, "vss", "met3", VSS_SPINE[0], 0, VSS_SPINE[1], 2.0)
+    x, y = at(stage, stage_origin, "vinp")
+    horizontal(core, y, EDGE_LEFT, x)
+    label(core, "vinp", "met2", EDGE_LEFT, y - WIRE / 2, EDGE_LEFT + 0.5, y + WIRE / 2)
+    x, y = at(stage, stage_origin, "vinn")
+    right = size(bias)[0] + 2.0
+    horizontal(core, y, x, right)
+    label(core, "vinn", "met2", right - 0.5, y - WIRE / 2, right, y + WIRE / 2)
+    x, y = at(output, output_origin, "out")
+    box(core, "met2", x - WIRE / 2, -2.0, x + WIRE / 2, y)
+    label(core, "out", "met2", x - WIRE / 2, -2.0, x + WIRE / 2, -1.5)
+    for net in ("run", "boost"):
+        x, y = at(bias, bias_origin, net)
+        label(core, net, "met2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    return core
+
+
+if __name__ == "__main__":
+    library = gdstk.Library()
+    draw(library)
+    library.write_gds(sys.argv[1])
