@@ -7,7 +7,8 @@ TABLES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),gmid/tables/$(d)_$(c).cs
 GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all setup build layout tables headroom check-generated pytest signoff sim offset-300 test pending clean
+.PHONY: all setup build layout tables headroom check-generated pytest signoff sim offset-300 crossings \
+	noise-parts loop-mismatch handover-step layout-png test pending clean
 
 all: build
 
@@ -32,6 +33,10 @@ layout: build/gds/tap_core.gds
 build/gds/tap_core.gds: $(LAYOUT) | setup
 	mkdir -p build/gds
 	$(PYTHON) layout/tap_core.py $@
+
+# the committed picture of the drawn core; klayout's python module lives in $(PYTHON_EXE)
+layout-png: build/gds/tap_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/layout/tap_core.png
 
 tables: gmid/gmid.py | setup
 	$(PYTHON) gmid/gmid.py
@@ -61,6 +66,28 @@ sim: build
 # recorded outside CI, doc/design_review.rst
 offset-300: build
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
+
+# recorded outside CI, doc/crossings.rst
+CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives_low ff_passives_high
+
+crossings: build
+	mkdir -p build/records
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim records/crossings.toml loop gain settle leak startup mux_ron --corner $$corner \
+			> build/records/crossings_$$corner.txt 2>&1; status=$$?; \
+		cat build/records/crossings_$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
+	done
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim records/records.toml mux_ron --corner $$corner || exit 1; done
+
+# recorded outside CI, doc/noise.rst and doc/design_review.rst
+noise-parts: build
+	$(SIGNOFF) sim records/records.toml noise_parts --corner tt --at vin=0.3,0.9,1.3
+
+loop-mismatch: build
+	$(SIGNOFF) sim records/records.toml loop --corner ss_cold --samples 10
+
+handover-step: build
+	$(SIGNOFF) sim records/records.toml handover_step --corner ss_cold --samples 30
 
 # every configuration, every row's value at each corner, then the open items, whatever the verdicts
 test: check-generated pytest

@@ -1,4 +1,4 @@
-kansa-tap gain error, dc sweep of the selected node
+kansa-tap gain error, slow ramp of the selected node from 0.15 to 1.45 V
 .include cir/tap_top.spice
 .include bench/fixture/pins.spice
 .param fast=1 cload=10p vin=0.9
@@ -10,7 +10,10 @@ vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 0
 
-vsrc src 0 {vin}
+* 0.1 V/ms keeps the pad within 0.1 mV of its dc value, a lag that is the same all along the
+* ramp, so the slope is the dc one. a dc sweep takes thirty times longer, because each of its
+* points falls back to gmin stepping in signoff's hspice compatibility mode.
+vsrc src 0 pwl(0 0.15 0.5m 0.15 13.5m 1.45)
 rsrc src in0 10k
 vidle idle 0 0.9
 ridle1 idle in1 10k
@@ -24,8 +27,8 @@ cpad pad 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save pad
-dc vsrc 0.15 1.45 0.01
-wrdata gain.dat pad
+save src pad
+tran 10u 13.5m 0 10u
+wrdata gain.dat src pad
 .endc
 .end

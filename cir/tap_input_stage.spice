@@ -13,8 +13,8 @@ xpp_p fbot_b vinp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=20 ad=4
 xpp_n fbot_a vinn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=20 ad=43.5 as=47.85 pd=305.8 ps=336.38 $ gm/ID 18 at 16 uA, 23 at 2 uA
 
 * nmos pair
-xnp_p ftop_b vinp tailn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ gm/ID 20 at 16 uA, 26 at 2 uA, area for 1.6 mV
-xnp_n ftop_a vinn tailn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ gm/ID 20 at 16 uA, 26 at 2 uA, area for 1.6 mV
+xnp_p ftop_b vinp tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
+xnp_n ftop_a vinn tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
 
 * folding sources
 xfs_a ftop_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48 $ ten xd_fold units, long for matching at 5 uA

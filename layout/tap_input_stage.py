@@ -18,7 +18,7 @@ BUS_PITCH = 0.6
 # finger width and length of each device's units
 FINGER = {
     "xpp": (12.5, 0.5),
-    "xnp": (3.0, 1.0),
+    "xnp": (6.0, 2.0),
     "xtail": (10.0, 1.0),
     "xfs": (15.0, 3.0),
     "xpc": (10.0, 1.0),

@@ -12,8 +12,8 @@ SINK = (84, 1, 28)
 SINK_ROWS = 2
 SWITCH = (10, 0.35, 2)
 HOLD = (1, 0.15)
-ZERO_FAST = (2.85, 10)
-ZERO_SLOW = (1.41, 100)
+ZERO_FAST = (2.85, 22)
+ZERO_SLOW = (0.69, 88)
 
 # mim units: name, top plate net, column, row
 MIM_WIDTH = 30
@@ -42,7 +42,7 @@ CAP_PITCH_Y = MIM_LENGTH + 2 * PLATE_MARGIN + PLATE_GAP
 ARRAY_RIGHT = CAP_X + CAP_PITCH_X + MIM_WIDTH + PLATE_MARGIN
 OUT_X = ARRAY_RIGHT + 0.5
 LANE_X = ARRAY_RIGHT + 1.78
-ZERO_FAST_X, ZERO_FAST_Y = LANE_X + 1.2, 94.5
+ZERO_FAST_X, ZERO_FAST_Y = LANE_X + 1.2, 82.5
 ZERO_SLOW_X, ZERO_SLOW_Y = LANE_X + 5.5, 2.4
 SWITCH_X, SWITCH_Y = 73.2, 102.85
 HOLD_X, HOLD_Y = 73.6, 2.6
@@ -236,6 +236,7 @@ def draw(lib):
     # zero2_sw: switch drain to the head of xrz2
     head_x, head_y = centre(slow[1])
     rail_y = switch.rail_y("zero2_sw")
+    vbar(cell, "met1", head_x, head_y, rail_y, 0.3)
     via1(cell, head_x, rail_y)
     hbar(cell, "met2", head_x, switch.x, rail_y, 0.3)
 

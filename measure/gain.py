@@ -11,7 +11,7 @@ LEAST = 10
 
 
 def fit_range(wave):
-    vin, pad = wave["v-sweep"], wave["pad"]
+    vin, pad = wave["src"], wave["pad"]
 
     # printed sweep values can land a hair off the nominal ends
     chosen = (vin >= LOW - 1e-9) & (vin <= HIGH + 1e-9)
@@ -24,7 +24,7 @@ def fit_range(wave):
 
 
 def figures(folder):
-    wave = read(folder / "gain.dat", ["v-sweep", "pad"])
+    wave = read(folder / "gain.dat", ["time", "src", "pad"])
     vin, pad = fit_range(wave)
     slope, offset = np.polyfit(vin, pad, 1)
     return {"error_pct": 100 * abs(slope - 1), "slope": slope}

@@ -16,13 +16,17 @@ def command(folder):
                           capture_output=True, text=True)
 
 
+def ramp(vin, pad):
+    return {"time": 1e-5 * np.arange(len(vin)), "src": vin, "pad": pad}
+
+
 def sweep(slope, start=0.0, stop=1.8, step=0.01):
-    """a straight line from 0.15 to 1.45 V, clipped hard outside so a wider fit would show"""
+    """a slow ramp, straight from 0.15 to 1.45 V and clipped hard outside so a wider fit would show"""
     vin = np.round(np.arange(start, stop + step / 2, step), 6)
     pad = 0.004 + slope * vin
     pad = np.where(vin < 0.15, 0.004 + slope * 0.15 - 0.5 * (0.15 - vin), pad)
     pad = np.where(vin > 1.45, 0.004 + slope * 1.45, pad)
-    return {"v-sweep": vin, "pad": pad}
+    return ramp(vin, pad)
 
 
 @pytest.mark.parametrize("slope", [0.995, 1.005])
@@ -34,16 +38,16 @@ def test_error_is_absolute(tmp_path, slope):
 
 
 def test_descending_sweep(tmp_path):
-    wave = {name: values[::-1] for name, values in sweep(0.9992).items()}
-    write(tmp_path / "gain.dat", wave)
+    wave = sweep(0.9992)
+    write(tmp_path / "gain.dat", ramp(wave["src"][::-1], wave["pad"][::-1]))
     assert figures(tmp_path)["error_pct"] == pytest.approx(0.08, rel=1e-4)
 
 
 def test_least_squares_not_end_points(tmp_path):
     wave = sweep(1.0)
-    wave["pad"] = wave["pad"] + np.where(np.isclose(wave["v-sweep"], 1.4), 0.01, 0.0)
+    wave["pad"] = wave["pad"] + np.where(np.isclose(wave["src"], 1.4), 0.01, 0.0)
     write(tmp_path / "gain.dat", wave)
-    vin = wave["v-sweep"][(wave["v-sweep"] >= 0.2) & (wave["v-sweep"] <= 1.4 + 1e-9)]
+    vin = wave["src"][(wave["src"] >= 0.2) & (wave["src"] <= 1.4 + 1e-9)]
     expected = np.polyfit(vin, vin + np.where(np.isclose(vin, 1.4), 0.01, 0.0), 1)[0]
     assert figures(tmp_path)["slope"] == pytest.approx(expected, rel=1e-7)
     assert abs(expected - 1) < 1e-3
@@ -51,13 +55,13 @@ def test_least_squares_not_end_points(tmp_path):
 
 def test_ten_points_enough(tmp_path):
     vin = np.linspace(0.2, 1.4, 10)
-    write(tmp_path / "gain.dat", {"v-sweep": vin, "pad": 0.998 * vin})
+    write(tmp_path / "gain.dat", ramp(vin, 0.998 * vin))
     assert figures(tmp_path)["error_pct"] == pytest.approx(0.2, rel=1e-4)
 
 
 def test_too_few_points(tmp_path):
     vin = np.linspace(0.2, 1.4, 9)
-    write(tmp_path / "gain.dat", {"v-sweep": vin, "pad": vin})
+    write(tmp_path / "gain.dat", ramp(vin, vin))
     with pytest.raises(MeasureError, match="9 points"):
         figures(tmp_path)
 
@@ -90,12 +94,13 @@ def test_missing_file(tmp_path):
 
 
 def test_garbled_file(tmp_path):
-    (tmp_path / "gain.dat").write_text("v-sweep pad\n0 0\n0.1\n")
+    (tmp_path / "gain.dat").write_text("time src pad\n0 0 0\n1e-5 0.1\n")
     assert command(tmp_path).returncode != 0
 
 
 def test_missing_column(tmp_path):
-    write(tmp_path / "gain.dat", {"v-sweep": np.linspace(0, 1.8, 50), "out": np.linspace(0, 1.8, 50)})
+    write(tmp_path / "gain.dat", {"time": np.linspace(0, 1e-3, 50), "src": np.linspace(0, 1.8, 50),
+                                  "out": np.linspace(0, 1.8, 50)})
     result = command(tmp_path)
     assert result.returncode != 0
     assert "pad" in result.stderr
