@@ -7,7 +7,7 @@ TABLES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),gmid/tables/$(d)_$(c).cs
 GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all setup build layout tables headroom check-generated pytest signoff sim offset-300 crossings \
+.PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
 	noise-parts loop-mismatch handover-step layout-png test pending clean
 
 all: build
@@ -27,6 +27,9 @@ build/setup.stamp: requirements.txt
 	touch $@
 
 build: setup tables cir/tap_control.spice layout
+
+# what the benches simulate, without regenerating the tables
+netlists: setup cir/tap_control.spice layout
 
 layout: build/gds/tap_core.gds
 
@@ -59,34 +62,37 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-sim: build
+sim: netlists
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
 
 # recorded outside CI, doc/design_review.rst
-offset-300: build
+offset-300: netlists
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
 
 # recorded outside CI, doc/crossings.rst
 CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives_low ff_passives_high
 
-crossings: build
+# every crossing runs even after a miss, and the target fails at the end if any did
+crossings: netlists
 	mkdir -p build/records
+	status=0; \
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim records/crossings.toml loop gain settle leak startup mux_ron --corner $$corner \
-			> build/records/crossings_$$corner.txt 2>&1; status=$$?; \
-		cat build/records/crossings_$$corner.txt; [ $$status -eq 0 ] || exit $$status; \
-	done
-	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim records/records.toml mux_ron --corner $$corner || exit 1; done
+			> build/records/crossings_$$corner.txt 2>&1 || status=1; \
+		cat build/records/crossings_$$corner.txt; \
+	done; \
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim records/records.toml mux_ron --corner $$corner || status=1; done; \
+	exit $$status
 
 # recorded outside CI, doc/noise.rst and doc/design_review.rst
-noise-parts: build
-	$(SIGNOFF) sim records/records.toml noise_parts --corner tt --at vin=0.3,0.9,1.3
+noise-parts: netlists
+	$(SIGNOFF) sim records/records.toml noise_parts --corner tt --at vin=0.3,0.9,1.3 --schematic
 
-loop-mismatch: build
+loop-mismatch: netlists
 	$(SIGNOFF) sim records/records.toml loop --corner ss_cold --samples 10
 
-handover-step: build
+handover-step: netlists
 	$(SIGNOFF) sim records/records.toml handover_step --corner ss_cold --samples 30
 
 # every configuration, every row's value at each corner, then the open items, whatever the verdicts

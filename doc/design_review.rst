@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, and W1 to W5 from a reading of the plan for the drawn core against the built project.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,53 @@ The plan was reviewed before design work by working concrete cases through it at
    * - S2
      - A gain or model error defined as a signed difference passes a lone maximum whenever the error is negative, which finite loop gain always makes it.
      - minor
-     - gain.error_pct is 100 |slope - 1|, and the model's settle_error_pct is to be a magnitude too.
+     - gain.error_pct is ``100 |slope - 1|``, and the model's settle_error_pct is to be a magnitude too.
      - tests of measure.gain with slopes of 0.995 and 1.005
+   * - V1
+     - Phase margin left for extraction: 57.7 degrees at ff, 1.62 V, 85 C in fast mode at 10 pF, and 59.4 degrees at ff_hot in low-power mode at 30 pF, on a schematic with no wiring inside the core.
+     - serious
+     - xrz1 raised from 1.3 to 2.6 kOhm and xrz2 from 23 to 42 kOhm, so both zeros sit nearer the load doublet. The least margin on the schematic is now 64.3 degrees (ff, 1.62 V, 85 C, low power, 30 pF). A project row holds the ff 1.62 V 85 C case.
+     - phase_margin, phase_margin_low_supply (project row), core_phase_margin on the extracted core
+   * - V2
+     - Gain error under mismatch: 3 of 60 samples over 0.1% at tt (worst 0.157%).
+     - serious
+     - Three sizings recorded below. The larger NMOS pair is kept. The row stays out of reach, because the offset step between the pairs would have to shrink about four times.
+     - gain_error_mismatch at tt and ss_cold, unmet and pending
+   * - V3
+     - Noise at 10 kHz of 67 to 79 nV/rtHz against the stretch 40, with no list of contributors.
+     - minor
+     - The contribution table (Noise, Contributions) puts 85% of the noise in the summing mirror. A mirror four times the area lowers its flicker noise, but its gate pole costs 16 degrees of phase margin (attempt 2 below), so no change was made.
+     - noise_10k (stretch), ``make noise-parts``
+   * - V4
+     - ``make sim`` on a fresh machine needed a pip line first.
+     - minor
+     - ``make setup``, a prerequisite of every target, installs git and patch with apt where they are missing and the Python packages of requirements.txt with pip.
+     - CI on a clean clone with an empty HOME
+   * - W1
+     - With the layout key in place a fault that patches cir/ alone no longer reaches the simulated core, so no_startup would pass.
+     - serious
+     - Every fault inside tap_core patches the schematic and the layout script alike and rebuilds with ``make layout``.
+     - faults no_startup and handover_reference
+   * - W2
+     - Two whole fingers of a pair swapped (ABBA to AABB) stay parallel devices on the same nets, which LVS merges.
+     - serious
+     - The layout fault moves one unit's drain strap to the other half's node. A test reads the finger centres that the layout script records and checks that each pair's halves share their centroid.
+     - fault layout_centroid (lvs), tests/test_layout_centroid.py
+   * - W3
+     - Process and passive crossings cannot run from tap.toml without running every locked row there in CI.
+     - serious
+     - records/crossings.toml, outside signoff/, holds the crossings, and ``make crossings`` runs the short benches there.
+     - Crossings (``make crossings``)
+   * - W4
+     - The gain error under mismatch was judged at tt, where a millivolt of offset step tilts the slope by 0.042%. At ss_cold the handover sits near 0.94 V and the same step costs 0.118%.
+     - serious
+     - gain_error_mismatch runs at tt and ss_cold.
+     - gain_error_mismatch
+   * - W5
+     - The handover reference tied to vdd kills the loop at ss_cold, so the loop measurement fails on a crash rather than a figure.
+     - minor
+     - The fault ties the reference to vss. On a copy at ss_cold all 49 levels still cross 0 dB, with ugb_ratio 58.7 to 62.5 (1.67 to 2.31 at tt).
+     - fault handover_reference (ugb_ratio)
 
 Recorded runs
 -------------
@@ -101,4 +146,27 @@ offset, 300 samples at tt      ``make offset-300``                              
 start-up device disabled       tests/faults/no_startup.patch on a copy,         t_start_us 40.1 in both modes at tt (the pad never enters
                                ``signoff sim signoff/tap.toml startup``         10 mV in either window), against 20 us; CI repeats it at
                                                                                 every corner as the fault no_startup
+handover reference on vss      tests/faults/handover_reference.patch on a copy  ugb_ratio 58.7 (fast = 0) and 62.5 (fast = 1) at ss_cold,
+                               before the layout key, ``signoff sim             every one of the 49 levels crossing 0 dB; 1.67 to 2.31 at tt;
+                               signoff/tap.toml loop --corner ss_cold``         1.22 to 1.32 at ff_hot, where the row still holds
 =============================  ===============================================  ============================================================
+
+Gain error under mismatch
+-------------------------
+
+The row gain_error_mismatch asks every one of 30 mismatch samples, in both modes, to hold the gain error within 0.1% at tt and at ss_cold. The error comes from the step in offset where the tail moves from one pair to the other. A step of size D at a fraction h of the 0.2 to 1.4 V range tilts the best-fit slope by 6 D h (1 - h) / 1.2 V, which is 0.118% per mV at ss_cold, where the handover sits near 0.94 V. Every sample must therefore keep D below about 0.85 mV, which asks for a sigma of D near 0.35 mV over 60 samples.
+
+The handover step was taken apart with ``make handover-step`` (the offset at 1.35 V less the offset at 0.3 V, 30 samples at ss_cold), by enlarging one device group at a time four times in area. Its sigma was 1.75 mV. The NMOS pair gives about 1.3 mV of it, the PMOS pair about 1.1 mV and the summing mirror about 0.5 mV. The folding sources give nothing, because they carry the same current in both regimes.
+
+Each attempt below was run on the schematic with ``signoff sim signoff/tap.toml gain --corner tt`` and ``--corner ss_cold`` (30 samples in each mode), with the loop bench at ss_cold, ff_hot and ff at 1.62 V. The base design's figures come from the dc-sweep gain bench, which agrees with the ramp bench within 0.001% on the same sample.
+
+=======  =====================================================  ======================  ======================  ============  ===============================================
+Attempt  Change                                                 tt, worst (over 0.1%)   ss_cold, worst (over)   step sigma    Other rows
+=======  =====================================================  ======================  ======================  ============  ===============================================
+base     NMOS pair w=24 l=1                                     0.157% (3 of 60)        0.508% (37 of 60)       1.75 mV       least phase margin 57.7 deg (V1)
+1        NMOS pair w=48 l=2, four times the area                0.105% (2 of 60)        0.328% (29 of 60)       1.30 mV       least phase margin 64.3 deg, ugb_ratio 1.26
+2        as 1, and the summing mirror w=160 l=8                 0.093% (none)           0.330% (30 of 60)       1.24 mV       phase margin 48.1 deg at ff 1.62 V, fast, 10 pF
+3        as 1, and the PMOS pair w=600 l=1                      0.124% (1 of 60)        0.255% (23 of 60)       0.90 mV       phase margin 59.6 deg, ugb_ratio 1.37
+=======  =====================================================  ======================  ======================  ============  ===============================================
+
+Attempt 1 is built, because it keeps every binding row with the margin that extraction needs. Attempt 2 loses the phase margin to the mirror's gate pole, and attempt 3 gives up the 60 degrees kept for extraction and a third of the Gm flatness budget for a row that it still misses in a third of the samples. Closing the row needs about four times less step, that is about 16 times the area of both pairs and the mirror, with gate capacitance that neither the folding nodes nor the input source can carry. The row stays unmet and listed with the figure of the built design.

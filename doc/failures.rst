@@ -16,9 +16,20 @@ Buffer core
 
 **Loop gain of only 80 dB.** The PMOS cascodes were barely in saturation and the output device was 0.5 um long. A triode-stack bias for the PMOS cascodes and L = 1 um for both raised the loop gain to 88 to 98 dB.
 
+**Phase margin at the low supply.** With ff devices at 1.62 V and 85 C the fast-mode margin at 10 pF was 57.7 degrees, and at ff_hot the low-power margin at 30 pF was 59.4 degrees, which left nothing for the wiring of the drawn core. Both nulling resistors were raised (xrz1 from 1.3 to 2.6 kOhm, xrz2 from 23 to 42 kOhm), which brought the least margin on the schematic to 64.3 degrees.
+
+**Long summing mirror.** A summing mirror of w=160 l=8, tried for the offset step and for flicker noise, put a pole at x1 near the fast-mode unity-gain frequency, and the margin fell to 48.1 degrees at ff, 1.62 V. The mirror was kept at w=80 l=4.
+
 **Offset step across the handover.** It was 0.75 mV in low-power mode, because the two sides of the summing circuit sit at different levels (0.56 against 1.31 V) and the cascodes had finite output resistance. NMOS cascodes of L = 1 um brought it to 0.3 mV.
 
 **Mismatch seed ignored in scratch decks.** A second ``.option seed`` after the corner header did nothing, because the header's seed wins, so every scratch mismatch run gave a sigma of zero. Scratch decks now take a copy of the header with its seed replaced. The project's benches take their seed from signoff.
+
+Layout
+------
+
+**Corners of a tap ring.** The four strips of a ring were drawn with their li1 and met1 inset from the tap's ends, which left notches of less than 0.17 um at each corner (li.3, m1.2). The side strips' li1 and met1 now run into the corners.
+
+**Gate pads and rail ends.** The met1 pad on each gate strap was 0.067 um2, under the 0.083 um2 minimum (m1.6), and the met2 rails of a transistor row ended flush with the last via, which leaves less than the 0.085 um two-edge enclosure (m2.5). The pad is now 0.38 um tall and the rails run 0.1 um past the row.
 
 Decoder synthesis
 -----------------
@@ -40,6 +51,10 @@ Mux
 
 Measurements
 ------------
+
+**Gain sweep under signoff's compatibility mode.** signoff runs ngspice with ngbehavior=hsa, in which every point of the gain bench's dc sweep fell back to gmin stepping. A run took 2.5 minutes at ss_cold on the schematic and over 8 minutes on the extracted core, which put the 120 mismatch runs of gain_error_mismatch far beyond CI's half hour. The bench now ramps the source at 0.1 V/ms in a transient, which gives the same slope within 0.001% in about 5 seconds.
+
+**Noise total check.** measure.noise_parts compared the sum of the contributions with the total through numpy's isclose, whose default absolute tolerance of 1e-8 accepts any two densities in V/rtHz. A test with a doubled total found it, and the comparison is now relative alone.
 
 **Window ends of the function bench.** measure.func found the start of each pin edge by walking back while the pin moved by more than 1 uV between samples. A simulated pin wanders by more than that on its rail, so a window end walked back to the previous pin change and was judged against the wrong channel (400 mV at tt). An edge now starts where the pin leaves a band of 1% of vdd around its rail, and a test with noisy pins keeps it so. measure.startup shares the fix.
 
