@@ -136,7 +136,7 @@ The plan was reviewed before design work by working concrete cases through it at
 Recorded runs
 -------------
 
-These runs stand outside CI. Each was run once on the schematic, and its result is kept here.
+These runs stand outside CI. Each was run once, on the schematic unless the command says otherwise, and its result is kept here.
 
 =============================  ===============================================  ============================================================
 Run                            Command                                          Result
@@ -149,6 +149,12 @@ start-up device disabled       tests/faults/no_startup.patch on a copy,         
 handover reference on vss      tests/faults/handover_reference.patch on a copy  ugb_ratio 58.7 (fast = 0) and 62.5 (fast = 1) at ss_cold,
                                before the layout key, ``signoff sim             every one of the 49 levels crossing 0 dB; 1.67 to 2.31 at tt;
                                signoff/tap.toml loop --corner ss_cold``         1.22 to 1.32 at ff_hot, where the row still holds
+loop under mismatch, ss_cold   ``make loop-mismatch`` (10 samples, extracted    least phase margin 76.3 degrees (low power, 30 pF, sample 7)
+                               core, both modes, 10 and 30 pF)                  and largest ugb_ratio 1.22 (low power, sample 6), against 55
+                                                                                degrees and 1.5
+handover step, ss_cold         ``make handover-step`` (30 samples, extracted    sigma of the step 1.41 mV (low power) and 1.37 mV (fast),
+                               core, both modes)                                largest 2.94 mV, against the 0.85 mV that every sample of
+                                                                                gain_error_mismatch needs at ss_cold
 =============================  ===============================================  ============================================================
 
 Gain error under mismatch

@@ -62,33 +62,34 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space, margin):
             box(cell, layer, x, y, x + size, y + size)
 
 
-# vias, each with its landing pads
+# vias, each with its landing pads: cut size and space, lower metal and enclosure, upper metal and enclosure
+VIAS = {
+    "via": (0.15, 0.17, "met1", 0.085, "met2", 0.085),
+    "via2": (0.2, 0.2, "met2", 0.085, "met3", 0.1),
+    "via3": (0.2, 0.2, "met3", 0.1, "met4", 0.1),
+}
+
+
+def via(cell, cut, x, y, nx=1, ny=1):
+    """an nx by ny array of cuts centred on x, y, with both metals over it"""
+    size, space, lower, lower_margin, upper, upper_margin = VIAS[cut]
+    width = nx * size + (nx - 1) * space
+    height = ny * size + (ny - 1) * space
+    for metal, margin in ((lower, lower_margin), (upper, upper_margin)):
+        box(cell, metal, x - width / 2 - margin, y - height / 2 - margin, x + width / 2 + margin, y + height / 2 + margin)
+    cuts(cell, cut, x - width / 2, y - height / 2, x + width / 2, y + height / 2, size, space, 0)
+
 
 def via1(cell, x, y, nx=1, ny=1):
-    """via between met1 and met2, centred on x, y"""
-    width = nx * 0.15 + (nx - 1) * 0.17
-    height = ny * 0.15 + (ny - 1) * 0.17
-    box(cell, "met1", x - width / 2 - 0.085, y - height / 2 - 0.085, x + width / 2 + 0.085, y + height / 2 + 0.085)
-    box(cell, "met2", x - width / 2 - 0.085, y - height / 2 - 0.085, x + width / 2 + 0.085, y + height / 2 + 0.085)
-    cuts(cell, "via", x - width / 2, y - height / 2, x + width / 2, y + height / 2, 0.15, 0.17, 0)
+    via(cell, "via", x, y, nx, ny)
 
 
 def via2(cell, x, y, nx=1, ny=1):
-    """via between met2 and met3, centred on x, y"""
-    width = nx * 0.2 + (nx - 1) * 0.2
-    height = ny * 0.2 + (ny - 1) * 0.2
-    box(cell, "met2", x - width / 2 - 0.085, y - height / 2 - 0.085, x + width / 2 + 0.085, y + height / 2 + 0.085)
-    box(cell, "met3", x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
-    cuts(cell, "via2", x - width / 2, y - height / 2, x + width / 2, y + height / 2, 0.2, 0.2, 0)
+    via(cell, "via2", x, y, nx, ny)
 
 
 def via3(cell, x, y, nx=1, ny=1):
-    """via between met3 and met4, centred on x, y"""
-    width = nx * 0.2 + (nx - 1) * 0.2
-    height = ny * 0.2 + (ny - 1) * 0.2
-    box(cell, "met3", x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
-    box(cell, "met4", x - width / 2 - 0.1, y - height / 2 - 0.1, x + width / 2 + 0.1, y + height / 2 + 0.1)
-    cuts(cell, "via3", x - width / 2, y - height / 2, x + width / 2, y + height / 2, 0.2, 0.2, 0)
+    via(cell, "via3", x, y, nx, ny)
 
 
 def li_to_met1(cell, x0, y0, x1, y1):

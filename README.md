@@ -14,48 +14,57 @@ The buffer's first stage is a folded cascode with complementary NMOS and PMOS in
 
 ## Results
 
-All figures come from `signoff run signoff/tap.toml` on the schematic (first-cut transistors with junction areas and estimated wire loads), since the core is not drawn yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners the row runs at. Every row that is not met is listed in signoff/pending with its value.
+The core (tap_bias, tap_input_stage and tap_output_stage) is drawn with gdstk and signed off on its own by `signoff run signoff/tap_core.toml`: zero errors in both DRC decks, an LVS match, and a least phase margin of 67.8 degrees over every corner, mode and load on the extracted netlist (SIGNOFF PASS). signoff/tap.toml simulates that extracted core inside the schematic mux, pad and decoder.
 
-| Row | Limit | tt | Worst | Worst at | Status | Source |
+The extracted column comes from `signoff run signoff/tap.toml` on the committed design. The schematic column comes from `signoff sim signoff/tap.toml` with the same benches and tap_core's layout key left out, so that the core is simulated from cir/. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. Every row that is not met is listed in signoff/pending with its value.
+
+| Row | Limit | tt, extracted | Worst, extracted | Worst at | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
-| settle_fast | at most 1 us | 0.382 | 0.538 | ss_cold fast=1 | met on the schematic | schematic |
-| settle_lp | at most 10 us | 4.34 | 6.78 | ss_cold fast=0 | met on the schematic | schematic |
-| gain_error | at most 0.1 % | 0.0218 | 0.0431 | ff_hot fast=0 | met on the schematic | schematic |
-| ugb_ratio | at most 1.5 | 1.18 | 1.18 | tt cload=10p fast=0 | met on the schematic | schematic |
-| phase_margin | at least 55 deg | 63.3 | 59.4 | ff_hot cload=30p fast=0 | met on the schematic | schematic |
-| offset_sigma | at most 4 mV | 1.67 | 1.67 | tt fast=0 vin=0.3 | met on the schematic | schematic |
-| supply_fast | at most 350 uA | 245 | 245 | tt fast=1 | met on the schematic | schematic |
-| supply_lp | at most 40 uA | 32.6 | 32.6 | tt fast=0 | met on the schematic | schematic |
-| leakage_pd | at most 1 nA | - | 0.00155 | ff_hot | met on the schematic | schematic |
-| noise_10k | at most 40 nV/rtHz | 71.7 | 78.6 | ss_cold fast=1 | unmet, stretch | schematic |
-| core_area | reported only | - | - | - | not built, pending | layout |
-| function_tt | at most 5 mV | 1.19 | 1.19 | tt | met on the schematic | schematic |
-| function | at most 5 mV | 1.19 | 2.09 | ff_hot | met on the schematic | schematic |
-| startup | at most 20 us | 3.99 | 8.74 | ss_cold fast=0 | met on the schematic | schematic |
-| model_settle | at most 15 % | - | - | - | not built, pending | - |
-| logic_bench | at most 0 | - | - | - | not built, pending | - |
-| flow_slack_slow | at least 0 ns | - | - | - | not built, pending | - |
-| flow_slack_fast | at least 0 ns | - | - | - | not built, pending | - |
-| flow_violations | at most 0 | - | - | - | not built, pending | - |
-| gain_error_mismatch | at most 0.1 % | 0.157 | 0.157 | tt fast=1 sample 29 | unmet, pending | schematic |
+| settle_fast | at most 1 us | 0.408 | 0.607 | ss_cold fast=1 | 0.513 | met |
+| settle_lp | at most 10 us | 5.83 | 9.22 | ss_cold fast=0 | 7.18 | met |
+| gain_error | at most 0.1 % | 0.0193 | 0.0454 | ff_hot fast=0 | 0.0424 | met |
+| ugb_ratio | at most 1.5 | 1.21 | 1.21 | tt cload=10p fast=0 | 1.23 | met |
+| phase_margin | at least 55 deg | 71.9 | 67.7 | ff_hot cload=30p fast=0 | 66.3 | met |
+| phase_margin_low_supply (project) | at least 55 deg | - | 67.6 | ff 1.62 V 85 C cload=30p fast=0 | 64.3 | met |
+| offset_sigma | at most 4 mV | 1.61 | 1.61 | tt fast=0 vin=0.3 | 1.67 | met |
+| supply_fast | at most 350 uA | 241 | 241 | tt fast=1 | 245 | met |
+| supply_lp | at most 40 uA | 31.1 | 31.1 | tt fast=0 | 32.6 | met |
+| leakage_pd | at most 1 nA | - | 0.00155 | ff_hot | 0.00155 | met |
+| noise_10k (stretch) | at most 40 nV/rtHz | 78.7 | 87.5 | ss_cold fast=1 | 78.6 | unmet, stretch |
+| core_area | reported only | - | 38,667 um2 | drawn core | - | reported |
+| function_tt | at most 5 mV | 0.876 | 0.876 | tt | 0.943 | met |
+| function | at most 5 mV | 0.876 | 1.15 | ff_hot | 1.71 | met |
+| startup | at most 20 us | 5.22 | 11.4 | ss_cold fast=0 | 8.68 | met |
+| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.101 | 0.333 | ss_cold fast=1 sample 28 | 0.328 | unmet, out of reach after three attempts |
+| core_phase_margin (tap_core.toml) | at least 55 deg | 71.9 | 67.8 | ff_hot cload=30p fast=0 | - | met |
+| model_settle, logic_bench, flow_slack_slow, flow_slack_fast, flow_violations | | - | - | - | - | not built, pending |
 
-offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch is a row of the project's own: the gain bench under the same 30-sample mismatch, where every sample must hold 0.1%. Three samples of 60 miss it, because the two pairs' random offsets differ and the offset steps at the handover (doc/design_review.rst, S1). The specification holds settling, the Gm flatness and phase margin to the extracted core. Those rows are met on the schematic only, and the drawn and extracted core stands in signoff/pending as core_layout.
+offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 30 of 120 samples, because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
+
+![drawn core](doc/layout/tap_core.png)
 
 ## Running
 
-The project needs ngspice, Yosys, the SKY130 kit under $PDK_ROOT and signoff on the PATH, and Python 3 with numpy, scipy, matplotlib, gdstk and pytest. On a fresh machine:
+The project needs ngspice, Yosys, Magic, netgen, KLayout, the SKY130 kit under $PDK_ROOT and signoff on the PATH, all of which come with the machine. Everything else is installed by make itself (`make setup`, a prerequisite of every target): git and patch with apt where they are missing, and the Python packages of requirements.txt with pip. On a fresh machine:
 
 ```
-python3 -m pip install numpy scipy matplotlib gdstk pytest
 make sim     # function and settling benches at tt, with their figures
-make test    # rebuild generated files, pytest, signoff run signoff/tap.toml, every row's values, signoff/pending
+make test    # build, pytest, signoff run on signoff/tap_core.toml and signoff/tap.toml, every row's values, signoff/pending
 ```
 
-`bash .ci/run` does the same as CI: it installs the Python packages and calls `make test`.
+`bash .ci/run` does the same as CI: it calls `make test` and prints its wall time.
 
-`make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables.
+`make layout` writes build/gds/tap_core.gds from layout/tap_core.py, and `make layout-png` redraws doc/layout/tap_core.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst).
 
-signoff is the project's sign-off tool and is needed to run the benches (`signoff help` describes it). Its last line is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict is at best SIGNOFF OPEN.
+signoff is the project's sign-off tool and is needed to run the benches (`signoff help` describes it). Its last line is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict of signoff/tap.toml is at best SIGNOFF OPEN.
+
+Planted faults are [[fault]] entries that signoff applies to a copy of the project. Each patch in tests/faults/ says in its first lines that it is a deliberate test bug.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| no_startup | the start-up device's gate on vss, in cir/tap_bias.spice and layout/tap_bias.py | startup |
+| handover_reference | the current switch's reference on vss, in cir/tap_core.spice and layout/tap_core.py | ugb_ratio |
+| layout_centroid | one unit of the NMOS pair with its drain strap on the other half's node, in layout/tap_input_stage.py | lvs |
 
 ## Pins
 
@@ -73,13 +82,15 @@ signoff is the project's sign-off tool and is needed to run the benches (`signof
 | Path | What it holds |
 |---|---|
 | cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_control (generated), tap_top |
+| layout/ | the gdstk drawing of tap_core: unit devices, one file a block, the top cell, the centroid check and the picture script |
 | rtl/ | tap_control.sv, its Yosys script, and netlist_to_spice.py, which writes cir/tap_control.spice |
 | bench/ | the ngspice testbenches, one deck a bench |
-| measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain and others) |
+| measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain, noise contributions and others) |
 | gmid/ | the gm/ID sweep deck generator and its tables, and the pair headroom check |
-| signoff/ | tap.toml, the locked limits tap.limits.toml, and pending |
-| doc/ | headroom, design review, design failures |
-| tests/ | pytest tests of the measurements and the netlist writer, with their inputs in tests/cases/ |
+| signoff/ | tap.toml and tap_core.toml, their locked limits, and pending |
+| records/ | the configurations of the runs kept outside CI: crossings.toml and records.toml |
+| doc/ | headroom, design review, design failures, noise, crossings, and the layout picture |
+| tests/ | pytest tests of the measurements, the netlist writer and the layout's centroids, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 ## Benches
 
@@ -88,7 +99,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | Bench | What it does | Figure |
 |---|---|---|
 | settle | steps 0.3 to 1.3 V, 1.3 to 0.3 V and steps ending at 0.7, 1.0 and 1.3 V from either side, 3 us windows in fast mode and 30 us in low-power mode | t_settle_us, worst step, from the start of the source's edge to the pad's last entry into 0.1% of the step around its settled value |
-| gain | dc sweep of the selected node from 0.15 to 1.45 V in 10 mV steps | error_pct = 100 abs(slope - 1) of the least-squares line over 0.2 to 1.4 V |
+| gain | the selected node ramped from 0.15 to 1.45 V at 0.1 V/ms, slow enough to stand for a dc sweep | error_pct = 100 abs(slope - 1) of the least-squares line of pad against source over 0.2 to 1.4 V |
 | loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 49 input levels in 25 mV steps from 0.2 to 1.4 V | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz |
 | offset | one operating point at vin | vos_mv, pad minus source |
 | supply | transient with idle windows at 0.3, 0.9 and 1.3 V | idd_ua, the largest mean over the second half of a window |
@@ -96,3 +107,6 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
+| core_loop | tap_core alone in unity gain, opened at vinn as in loop, out driving tap_pad into cload, 49 levels from 0.2 to 1.4 V (signoff/tap_core.toml) | pm_deg (least), ugb_ratio |
+
+The runs outside CI use three more decks: noise_parts (each device's share of the noise at 10 kHz), handover_step (the offset at 1.35 V less the offset at 0.3 V) and mux_ron (the on-resistance of channel 0 from 0.2 to 1.4 V, with 10 mV across the switch).
