@@ -101,6 +101,11 @@ def rail_out(cell, row, net, x):
     return y
 
 
+def drop(cell, x, net, rows, *ys):
+    """a channel track at x joining the net's rails of the given rows and any wires at ys"""
+    track(cell, x, *[rail_out(cell, row, net, x) for row in rows], *ys)
+
+
 def pads(row, nets):
     return [(x, y) for u, (x, y) in enumerate(row.gate_pins) if row.gate_net(u) in nets]
 
@@ -322,17 +327,12 @@ def draw(lib):
     track(cell, x1_down, rail_out(cell, pcas_a, "x1", x1_down), x1_wire)
     hwire(cell, ftop_wire, ftop_down, left("ftop_a"))
     hwire(cell, x1_wire, x1_down, left("x1"))
-    track(cell, left("x1"), x1_bus, rail_out(cell, ncas_a, "x1", left("x1")), x1_wire)
-    track(cell, left("fbot_a"), rail_out(cell, mirror, "fbot_a", left("fbot_a")),
-          rail_out(cell, ncas_a, "fbot_a", left("fbot_a")),
-          rail_out(cell, pmos, "fbot_a", left("fbot_a")))
-    track(cell, left("tailn"), rail_out(cell, tail_mirror, "tailn", left("tailn")),
-          rail_out(cell, nmos, "tailn", left("tailn")))
-    track(cell, left("tailp"), rail_out(cell, pmos, "tailp", left("tailp")),
-          rail_out(cell, tail_a, "tailp", left("tailp")))
+    drop(cell, left("x1"), "x1", [ncas_a], x1_bus, x1_wire)
+    drop(cell, left("fbot_a"), "fbot_a", [mirror, ncas_a, pmos])
+    drop(cell, left("tailn"), "tailn", [tail_mirror, nmos])
+    drop(cell, left("tailp"), "tailp", [pmos, tail_a])
     track(cell, left("vinp"), vinp_p, vinp_n)
-    track(cell, left("ftop_a"), rail_out(cell, nmos, "ftop_a", left("ftop_a")), ftop_wire,
-          rail_out(cell, fold, "ftop_a", left("ftop_a")))
+    drop(cell, left("ftop_a"), "ftop_a", [nmos, fold], ftop_wire)
 
     # right channel
     drive_down = snap(pcas_b.x1 + 1.6)
@@ -343,16 +343,11 @@ def draw(lib):
     hwire(cell, x1_wire, drive_down, right("drive"))
     track(cell, right("drive"), 2.2, rail_out(cell, ncas_b, "drive", right("drive")), x1_wire,
           off_y + 0.8)
-    track(cell, right("fbot_b"), rail_out(cell, mirror, "fbot_b", right("fbot_b")),
-          rail_out(cell, ncas_b, "fbot_b", right("fbot_b")),
-          rail_out(cell, pmos, "fbot_b", right("fbot_b")))
-    track(cell, right("steer"), rail_out(cell, tail_mirror, "steer", right("steer")), steer_bus,
-          rail_out(cell, pmos, "steer", right("steer")))
-    track(cell, right("tailp"), rail_out(cell, pmos, "tailp", right("tailp")),
-          rail_out(cell, tail_b, "tailp", right("tailp")))
+    drop(cell, right("fbot_b"), "fbot_b", [mirror, ncas_b, pmos])
+    drop(cell, right("steer"), "steer", [tail_mirror, pmos], steer_bus)
+    drop(cell, right("tailp"), "tailp", [pmos, tail_b])
     track(cell, right("vinn"), vinn_p, vinn_n)
-    track(cell, right("ftop_b"), rail_out(cell, nmos, "ftop_b", right("ftop_b")), ftop_wire,
-          rail_out(cell, fold, "ftop_b", right("ftop_b")))
+    drop(cell, right("ftop_b"), "ftop_b", [nmos, fold], ftop_wire)
 
     # top edge pins come down on met2 across the vdd rail
     pin_y = height - SUPPLY - 0.4
