@@ -8,14 +8,14 @@ GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
 .PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
-	noise-parts loop-mismatch handover-step layout-png test pending clean
+	noise-parts loop-mismatch handover-step model-records mux-bbm layout-png datasheet-plots logic flow test pending clean
 
 all: build
 
 include rtl/rules.mk
 
 # debian packages the make rules call, and the python packages, once per requirements change
-APT_PACKAGES := git patch
+APT_PACKAGES := git patch iverilog time
 
 setup: build/setup.stamp
 
@@ -41,6 +41,13 @@ build/gds/tap_core.gds: $(LAYOUT) | setup
 layout-png: build/gds/tap_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/layout/tap_core.png
 
+# the datasheet's figures, from the spec folder of a finished run of signoff/tap.toml
+SPEC ?= build/signoff/tap/spec
+PLOTS_RUN ?= sign-off run of signoff/tap.toml
+
+datasheet-plots: setup
+	$(PYTHON) -m measure.plots $(SPEC) --out doc/plots --run "$(PLOTS_RUN)"
+
 tables: gmid/gmid.py | setup
 	$(PYTHON) gmid/gmid.py
 
@@ -65,6 +72,14 @@ pending:
 sim: netlists
 	$(SIGNOFF) sim $(CONFIG) func --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt
+
+# the two command benches of tap_control, outside signoff
+logic: setup
+	mkdir -p build/logic
+	cd build/logic && bash ../../bench/logic/run.sh
+
+flow: setup
+	bash flow/run.sh
 
 # recorded outside CI, doc/design_review.rst
 offset-300: netlists
@@ -94,6 +109,16 @@ loop-mismatch: netlists
 
 handover-step: netlists
 	$(SIGNOFF) sim records/records.toml handover_step --corner ss_cold --samples 30
+
+# the model's records, doc/model.rst
+model-records: netlists
+	$(SIGNOFF) sim records/records.toml model_offset --corner tt --schematic
+	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim records/records.toml model_records --corner $$corner || exit 1; done
+
+# the decoder's timing budget in flow/tap_control.sdc is the least turn-on delay of these two
+mux-bbm: netlists
+	$(SIGNOFF) sim records/records.toml mux_bbm --corner ss_cold
+	$(SIGNOFF) sim records/records.toml mux_bbm --corner ff_hot
 
 # every configuration, every row's value at each corner, then the open items, whatever the verdicts
 test: check-generated pytest

@@ -25,9 +25,11 @@ cpad pad 0 {cload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let levels = vector(3)
+compose levels values 0.3 0.9 1.3
 let index = 0
-let level = 0.3
 while index < 3
+  let level = levels[index]
   alter vsrc dc = level
   noise v(pad) vsrc dec 20 100 1meg
   setplot previous
@@ -35,7 +37,6 @@ while index < 3
   set name = noise_0{$&index}.dat
   wrdata $name vn
   let index = index + 1
-  let level = level + 0.5
   destroy all
 end
 .endc

@@ -1,0 +1,318 @@
+kansa-tap datasheet
+===================
+
+kansa-tap is an analog test-and-monitor buffer for SKY130. It puts any one of four internal nodes of a biopotential chip on a single pad, where a production tester or a bench probe can watch it. The selected node passes through a 4:1 transmission-gate mux into a unity-gain buffer with rail-to-rail input, and the buffer drives the pad through a 2 kOhm series resistor with diode-connected MOS clamps. The buffer's first stage is a folded cascode with complementary NMOS and PMOS input pairs, and a current switch hands the tail current from one pair to the other, so the stage's Gm and the unity-gain bandwidth stay flat through the handover. A Miller-compensated common-source stage drives the output, and a beta multiplier with its start-up makes every bias line. A small decoder turns the static pins into switch and bias controls. The buffer settles to 0.1 % into 10 pF within 1 us in fast mode and within 10 us in low-power mode.
+
+Pins
+----
+
+=======  =================  ===========================================================
+Pin      Direction          Function
+=======  =================  ===========================================================
+vdd      supply             1.62 to 1.98 V
+vss      supply             ground
+in0      analog in          monitored node 0
+in1      analog in          monitored node 1
+in2      analog in          monitored node 2
+in3      analog in          monitored node 3
+pad      analog out         bond pad
+sel0     static digital in  channel select, low bit
+sel1     static digital in  channel select, high bit
+fast     static digital in  1 selects fast mode, 0 low-power mode
+pd       static digital in  1 powers everything down and opens every switch
+=======  =================  ===========================================================
+
+====  ====  ================
+sel1  sel0  Node on the pad
+====  ====  ================
+0     0     in0
+0     1     in1
+1     0     in2
+1     1     in3
+====  ====  ================
+
+The mux is break-before-make, so two nodes are not shorted together during a change of channel.
+
+Operating conditions
+--------------------
+
+========================================  =====  =====  =====  ====
+Parameter                                 Min    Typ    Max    Unit
+========================================  =====  =====  =====  ====
+supply, vdd                               1.62   1.8    1.98   V
+temperature                               -40    27     85     C
+input level of the selected node          0.2           1.4    V
+source impedance of a monitored node             10            kOhm
+load at the pad                           10            30     pF
+========================================  =====  =====  =====  ====
+
+Modes
+-----
+
+Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled and every mux switch is open.
+
+==  ====  ==========  ==================  ======================  ===========================
+pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
+==  ====  ==========  ==================  ======================  ===========================
+0   1     fast        6 pF                241 uA                  4.9 to 5.9 MHz
+0   0     low power   12 pF               31.1 uA                 0.50 to 0.60 MHz
+1   x     power-down  none                leakage only            none
+==  ====  ==========  ==================  ======================  ===========================
+
+The supply currents and bandwidths come from the sign-off run on the extracted core. A bandwidth is the range over inputs of 0.2 to 1.4 V at 10 pF.
+
+Performance
+-----------
+
+Each table gives a sign-off row at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The title of each table gives the specification's limit, or the project's own where it says project row. A corner's value is the worst over the cases that the row runs there, and the case is named in parentheses. The pad carries 10 pF unless a table says otherwise.
+
+The extracted column comes from the sign-off run, where the core (tap_bias, tap_input_stage and tap_output_stage) is extracted from its layout and the mux, pad and decoder are simulated from their schematics. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model is not built yet, and its column reads pending wherever the model is to give the figure. A dash marks a value that no run gives. Every run is listed under Runs.
+
+Settling
+~~~~~~~~
+
+.. table:: Settling to 0.1 % at the pad in fast mode, worst of the eight steps, us (at most 1 us)
+
+   =======  =========  ===============  =======
+   Corner   Schematic  Extracted        Model
+   =======  =========  ===============  =======
+   tt       –          0.408            pending
+   ss_cold  –          0.607            pending
+   ff_hot   –          0.345            pending
+   worst    0.513      0.607 (ss_cold)  pending
+   =======  =========  ===============  =======
+
+.. table:: Settling to 0.1 % at the pad in low-power mode, worst of the eight steps, us (at most 10 us)
+
+   =======  =========  ===============  =======
+   Corner   Schematic  Extracted        Model
+   =======  =========  ===============  =======
+   tt       –          5.83             pending
+   ss_cold  –          9.22             pending
+   ff_hot   –          3.92             pending
+   worst    7.18       9.22 (ss_cold)   pending
+   =======  =========  ===============  =======
+
+The eight steps are 0.3 to 1.3 V and back, then 0.3 V up through 0.7, 1.0 and 1.3 V and back down through 1.0 and 0.7 to 0.3 V, each from a 10 kOhm source with a 10 ns edge. Each step has a window of 3 us in fast mode and 30 us in low-power mode. Settling is timed from the start of the source's edge to the pad's last entry into a band of 0.1 % of the step around its settled value.
+
+Accuracy
+~~~~~~~~
+
+.. table:: Gain error, 100 abs(slope - 1) of the best-fit line of pad against source over 0.2 to 1.4 V, % (at most 0.1 %)
+
+   =======  =========  ===========================  =======
+   Corner   Schematic  Extracted                    Model
+   =======  =========  ===========================  =======
+   tt       –          0.0193 (low power)           pending
+   ss_cold  –          0.0161 (low power)           pending
+   ff_hot   –          0.0454 (low power)           pending
+   worst    0.0424     0.0454 (ff_hot, low power)   pending
+   =======  =========  ===========================  =======
+
+.. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)
+
+   =============  =========  ===========================  =======
+   Corner         Schematic  Extracted                    Model
+   =============  =========  ===========================  =======
+   tt, fast       –          1.47 (0.3 V)                 pending
+   tt, low power  –          1.61 (0.3 V)                 pending
+   worst          1.67       1.61 (low power, 0.3 V)      pending
+   =============  =========  ===========================  =======
+
+.. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
+
+   =======  =========  ========================================  =====
+   Corner   Schematic  Extracted                                 Model
+   =======  =========  ========================================  =====
+   tt       –          0.101 (fast, sample 28), 1 of 60 over     – 
+   ss_cold  –          0.333 (fast, sample 28), 29 of 60 over    – 
+   worst    0.328      0.333 (ss_cold, fast, sample 28)          – 
+   =======  =========  ========================================  =====
+
+.. table:: Function, worst pad error against the selected node at a window's end, every channel and both modes, mV (at most 5 mV)
+
+   =======  =========  ===============  =====
+   Corner   Schematic  Extracted        Model
+   =======  =========  ===============  =====
+   tt       0.943      0.876            – 
+   ss_cold  –          0.289            – 
+   ff_hot   –          1.15             – 
+   worst    1.71       1.15 (ff_hot)    – 
+   =======  =========  ===============  =====
+
+The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel.
+
+Stability
+~~~~~~~~~
+
+.. table:: Highest over lowest unity-gain bandwidth over 0.2 to 1.4 V (at most 1.5)
+
+   =======  =========  ======================  =====
+   Corner   Schematic  Extracted               Model
+   =======  =========  ======================  =====
+   tt       –          1.21 (low power)        – 
+   ss_cold  –          1.17 (low power)        – 
+   ff_hot   –          1.19 (fast)             – 
+   worst    1.23       1.21 (tt, low power)    – 
+   =======  =========  ======================  =====
+
+.. table:: Least phase margin over 0.2 to 1.4 V, both modes, 10 and 30 pF, degrees (at least 55)
+
+   =======  =========  ===================================  =======
+   Corner   Schematic  Extracted                            Model
+   =======  =========  ===================================  =======
+   tt       –          71.9 (low power, 30 pF)              pending
+   ss_cold  –          77.8 (low power, 30 pF)              pending
+   ff_hot   –          67.7 (low power, 30 pF)              pending
+   worst    66.3       67.7 (ff_hot, low power, 30 pF)      pending
+   =======  =========  ===================================  =======
+
+.. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
+
+   ================  =========  ========================  =====
+   Corner            Schematic  Extracted                 Model
+   ================  =========  ========================  =====
+   ff, 1.62 V, 85 C  64.3       67.6 (low power, 30 pF)   – 
+   ================  =========  ========================  =====
+
+.. table:: Least phase margin of the core alone into the pad cell, both modes, 10 and 30 pF, degrees (at least 55, core sign-off run)
+
+   =======  =========  ===================================  =====
+   Corner   Schematic  Extracted                            Model
+   =======  =========  ===================================  =====
+   tt       –          71.9 (low power, 30 pF)              – 
+   ss_cold  –          72.6 (low power, 30 pF)              – 
+   ff_hot   –          67.8 (low power, 30 pF)              – 
+   worst    –          67.8 (ff_hot, low power, 30 pF)      – 
+   =======  =========  ===================================  =====
+
+The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 49 input levels in 25 mV steps.
+
+Supply, leakage and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. table:: Supply current at tt, largest over idle windows at 0.3, 0.9 and 1.3 V, uA (at most 350 uA fast, 40 uA low power)
+
+   =============  =========  =========  =====
+   Mode           Schematic  Extracted  Model
+   =============  =========  =========  =====
+   fast           245        241        – 
+   low power      32.6       31.1       – 
+   =============  =========  =========  =====
+
+.. table:: Leakage drawn from any monitored node with pd high, nodes at 0.2 or 1.4 V in all 16 patterns, nA (at most 1 nA)
+
+   =======  =========  =========  =====
+   Corner   Schematic  Extracted  Model
+   =======  =========  =========  =====
+   ff_hot   0.00155    0.00155    – 
+   =======  =========  =========  =====
+
+.. table:: Start-up, the longer of the times from the end of a 100 us supply ramp and from pd falling to the pad's last entry into 10 mV of the input, us (at most 20 us)
+
+   =======  =========  ===========================  =====
+   Corner   Schematic  Extracted                    Model
+   =======  =========  ===========================  =====
+   tt       –          5.22 (low power)             – 
+   ss_cold  –          11.4 (low power)             – 
+   ff_hot   –          1.86 (low power)             – 
+   worst    8.68       11.4 (ss_cold, low power)    – 
+   =======  =========  ===========================  =====
+
+Noise
+~~~~~
+
+.. table:: Input-referred noise at 10 kHz in fast mode, largest of the three input levels, nV/rtHz (stretch goal, at most 40)
+
+   =======  =========  ===============  =======
+   Corner   Schematic  Extracted        Model
+   =======  =========  ===============  =======
+   tt       –          78.7             pending
+   ss_cold  –          87.5             pending
+   ff_hot   –          73.3             pending
+   worst    78.6       87.5 (ss_cold)   pending
+   =======  =========  ===============  =======
+
+The source resistor is noiseless in the noise bench, so the figure is the IP's own.
+
+Model agreement
+~~~~~~~~~~~~~~~
+
+The Python model must match the transistors' fast-mode settling time within 15 %, and a project row holds the phase margin that the model predicts to at least 55 degrees.
+
+==================  ======================  =================  =======  =======  =======
+Row                 Figure                  Limit              tt       ss_cold  ff_hot
+==================  ======================  =================  =======  =======  =======
+model_settle        model.settle_error_pct  at most 15 %       pending  pending  pending
+model_phase_margin  model.pm_deg            at least 55 deg    pending  pending  pending
+==================  ======================  =================  =======  =======  =======
+
+Area
+~~~~
+
+The drawn core takes 38,667 um2, the area of its bounding box. The area is reported and has no limit.
+
+Figures
+-------
+
+.. figure:: plots/ugb_flatness.png
+
+   Unity-gain bandwidth against input level at 10 pF in both modes, at tt, ss_cold and ff_hot, from the sign-off run on the extracted core. The bump near 1.3 V at tt and near 1.0 V at ss_cold is the handover between the pairs. At ff_hot the switch's reference lies above the input range, so the PMOS pair carries the whole tail and the ratio is set by the fall toward 0.2 V.
+
+.. figure:: plots/settling.png
+
+   The 0.3 to 1.3 V step and the step back at tt in both modes, from the sign-off run on the extracted core, with the time of each step's last entry into the 0.1 % band marked.
+
+.. figure:: plots/bode.png
+
+   Loop gain and phase at tt with the input at 0.9 V, in both modes at 10 and 30 pF, from the sign-off run on the extracted core. The legend gives each case's unity-gain frequency and phase margin.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise density in fast mode at tt and ss_cold, from the sign-off run on the extracted core. The noise bench steps its input by 0.5 V, so the spectra are at 0.3, 0.8 and 1.3 V, and the 0.3 and 0.8 V curves lie almost on top of each other.
+
+.. figure:: plots/offset_histogram.png
+
+   Input offset (pad minus source) of the 30 mismatch samples at tt, at each input level in both modes, from the sign-off run on the extracted core.
+
+.. figure:: layout/tap_core.png
+
+   The drawn core, with tap_bias at the top, the input stage in the middle and the output stage with its MIM capacitors at the bottom (layout picture).
+
+Unmet and open rows
+-------------------
+
+Two rows are not met. Both are printed by every sign-off run with their values, and both stand in the pending list (signoff/pending).
+
+===================  ============================  ================================================  ========================================
+Row                  Limit                         Value on the extracted core                       Status
+===================  ============================  ================================================  ========================================
+gain_error_mismatch  at most 0.1 %, every sample   0.333 % at ss_cold in fast mode, 29 of 60         unmet, out of reach after three recorded
+                                                   samples over 0.1 % at ss_cold, worst 0.101 %      attempts (project row)
+                                                   and 1 of 60 over at tt
+noise_10k            at most 40 nV/rtHz            87.5 nV/rtHz at ss_cold and 78.7 at tt,           unmet, stretch row that gates nothing
+                                                   fast mode
+===================  ============================  ================================================  ========================================
+
+The gain error under mismatch comes from the step in offset where the tail moves from one pair to the other. The two pairs' random offsets differ, so the offset steps at the handover by about 1.3 mV sigma, and closing the row needs about a quarter of that. The attempts and the reason the row is out of reach are given in Design review, Gain error under mismatch.
+
+About 85 % of the noise at 10 kHz is the flicker noise of the summing mirror. A longer mirror lowers it, but its gate pole costs the phase margin, as shown in Noise, Sizing toward 40 nV/rtHz.
+
+The model rows (model_settle and model_phase_margin), the decoder's logic bench and its place-and-route flow are not built yet and stand in the pending list as open items.
+
+Runs
+----
+
+Every measured value and every plot in this datasheet comes from one of the runs below.
+
+==============  ==================================================  ======================================================  ====================================
+Run             Netlist                                             Command                                                 Gives
+==============  ==================================================  ======================================================  ====================================
+sign-off        core extracted by Magic, mux, pad and decoder       ``signoff run signoff/tap.toml`` in CI (``make test``)  the extracted column and every plot
+                from their schematics                               then ``make datasheet-plots``
+core sign-off   core extracted by Magic, alone with the pad cell    ``signoff run signoff/tap_core.toml`` in CI             the core's phase margin
+schematic       every cell from its schematic                       ``signoff sim signoff/tap.toml`` with the core's        the schematic column
+                                                                    layout key left out
+layout picture  build/gds/tap_core.gds from layout/tap_core.py      ``make layout-png``                                     the picture of the drawn core
+model           Python model                                        not built                                               the model column
+==============  ==================================================  ======================================================  ====================================

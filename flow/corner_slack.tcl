@@ -1,0 +1,12 @@
+# the stock report gives one worst slack over both corners, so each corner is written apart
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set path [lindex [find_timing_paths -path_delay $delay -scenes [get_scenes $corner] -sort_by_slack] 0]
+        if { $path == "" } {
+            error "no constrained $check path at the $corner corner"
+        }
+        puts $report "$corner $check [sta::format_time [[$path path] slack] 4]"
+    }
+}
+close $report
