@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, and W1 to W5 from a reading of the plan for the drawn core against the built project.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, and W1 to W8 from a reading of the plan for the drawn core and the model against the built project.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,21 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The fault ties the reference to vss. On a copy at ss_cold all 49 levels still cross 0 dB, with ugb_ratio 58.7 to 62.5 (1.67 to 2.31 at tt).
      - fault handover_reference (ugb_ratio)
+   * - W6
+     - Dropping one of the four 1.5 pF fast-mode Cc units raises the slew rate and the unity-gain bandwidth, so settling gets faster and settle_fast cannot catch it. A fault reruns only its own row, so the model never ran under it either.
+     - serious
+     - The Cc fault aims at phase_margin, and the model prints its own t_settle_us and pm_deg. The project row model_phase_margin (at least 55 degrees) holds the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF, and a second fault entry with the same patch aims at it. With the nulling resistor at twice 1/gm2 the dropped unit leaves 67.9 degrees on the extracted core and 65.3 in the model at ff_hot, so neither entry can fail and both stand as listed misses. A strap across the fast-mode nulling resistor (nulling_short) is caught by both rows.
+     - faults cc_slip and cc_slip_model (listed misses), nulling_short and nulling_short_model
+   * - W7
+     - A command bench whose decks include cir/tap_top.spice ahead of $SIGNOFF_NETLIST keeps the schematic tap_core, because ngspice keeps the first definition of a subcircuit, so the model would be compared with the schematic.
+     - minor
+     - The model's decks build the top level from the listed cells alone and include only $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The model bench logs the origin that signoff gives tap_core in the netlist (extracted by Magic).
+     - tests/test_model_netlist.py, and the line in each model run's command.log
+   * - W8
+     - With a free 10 ns period the decoder's longest path (0.86 ns at the slow corner) leaves about 9 ns of slack, so flow_slack_slow and flow_slack_fast cannot fail.
+     - minor
+     - The SDC period is the mux's least turn-on delay, 0.893 ns at ff_hot (1.726 ns at ss_cold) from bench/mux_bbm.sp (``make mux-bbm``), held at both Liberty corners with zero port delays and a 5% derate. The routed decoder keeps 0.037 ns at the slow corner and 0.62 ns at the fast one.
+     - flow_slack_slow, flow_slack_fast, ``make mux-bbm``
 
 Recorded runs
 -------------

@@ -59,3 +59,37 @@ Measurements
 **Window ends of the function bench.** measure.func found the start of each pin edge by walking back while the pin moved by more than 1 uV between samples. A simulated pin wanders by more than that on its rail, so a window end walked back to the previous pin change and was judged against the wrong channel (400 mV at tt). An edge now starts where the pin leaves a band of 1% of vdd around its rail, and a test with noisy pins keeps it so. measure.startup shares the fix.
 
 **Skewed select pins.** When sel0 and sel1 change together, their drivers cross mid-rail a fraction of a nanosecond apart at ss_cold, so for a moment the pins name a third channel. measure.func judged that moment against the third channel and reported 600 mV. A pin change that began before the previous one ended now belongs to the same event, and a test with skewed select pins keeps it so.
+
+**Noise levels.** The noise bench stepped its source by 0.5 V from 0.3 V, so its middle spectrum was taken at 0.8 V rather than at 0.9 V as the bench's title and its table state. The deck now reads its three levels from a list. noise_10k was not changed by it, because its largest value is at 0.3 V.
+
+Model
+-----
+
+**Op before each ac.** Every operating point of the extracted core goes through gmin stepping, about a second each, and each ac analysis computes its own. The stage runs therefore take ten input levels rather than the 25 mV grid of the loop bench, and run in one deck a mode.
+
+**A single pole for the first stage.** The first cut took the folding nodes' pole from the phase of gm1 measured from vinp, at twice the crossover. Its phase margin came out 4 to 9 degrees above the loop bench in fast mode. The loop opens at vinn, and the pairs couple part of that signal onto vinp through its 10 kOhm source, which adds phase lag. gm1 is now measured from vinn with vinp behind its own source, and the pole is fitted at the crossover itself. The model's phase margin agrees with the loop bench within 0.4 degrees at every level at tt.
+
+**Control variables in file names.** ``wrdata op_$tag.dat`` inside a ``while`` loop made ngspice look up a variable named ``tag.dat``. The decks now write ``op_{$tag}.dat``.
+
+**Values across analyses.** A vector made with ``let`` after one ``op`` is gone from the current plot after the next, so the slew run's currents could not be combined in the deck. Each figure is printed right after its own analysis and combined in Python.
+
+**The Cc fault could not fail.** One of the four fast-mode units dropped, in the schematic and the layout, leaves 67.9 degrees at ff_hot on the extracted core, and 62.2 degrees with one low-power unit dropped instead. The nulling resistors of twice 1/gm2 (V1) keep their zeros near the crossover whatever Cc is. Both entries of cc_slip stay listed as misses, and nulling_short, a strap across the fast-mode nulling resistor, gives 43.2 degrees on the schematic loop bench and 45.3 degrees in the model at ff_hot.
+
+Decoder bench and flow
+----------------------
+
+**A measure named like a node.** In mux_bbm, ``meas tran on0`` made a vector on0, so the later ``v(on0)`` read that one-point vector and the turn-off measures failed with "trig out of interval". The measures are named rise0 to rise3 and fall0 to fall3.
+
+**Icarus 13 and $countones.** ``$countones`` of a concatenation returned wrong counts (11, or 6 for one channel on), so every check reported more than one channel on. The bench counts a plain vector variable.
+
+**Icarus 13 and $isunknown.** ``$isunknown`` of a function call returned 1 with every output known, so the reset test failed seven times on a correct decoder. The outputs are read into a variable first.
+
+**Icarus 12.** Debian's Icarus 12 cannot elaborate an unpacked-array assignment, and the runner failed with no summary line, as it must. A packed array runs on both versions.
+
+**No slack for each corner.** ``report_worst_slack -max -corner NAME`` fails in the installed OpenROAD (STA-0562), and the stock reports give one worst slack over both corners. flow/corner_slack.tcl, run as the final report's hook, takes each corner's worst path with ``find_timing_paths -scenes``, and flow/results.py checks that the lesser one equals the stock metric.
+
+**Port buffers.** With buf_2 on every port the slow corner missed the budget by 0.129 ns (an input buffer, and3b_1 and an output buffer), and the flow's repair could not close it. The ports are left unbuffered, which gives 0.037 ns of slack.
+
+**MATCH_CELL_FOOTPRINT.** The platform's config.mk is read after the design's and sets it back, so the design's line had no effect and was removed.
+
+**Slack after global routing.** The repair after global routing ends at -0.130 ns, while the final extracted slack is +0.037 ns, so only the final step's figure is read.

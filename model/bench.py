@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,10 +10,13 @@ from measure import settle as settle_measure
 from measure.data import write
 from model import ModelError, blocks, charge_injection, decks, gain_error, loop, noise, settling
 from model.netlist import cells
+from model.spice import printed, run
 
 # the mux's designed turn-on delay, xoffn against xoffcap
 GAP = 1e-9
-from model.spice import printed, run
+
+# ngspice runs at once within one bench run, each on one thread
+WORKERS = 3
 
 
 def environment():
@@ -28,14 +32,6 @@ def environment():
     return header.resolve(), netlist.resolve(), folder.resolve()
 
 
-def transistor_settling(folder, header, netlist):
-    run(folder, "settle", decks.settle(header, netlist))
-    try:
-        return settle_measure.figures(folder)["t_settle_us"]
-    except MeasureError as error:
-        raise ModelError(f"transistor settle run: {error}")
-
-
 def least_margin(stages):
     margins = []
     for stage in stages:
@@ -49,10 +45,21 @@ def figures(folder, header, netlist):
     origins = cells(netlist)
     print(f"tap_core in the simulated netlist: {origins['tap_core']}", file=sys.stderr)
 
-    stages = {fast: blocks.stages(folder / f"stage_fast{fast}", header, netlist, fast)
-              for fast in (1, 0)}
-    swings = blocks.swings(folder / "slew", header, netlist)
-    run(folder / "follower", "follower", decks.follower(header, netlist))
+    # the decks are independent, so a few run at once, longest first
+    jobs = {
+        "settle": (folder / "transistor_settle", "settle", decks.settle(header, netlist)),
+        "stage1": (folder / "stage_fast1", "stage_fast1", decks.stage(header, netlist, 1)),
+        "stage0": (folder / "stage_fast0", "stage_fast0", decks.stage(header, netlist, 0)),
+        "charge": (folder / "charge", "charge", decks.charge(header, netlist)),
+        "slew": (folder / "slew", "slew", decks.slew(header, netlist)),
+        "follower": (folder / "follower", "follower", decks.follower(header, netlist)),
+    }
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(run, *job) for name, job in jobs.items()}
+        logs = {name: future.result() for name, future in futures.items()}
+
+    stages = {fast: blocks.stages_from(folder / f"stage_fast{fast}", fast) for fast in (1, 0)}
+    swings = blocks.swings_from(logs["slew"])
 
     # settling on the parameters of each step's end level
     parameters = {}
@@ -70,7 +77,10 @@ def figures(folder, header, netlist):
     except MeasureError as error:
         raise ModelError(f"model waveform: {error}")
 
-    transistor_settle = transistor_settling(folder / "transistor_settle", header, netlist)
+    try:
+        transistor_settle = settle_measure.figures(folder / "transistor_settle")["t_settle_us"]
+    except MeasureError as error:
+        raise ModelError(f"transistor settle run: {error}")
 
     margin, crossing, level, fast, cload = least_margin(stages[1] + stages[0])
     print(f"least model phase margin at {level} V, fast={fast}, {cload * 1e12:g} pF, "
@@ -86,8 +96,7 @@ def figures(folder, header, netlist):
         errors.append(gain_error.gain_error_pct(levels, gains, systematic))
 
     # charge that the opened switch leaves on vin, settled away through the next channel
-    log = run(folder / "charge", "charge", decks.charge(header, netlist))
-    released = [printed(log, [f"released_{index:02d}"])[f"released_{index:02d}"]
+    released = [printed(logs["charge"], [f"released_{index:02d}"])[f"released_{index:02d}"]
                 for index in range(len(decks.SETTLE_LEVELS))]
     peaks = []
     for old, step_old in enumerate(released):

@@ -10,6 +10,7 @@ from model import decks
 from model.spice import printed, run
 
 LOW = 1e3
+MIN_RZ = 1.0
 
 
 @dataclass(frozen=True)
@@ -86,6 +87,8 @@ def stage_from(folder, tag, level, fast):
     crossover = gm1 / (2 * np.pi * series_rc(at(frequency, m3["yc"], LOW), LOW)[1])
     for _ in range(4):
         rz, cc = series_rc(at(frequency, m3["yc"], crossover), crossover)
+        # a branch with no resistance in it fits to a few ohms of either sign
+        rz = max(rz, MIN_RZ)
         rs, cpad = series_rc(at(frequency, m3["ypad"], crossover / 10), crossover / 10)
         lag = -np.angle(at(frequency, m1["gm"], crossover))
         fold_pole = crossover / np.tan(lag) if lag > 1e-4 else np.inf
@@ -102,8 +105,12 @@ def stage_from(folder, tag, level, fast):
 
 def stages(folder, header, netlist, fast):
     run(folder, f"stage_fast{fast}", decks.stage(header, netlist, fast))
+    return stages_from(folder, fast)
+
+
+def stages_from(folder, fast, levels=None):
     return [stage_from(folder, f"{index:02d}", level, fast)
-            for index, level in enumerate(decks.LEVELS)]
+            for index, level in enumerate(levels or decks.LEVELS)]
 
 
 @dataclass(frozen=True)
@@ -116,7 +123,10 @@ class Swing:
 
 
 def swings(folder, header, netlist):
-    log = run(folder, "slew", decks.slew(header, netlist))
+    return swings_from(run(folder, "slew", decks.slew(header, netlist)))
+
+
+def swings_from(log):
     result = []
     for index, level in enumerate(decks.SETTLE_LEVELS):
         names = [f"{name}_{index:02d}" for name in ("rise", "fall", "sink")]

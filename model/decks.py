@@ -1,4 +1,4 @@
-LEVELS = [0.2, 0.3, 0.5, 0.7, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]
+LEVELS = [0.2, 0.3, 0.7, 1.0, 1.2, 1.3, 1.4]
 SETTLE_LEVELS = [0.3, 0.7, 1.0, 1.3]
 NOISE_LEVELS = [0.3, 0.9, 1.3]
 CLOADS = [10e-12, 30e-12]
@@ -244,9 +244,9 @@ wrdata settle.dat src pad
 def charge(header, netlist):
     """channel 0 opened with no other channel on, so the charge that its switch releases stays
     on vin, loaded by the running follower"""
-    body = """  tran 0.05n 60n
+    body = """  tran 0.1n 35n
   meas tran before find v(vin) at=9n
-  meas tran after find v(vin) at=40n
+  meas tran after find v(vin) at=30n
   let released = after - before
   echo "released_{$tag} = $&released"
   destroy all"""

@@ -122,13 +122,15 @@ def deck(title_line, body_top, devices, level, fast):
              "print out_base"]
     for index, (path, model, w, l) in enumerate(devices):
         target = f"@m.{path}.m{model}[delvto]"
+        # the vector base is gone after the next op, so its value is kept as a variable
         lines += [f"let base = {target}",
+                  'set base_value = "$&base"',
                   f"let shifted = base + {SHIFT:g}",
                   f"alter {target} = shifted",
                   "op",
                   f"let out_{index:03d} = v(out)",
                   f"print out_{index:03d}",
-                  f"alter {target} = base"]
+                  f"alter {target} = $base_value"]
     control = "\n".join(lines)
     return f"""{title_line}
 {body_top}

@@ -12,7 +12,7 @@ from model.spice import printed, run
 OFFSET_LEVELS = (0.3, 0.9, 1.3)
 LIMIT_SIGMA = 4e-3
 SPOTS = (1.0, 10.0, 100.0, 1e3, 1e4, 1e5, 1e6, 1e7)
-BANDS = ((0.5, 150.0), (10.0, 1e6), (1.0, 1e7))
+BANDS = ((1.0, 150.0), (10.0, 1e6), (1.0, 1e7))
 
 
 def offset_record(folder, header, netlist):

@@ -34,3 +34,11 @@ def test_source_is_the_step_with_its_edge():
     assert source[0] == 0.3
     assert pad_at(time, source, 5e-9) == pytest.approx(0.8)
     assert source[-1] == 1.3
+
+
+def test_a_shorted_nulling_resistor_still_settles():
+    # a strap across the nulling resistor fits to the least resistance the model takes
+    stage = replace(STAGE, rz=1.0)
+    time, source, pad = step_response(stage, SWING, 1e-9, 0.3, 1.3)
+    assert np.all(np.isfinite(pad))
+    assert pad[-1] == pytest.approx(1.3, abs=1e-3)

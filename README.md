@@ -37,7 +37,14 @@ The extracted column comes from `signoff run signoff/tap.toml` on the committed 
 | startup | at most 20 us | 5.22 | 11.4 | ss_cold fast=0 | 8.68 | met |
 | gain_error_mismatch (project) | at most 0.1 %, every sample | 0.101 | 0.333 | ss_cold fast=1 sample 28 | 0.328 | unmet, out of reach after three attempts |
 | core_phase_margin (tap_core.toml) | at least 55 deg | 71.9 | 67.8 | ff_hot cload=30p fast=0 | - | met |
-| model_settle, logic_bench, flow_slack_slow, flow_slack_fast, flow_violations | | - | - | - | - | not built, pending |
+| model_settle | at most 15 % | 5.74 | 5.74 | tt | - | met |
+| model_phase_margin (project) | at least 55 deg | 70.1 | 65.7 | ff_hot | - | met |
+| logic_bench | 0 failed checks | - | 0 | Icarus, 4,567 checks | - | met |
+| flow_slack_slow | at least 0 ns | - | 0.037 | ss_n40C_1v60 Liberty | - | met |
+| flow_slack_fast | at least 0 ns | - | 0.619 | ff_100C_1v95 Liberty | - | met |
+| flow_violations | 0 | - | 0 | routed decoder | - | met |
+
+The model rows compare the Python model, whose parameters come from block runs on the extracted core at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in doc/model.rst. The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the datasheet, doc/datasheet.rst.
 
 offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 30 of 120 samples, because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
 
@@ -45,7 +52,7 @@ offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes
 
 ## Running
 
-The project needs ngspice, Yosys, Magic, netgen, KLayout, the SKY130 kit under $PDK_ROOT and signoff on the PATH, all of which come with the machine. Everything else is installed by make itself (`make setup`, a prerequisite of every target): git and patch with apt where they are missing, and the Python packages of requirements.txt with pip. On a fresh machine:
+The project needs ngspice, Yosys, Magic, netgen, KLayout, the SKY130 kit under $PDK_ROOT and signoff on the PATH, all of which come with the machine. The decoder's bench and flow need Icarus Verilog, OpenROAD and the ORFS flow under $FLOW_HOME, which come with the machine too. Everything else is installed by make itself (`make setup`, a prerequisite of every target): git, patch, iverilog and time with apt where they are missing, and the Python packages of requirements.txt with pip. On a fresh machine:
 
 ```
 make sim     # function and settling benches at tt, with their figures
@@ -54,7 +61,9 @@ make test    # build, pytest, signoff run on signoff/tap_core.toml and signoff/t
 
 `bash .ci/run` does the same as CI: it calls `make test` and prints its wall time.
 
-`make layout` writes build/gds/tap_core.gds from layout/tap_core.py, and `make layout-png` redraws doc/layout/tap_core.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst).
+`make layout` writes build/gds/tap_core.gds from layout/tap_core.py, and `make layout-png` redraws doc/layout/tap_core.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst), `make model-records` (doc/model.rst) and `make mux-bbm`, which measures the mux's turn-on delay behind the decoder's timing budget in flow/tap_control.sdc. `make logic` and `make flow` run the decoder's bench and flow outside signoff, and `make datasheet-plots` redraws doc/plots/ from a finished run of signoff/tap.toml.
+
+flow/run.sh stops after the flow's final report. The flow's own `make lvs` fails as installed, so it is not called, and the decoder's netlist is checked by the logic bench and by signoff's simulation of cir/tap_control.spice in the function bench.
 
 signoff is the project's sign-off tool and is needed to run the benches (`signoff help` describes it). Its last line is its verdict, and only SIGNOFF PASS is signed off. While any row or part stands in signoff/pending the verdict of signoff/tap.toml is at best SIGNOFF OPEN.
 
@@ -65,6 +74,13 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | no_startup | the start-up device's gate on vss, in cir/tap_bias.spice and layout/tap_bias.py | startup |
 | handover_reference | the current switch's reference on vss, in cir/tap_core.spice and layout/tap_core.py | ugb_ratio |
 | layout_centroid | one unit of the NMOS pair with its drain strap on the other half's node, in layout/tap_input_stage.py | lvs |
+| decoder_slip | the sel0 terms of on1 and on2 swapped in rtl/tap_control.sv | logic_bench |
+| cc_slip | one of the four fast-mode Cc units left out, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin (listed miss, see below) |
+| cc_slip_model | the same patch | model_phase_margin (listed miss) |
+| nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin |
+| nulling_short_model | the same patch | model_phase_margin |
+
+With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows both rows failing on a compensation slip.
 
 ## Pins
 
@@ -84,13 +100,15 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_control (generated), tap_top |
 | layout/ | the gdstk drawing of tap_core: unit devices, one file a block, the top cell, the centroid check and the picture script |
 | rtl/ | tap_control.sv, its Yosys script, and netlist_to_spice.py, which writes cir/tap_control.spice |
-| bench/ | the ngspice testbenches, one deck a bench |
+| bench/ | the ngspice testbenches, one deck a bench, and the decoder's Icarus testbench in bench/logic/ |
 | measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain, noise contributions and others) |
+| model/ | the Python model: block decks, the loop, settling, gain error, offset, charge injection and noise, the command bench and the records |
+| flow/ | run.sh, the ORFS configuration and SDC of tap_control, the per-corner slack hook and the report reader |
 | gmid/ | the gm/ID sweep deck generator and its tables, and the pair headroom check |
 | signoff/ | tap.toml and tap_core.toml, their locked limits, and pending |
 | records/ | the configurations of the runs kept outside CI: crossings.toml and records.toml |
-| doc/ | headroom, design review, design failures, noise, crossings, and the layout picture |
-| tests/ | pytest tests of the measurements, the netlist writer and the layout's centroids, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet and its plots, the model, headroom, design review, design failures, noise, crossings, and the layout picture |
+| tests/ | pytest tests of the measurements, the model, the flow's report reader, the logic runner, the netlist writer and the layout's centroids, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 ## Benches
 
@@ -107,6 +125,9 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
+| model | command: the block runs of doc/model.rst on the listed cells, the model, and the transistors' own fast-mode settling on the settle bench's steps | settle_error_pct, t_settle_us, transistor_t_settle_us, pm_deg, and the model's gain error, noise and charge figures |
+| logic | command: bench/logic/run.sh, the self-checking Icarus bench of rtl/tap_control.sv against a reference function, with every ordered change between input combinations and a reset test with sel and fast unknown | failures |
+| flow | command: flow/run.sh, the stock ORFS flow on sky130hd at the slow and fast Liberty corners | slack_slow_ns, slack_fast_ns, violations |
 | core_loop | tap_core alone in unity gain, opened at vinn as in loop, out driving tap_pad into cload, 49 levels from 0.2 to 1.4 V (signoff/tap_core.toml) | pm_deg (least), ugb_ratio |
 
-The runs outside CI use three more decks: noise_parts (each device's share of the noise at 10 kHz), handover_step (the offset at 1.35 V less the offset at 0.3 V) and mux_ron (the on-resistance of channel 0 from 0.2 to 1.4 V, with 10 mV across the switch).
+The runs outside CI use four more decks: noise_parts (each device's share of the noise at 10 kHz), handover_step (the offset at 1.35 V less the offset at 0.3 V), mux_ron (the on-resistance of channel 0 from 0.2 to 1.4 V, with 10 mV across the switch) and mux_bbm (each channel's turn-on and turn-off delay from its on pin to its switch gates).
