@@ -66,7 +66,7 @@ Performance
 
 Each table gives a sign-off row at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The title of each table gives the specification's limit, or the project's own where it says project row. A corner's value is the worst over the cases that the row runs there, and the case is named in parentheses. The pad carries 10 pF unless a table says otherwise.
 
-The extracted column comes from the sign-off run, where the core (tap_bias, tap_input_stage and tap_output_stage) is extracted from its layout and the mux, pad and decoder are simulated from their schematics. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model is not built yet, and its column reads pending wherever the model is to give the figure. A dash marks a value that no run gives. Every run is listed under Runs.
+The extracted column comes from the sign-off run, where the core (tap_bias, tap_input_stage and tap_output_stage) is extracted from its layout and the mux, pad and decoder are simulated from their schematics. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model column comes from the command bench model in the same sign-off run, whose parameters are measured by block runs on the extracted core at that corner (Model in doc/model.rst). A dash marks a value that no run gives. Every run is listed under Runs.
 
 Settling
 ~~~~~~~~
@@ -76,10 +76,10 @@ Settling
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          0.408            pending
-   ss_cold  –          0.607            pending
-   ff_hot   –          0.345            pending
-   worst    0.513      0.607 (ss_cold)  pending
+   tt       –          0.408            0.431
+   ss_cold  –          0.607            0.590
+   ff_hot   –          0.345            0.335
+   worst    0.513      0.607 (ss_cold)  0.590 (ss_cold)
    =======  =========  ===============  =======
 
 .. table:: Settling to 0.1 % at the pad in low-power mode, worst of the eight steps, us (at most 10 us)
@@ -87,10 +87,10 @@ Settling
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          5.83             pending
-   ss_cold  –          9.22             pending
-   ff_hot   –          3.92             pending
-   worst    7.18       9.22 (ss_cold)   pending
+   tt       –          5.83             –
+   ss_cold  –          9.22             –
+   ff_hot   –          3.92             –
+   worst    7.18       9.22 (ss_cold)   –
    =======  =========  ===============  =======
 
 The eight steps are 0.3 to 1.3 V and back, then 0.3 V up through 0.7, 1.0 and 1.3 V and back down through 1.0 and 0.7 to 0.3 V, each from a 10 kOhm source with a 10 ns edge. Each step has a window of 3 us in fast mode and 30 us in low-power mode. Settling is timed from the start of the source's edge to the pad's last entry into a band of 0.1 % of the step around its settled value.
@@ -103,10 +103,10 @@ Accuracy
    =======  =========  ===========================  =======
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =======
-   tt       –          0.0193 (low power)           pending
-   ss_cold  –          0.0161 (low power)           pending
-   ff_hot   –          0.0454 (low power)           pending
-   worst    0.0424     0.0454 (ff_hot, low power)   pending
+   tt       –          0.0193 (low power)           0.0234
+   ss_cold  –          0.0161 (low power)           0.0157
+   ff_hot   –          0.0454 (low power)           0.0717
+   worst    0.0424     0.0454 (ff_hot, low power)   0.0717
    =======  =========  ===========================  =======
 
 .. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)
@@ -114,9 +114,9 @@ Accuracy
    =============  =========  ===========================  =======
    Corner         Schematic  Extracted                    Model
    =============  =========  ===========================  =======
-   tt, fast       –          1.47 (0.3 V)                 pending
-   tt, low power  –          1.61 (0.3 V)                 pending
-   worst          1.67       1.61 (low power, 0.3 V)      pending
+   tt, fast       –          1.47 (0.3 V)                 1.52 (0.3 V)
+   tt, low power  –          1.61 (0.3 V)                 1.72 (0.3 V)
+   worst          1.67       1.61 (low power, 0.3 V)      1.72 (low power, 0.3 V)
    =============  =========  ===========================  =======
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
@@ -161,10 +161,10 @@ Stability
    =======  =========  ===================================  =======
    Corner   Schematic  Extracted                            Model
    =======  =========  ===================================  =======
-   tt       –          71.9 (low power, 30 pF)              pending
-   ss_cold  –          77.8 (low power, 30 pF)              pending
-   ff_hot   –          67.7 (low power, 30 pF)              pending
-   worst    66.3       67.7 (ff_hot, low power, 30 pF)      pending
+   tt       –          71.9 (low power, 30 pF)              70.1
+   ss_cold  –          77.8 (low power, 30 pF)              77.2
+   ff_hot   –          67.7 (low power, 30 pF)              65.7
+   worst    66.3       67.7 (ff_hot, low power, 30 pF)      65.7 (ff_hot)
    =======  =========  ===================================  =======
 
 .. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
@@ -227,13 +227,13 @@ Noise
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          78.7             pending
-   ss_cold  –          87.5             pending
-   ff_hot   –          73.3             pending
-   worst    78.6       87.5 (ss_cold)   pending
+   tt       –          78.7             77.3 (0.9 V)
+   ss_cold  –          87.5             76.0 (0.9 V)
+   ff_hot   –          73.3             73.1 (0.9 V)
+   worst    78.6       87.5 (ss_cold)   77.3 (tt)
    =======  =========  ===============  =======
 
-The source resistor is noiseless in the noise bench, so the figure is the IP's own.
+The source resistor is noiseless in the noise bench, so the figure is the IP's own. The model's figure is its follower run's density at 0.9 V, interpolated at 10 kHz.
 
 Model agreement
 ~~~~~~~~~~~~~~~
@@ -243,9 +243,25 @@ The Python model must match the transistors' fast-mode settling time within 15 %
 ==================  ======================  =================  =======  =======  =======
 Row                 Figure                  Limit              tt       ss_cold  ff_hot
 ==================  ======================  =================  =======  =======  =======
-model_settle        model.settle_error_pct  at most 15 %       pending  pending  pending
-model_phase_margin  model.pm_deg            at least 55 deg    pending  pending  pending
+model_settle        model.settle_error_pct  at most 15 %       5.74     2.79     2.83
+model_phase_margin  model.pm_deg            at least 55 deg    70.1     77.2     65.7
 ==================  ======================  =================  =======  =======  =======
+
+The model's offset sigma comes from its offset record (1,000 dice from the block sigmas, on the schematic core at tt), and the other model figures come from the sign-off run. The transistors' settling time that model_settle compares with is simulated by the model bench itself on the settle bench's fast-mode steps.
+
+Decoder
+~~~~~~~
+
+The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in two ways. Its self-checking Icarus testbench runs every ordered change between the 16 input combinations, pd forcing every output off, at most one channel on at any time, and a reset test that drives sel0, sel1 and fast unknown with pd high. The stock ORFS flow places and routes it at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate. Its timing budget is the mux's least turn-on delay, 0.893 ns at ff_hot, since a pin change must reach the switch drivers before the mux can close the new channel.
+
+==================  ===================  ==========
+Row                 Limit                Value
+==================  ===================  ==========
+logic_bench         0 failed checks      0 of 4,567
+flow_slack_slow     at least 0 ns        0.037 ns
+flow_slack_fast     at least 0 ns        0.619 ns
+flow_violations     0                    0
+==================  ===================  ==========
 
 Area
 ~~~~
@@ -269,7 +285,7 @@ Figures
 
 .. figure:: plots/noise.png
 
-   Input-referred noise density in fast mode at tt and ss_cold, from the sign-off run on the extracted core. The noise bench steps its input by 0.5 V, so the spectra are at 0.3, 0.8 and 1.3 V, and the 0.3 and 0.8 V curves lie almost on top of each other.
+   Input-referred noise density in fast mode at tt and ss_cold, at 0.3, 0.9 and 1.3 V, from the sign-off run on the extracted core. The 0.3 and 0.9 V curves lie almost on top of each other.
 
 .. figure:: plots/offset_histogram.png
 
@@ -298,7 +314,7 @@ The gain error under mismatch comes from the step in offset where the tail moves
 
 About 85 % of the noise at 10 kHz is the flicker noise of the summing mirror. A longer mirror lowers it, but its gate pole costs the phase margin, as shown in Noise, Sizing toward 40 nV/rtHz.
 
-The model rows (model_settle and model_phase_margin), the decoder's logic bench and its place-and-route flow are not built yet and stand in the pending list as open items.
+Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 67.9 degrees at ff_hot with the unit missing, and the model 65.3, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses.
 
 Runs
 ----
@@ -314,5 +330,9 @@ core sign-off   core extracted by Magic, alone with the pad cell    ``signoff ru
 schematic       every cell from its schematic                       ``signoff sim signoff/tap.toml`` with the core's        the schematic column
                                                                     layout key left out
 layout picture  build/gds/tap_core.gds from layout/tap_core.py      ``make layout-png``                                     the picture of the drawn core
-model           Python model                                        not built                                               the model column
+model           block runs on the core extracted by Magic, mux,     the command bench model in the sign-off run             the model column, offset aside
+                pad and decoder from their schematics
+model offset    every cell from its schematic                       ``make model-records`` (records/records.toml,           the model's offset sigma
+                                                                    model_offset at tt)
+decoder         rtl/tap_control.sv, and the flow's routed netlist   the command benches logic and flow in the sign-off run  the decoder's rows
 ==============  ==================================================  ======================================================  ====================================

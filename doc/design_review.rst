@@ -170,6 +170,13 @@ loop under mismatch, ss_cold   ``make loop-mismatch`` (10 samples, extracted    
 handover step, ss_cold         ``make handover-step`` (30 samples, extracted    sigma of the step 1.41 mV (low power) and 1.37 mV (fast),
                                core, both modes)                                largest 2.94 mV, against the 0.85 mV that every sample of
                                                                                 gain_error_mismatch needs at ss_cold
+mux turn-on and turn-off       ``make mux-bbm`` (bench/mux_bbm.sp at ss_cold    least turn-on delay 1.726 ns at ss_cold and 0.893 ns at
+                               and ff_hot)                                      ff_hot, largest turn-off 0.513 and 0.196 ns; 0.893 ns is the
+                                                                                decoder's budget in flow/tap_control.sdc
+model records                  ``make model-records`` (offset on the            offset sigma of 1,000 dice 1.06 to 1.72 mV; loop gain under
+                               schematic at tt, the rest on the extracted       80 dB below 0.5 V at ff_hot (67 dB at 0.2 V in fast mode);
+                               core at tt, ss_cold and ff_hot)                  pad error from released charge 0.48 mV at most (Model,
+                                                                                Records)
 =============================  ===============================================  ============================================================
 
 Gain error under mismatch

@@ -73,7 +73,7 @@ Model
 
 **Values across analyses.** A vector made with ``let`` after one ``op`` is gone from the current plot after the next, so the slew run's currents could not be combined in the deck. Each figure is printed right after its own analysis and combined in Python.
 
-**The Cc fault could not fail.** One of the four fast-mode units dropped, in the schematic and the layout, leaves 67.9 degrees at ff_hot on the extracted core, and 62.2 degrees with one low-power unit dropped instead. The nulling resistors of twice 1/gm2 (V1) keep their zeros near the crossover whatever Cc is. Both entries of cc_slip stay listed as misses, and nulling_short, a strap across the fast-mode nulling resistor, gives 43.2 degrees on the schematic loop bench and 45.3 degrees in the model at ff_hot.
+**The Cc fault could not fail.** One of the four fast-mode units dropped, in the schematic and the layout, leaves 67.9 degrees at ff_hot on the extracted core, and 62.2 degrees with one low-power unit dropped instead. The nulling resistors of twice 1/gm2 (V1) keep their zeros near the crossover whatever Cc is. Both entries of cc_slip stay listed as misses, and nulling_short, a strap across the fast-mode nulling resistor, gives 45.5 degrees on the extracted core and 45.3 degrees in the model at ff_hot.
 
 Decoder bench and flow
 ----------------------
@@ -93,3 +93,9 @@ Decoder bench and flow
 **MATCH_CELL_FOOTPRINT.** The platform's config.mk is read after the design's and sets it back, so the design's line had no effect and was removed.
 
 **Slack after global routing.** The repair after global routing ends at -0.130 ns, while the final extracted slack is +0.037 ns, so only the final step's figure is read.
+
+**A nulling resistor fitted below zero.** Under the fault nulling_short the compensation branch has no resistance, and its fit at the crossover gave a few ohms of either sign. A negative resistance made the settling equations unstable, and the model bench stopped at ss_cold with a numpy error, which counts as no catch. The fit now keeps at least 1 ohm, and a test settles a step with it.
+
+**The model bench's time.** Run one deck after another, the model bench took about five minutes a corner, and the two fault entries that rerun it set CI at 34 minutes. Its six decks now run three at a time, each ngspice run on one thread in its own folder, the stage runs take seven levels rather than ten, and the charge run is 35 ns long. A run takes about two minutes.
+
+**A noise band below the spectrum.** The noise record integrated over 0.5 to 150 Hz, below the follower run's first point at 1 Hz, and stopped. The band is 1 to 150 Hz.

@@ -66,11 +66,106 @@ Agreement with the transistors
 
 The table comes from the CI run of ``signoff run signoff/tap.toml`` on the extracted core (see the datasheet's Runs). model_settle holds settle_error_pct to 15% at every corner, and model_phase_margin holds pm_deg to 55 degrees.
 
-.. include:: model_agreement.rst
+======================================  ==========  ==========  ==========
+Figure                                  tt          ss_cold     ff_hot
+======================================  ==========  ==========  ==========
+settling time, model (us)               0.431       0.590       0.335
+settling time, transistors (us)         0.408       0.607       0.345
+settle_error_pct (at most 15)           5.74        2.79        2.83
+pm_deg, model (at least 55)             70.1        77.2        65.7
+least phase margin, loop bench (deg)    71.9        77.8        67.7
+gain error, model (%)                   0.0234      0.0157      0.0717
+noise at 10 kHz and 0.9 V (nV/rtHz)     77.3        76.0        73.1
+noise, 10 Hz to 1 MHz (uV rms)          43.0        43.3        40.6
+======================================  ==========  ==========  ==========
+
+The least phase margin of the model falls in low-power mode at 30 pF at every corner, as the loop bench's does, at 1.4 V at tt, 0.2 V at ss_cold and 0.3 V at ff_hot (the loop bench's at 0.2, 0.2 and 0.25 V). The model reads up to 2 degrees low in low-power mode. At tt, level by level, the model's unity-gain frequency lies within 1.5% and its phase margin within 0.4 degrees of the loop bench in fast mode. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher at ff_hot.
+
+Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 45.3 degrees at ff_hot and 54.9 at ss_cold, and the loop bench's on the extracted core to 45.5 degrees at ff_hot. With one fast-mode Cc unit left out (cc_slip) it moves only from 65.7 to 65.3 degrees at ff_hot, and the transistors' least margin there from 67.7 to 67.9 degrees, so neither row can catch that slip.
 
 Records
 -------
 
-The records below are too long for CI. Each comes from ``make model-records``, which runs the commands in the table, and the results are those of the run named there. Their files stand in the run folder under build/signoff/records.sim.*.
+The records below are too long for CI. Each was run once with the command in its row of the table below, and ``make model-records`` runs them all. Their files stand in the run folder under build/signoff/records.sim.*.
 
-.. include:: model_records.rst
+The offset record runs on the schematic core, because the extracted devices carry no block names. The others run on the extracted core at each corner. Each record's full table is written to the run folder (offset_record.txt, linearity_record.txt, noise_record.txt and charge_record.txt).
+
+====================  =================================================================  ==========================
+Record                Command                                                            Run
+====================  =================================================================  ==========================
+offset                ``signoff sim records/records.toml model_offset --corner tt        tt, schematic core
+                      --schematic``
+linearity, noise,     ``signoff sim records/records.toml model_records --corner C``      tt, ss_cold and ff_hot,
+charge injection                                                                         extracted core
+====================  =================================================================  ==========================
+
+Offset
+~~~~~~
+
+1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.05 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases.
+
+=====  ===========  ===============  ===============  ==========  ==========  ===============
+Level  Mode         Systematic (mV)  Input stage      Sigma (mV)  Worst of    Dice beyond
+                                     sigma (mV)                   1,000 (mV)  4 mV
+=====  ===========  ===============  ===============  ==========  ==========  ===============
+0.3    fast         0.27             1.48             1.52        5.00        1.1 %
+0.9    fast         0.21             1.48             1.52        4.92        0.8 %
+1.3    fast         0.14             1.03             1.06        3.43        0
+0.3    low power    0.85             1.67             1.72        6.24        4.0 %
+0.9    low power    0.73             1.66             1.70        6.06        3.5 %
+1.3    low power    0.64             1.54             1.58        5.61        1.6 %
+=====  ===========  ===============  ===============  ==========  ==========  ===============
+
+Every sigma is within the specification's 4 mV. Single dice beyond 4 mV are expected at 2.3 sigma and are not what the row judges.
+
+Linearity
+~~~~~~~~~
+
+The follower's transfer from 0.05 V to vdd - 0.05 V in 50 mV steps, from the loop gain and the systematic offset at each level. The deviation from the best-fit line and the gain error are taken over 0.2 to 1.4 V.
+
+=======  =========  ====================  ================  =================  ==============
+Corner   Mode       Loop gain above       Deviation,        Gain error (%)     Systematic
+                    80 dB (V)             0.2 to 1.4 V                         offset (mV)
+                                          (mV)
+=======  =========  ====================  ================  =================  ==============
+tt       fast       0.15 to 1.60          0.016             0.012              0.14 to 0.30
+tt       low power  0.15 to 1.65          0.119             0.021              0.46 to 0.84
+ss_cold  fast       0.15 to 1.45          0.004             0.003              0.04 to 0.07
+ss_cold  low power  0.10 to 1.50          0.036             0.016              0.21 to 0.36
+ff_hot   fast       0.50 to 1.50          0.815             0.052              0.58 to 1.88
+ff_hot   low power  0.45 to 1.70          0.442             0.050              1.22 to 2.11
+=======  =========  ====================  ================  =================  ==============
+
+The plan asks for a loop gain above 80 dB over 0.2 to 1.4 V at every corner. At ff_hot it is missed below 0.5 V, where it falls to 67 dB in fast mode and 74 dB in low-power mode at 0.2 V, and the systematic offset rises to 1.9 and 2.1 mV there. The gain error still holds 0.1% at ff_hot, by the model (0.052%) and by the gain bench (0.045%). Toward either rail the loop gain falls below 60 dB within 0.1 V of vss and 0.15 V of vdd.
+
+Noise spectrum
+~~~~~~~~~~~~~~
+
+Input-referred density of the follower in fast mode at 0.9 V, with a noiseless source resistor. The flicker corner lies near 100 kHz.
+
+Densities are in nV/rtHz and the integrals in uV rms.
+
+=======  ======  ======  ======  ======  ======  ========  ============  =============
+Corner   1 Hz    100 Hz  10 kHz  1 MHz   10 MHz  1-150 Hz  10 Hz-1 MHz   1 Hz-10 MHz
+=======  ======  ======  ======  ======  ======  ========  ============  =============
+tt       3681    502     77.3    39.8    87.6    9.82      43.0          202
+ss_cold  3617    493     76.0    41.0    95.3    9.64      43.3          220
+ff_hot   3511    475     73.1    37.1    80.6    9.32      40.6          181
+=======  ======  ======  ======  ======  ======  ========  ============  =============
+
+At ss_cold the density at 0.3 V is 87.5 nV/rtHz at 10 kHz, as the noise bench gives for noise_10k. The rise above 1 MHz is the loop's peaking near its unity-gain frequency.
+
+Charge injection
+~~~~~~~~~~~~~~~~
+
+Four channels held at 0.3, 0.7, 1.0 and 1.3 V, and every one of the 12 changes between them. The released step is what the opened switch leaves on vin, and the pad's peak follows through the buffer's bandwidth.
+
+=======  ===========================  ======================  =================================
+Corner   Released step (mV)           Largest pad peak (mV)   Longest time to 10 uV (ns)
+=======  ===========================  ======================  =================================
+tt       -0.95 to 0.36                0.247 (1.0 to 1.3 V)    96
+ss_cold  -0.55 to 1.00                0.250 (0.7 to 1.3 V)    140
+ff_hot   -2.27 to 0.00                0.484 (0.7 to 1.3 V)    89
+=======  ===========================  ======================  =================================
+
+The pad's error from the released charge is half a millivolt at most and is gone within 0.14 us, well inside the settling time of any channel change.

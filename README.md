@@ -44,7 +44,7 @@ The extracted column comes from `signoff run signoff/tap.toml` on the committed 
 | flow_slack_fast | at least 0 ns | - | 0.619 | ff_100C_1v95 Liberty | - | met |
 | flow_violations | 0 | - | 0 | routed decoder | - | met |
 
-The model rows compare the Python model, whose parameters come from block runs on the extracted core at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in doc/model.rst. The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the datasheet, doc/datasheet.rst.
+The model rows compare the Python model, whose parameters come from block runs on the extracted core at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in [doc/model.rst](doc/model.rst). The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the [datasheet](doc/datasheet.rst).
 
 offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 30 of 120 samples, because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
 
