@@ -135,7 +135,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - W6
      - Dropping one of the four 1.5 pF fast-mode Cc units raises the slew rate and the unity-gain bandwidth, so settling gets faster and settle_fast cannot catch it. A fault reruns only its own row, so the model never ran under it either.
      - serious
-     - The Cc fault aims at phase_margin, and the model prints its own t_settle_us and pm_deg. The project row model_phase_margin (at least 55 degrees) holds the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF, and a second fault entry with the same patch aims at it. With the nulling resistor at twice 1/gm2 the dropped unit leaves 67.9 degrees on the extracted core and 65.3 in the model at ff_hot, so neither entry can fail and both stand as listed misses. A strap across the fast-mode nulling resistor (nulling_short) is caught by both rows.
+     - The Cc fault aims at phase_margin, and the model prints its own t_settle_us and pm_deg. The project row model_phase_margin (at least 55 degrees) holds the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF, and a second fault entry with the same patch aims at it. With the nulling resistor at twice 1/gm2 the dropped unit leaves 67.9 degrees on the extracted core and 65.3 in the model at ff_hot, so neither entry can fail and both stand as listed misses. A strap across the fast-mode nulling resistor (nulling_short) is caught by phase_margin_low_supply and by model_phase_margin.
      - faults cc_slip and cc_slip_model (listed misses), nulling_short and nulling_short_model
    * - W7
      - A command bench whose decks include cir/tap_top.spice ahead of $SIGNOFF_NETLIST keeps the schematic tap_core, because ngspice keeps the first definition of a subcircuit, so the model would be compared with the schematic.

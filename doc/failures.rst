@@ -96,6 +96,6 @@ Decoder bench and flow
 
 **A nulling resistor fitted below zero.** Under the fault nulling_short the compensation branch has no resistance, and its fit at the crossover gave a few ohms of either sign. A negative resistance made the settling equations unstable, and the model bench stopped at ss_cold with a numpy error, which counts as no catch. The fit now keeps at least 1 ohm, and a test settles a step with it.
 
-**The model bench's time.** Run one deck after another, the model bench took about five minutes a corner, and the two fault entries that rerun it set CI at 34 minutes. Its six decks now run three at a time, each ngspice run on one thread in its own folder, the stage runs take seven levels rather than ten, and the charge run is 35 ns long. A run takes about two minutes.
+**The model bench's time.** Run one deck after another, the model bench took about five minutes a corner, and the two fault entries that rerun it set CI at 34 minutes. Its six decks now run three at a time, each ngspice run on one thread in its own folder, the stage runs take seven levels rather than ten, and the charge run is 35 ns long. A run takes about two minutes. signoff runs a fault's corners and loads two at a time, so the twelve loop runs of a fault on phase_margin take six rounds, and two such faults set the end of CI. nulling_short now aims at phase_margin_low_supply, which runs four times at ff_hot.
 
 **A noise band below the spectrum.** The noise record integrated over 0.5 to 150 Hz, below the follower run's first point at 1 Hz, and stopped. The band is 1 to 150 Hz.

@@ -77,10 +77,10 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | decoder_slip | the sel0 terms of on1 and on2 swapped in rtl/tap_control.sv | logic_bench |
 | cc_slip | one of the four fast-mode Cc units left out, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin (listed miss, see below) |
 | cc_slip_model | the same patch | model_phase_margin (listed miss) |
-| nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin |
+| nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin_low_supply |
 | nulling_short_model | the same patch | model_phase_margin |
 
-With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows both rows failing on a compensation slip.
+With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows a phase-margin row and the model's row failing on a compensation slip. It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would.
 
 ## Pins
 
