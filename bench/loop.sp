@@ -1,4 +1,4 @@
-kansa-tap loop gain at out over vinn, 25 mV input steps from 0.2 to 1.4 V
+kansa-tap loop gain at out over vinn, 34 input levels from 0.2 to 1.4 V
 .include cir/tap_control.spice
 .include cir/tap_mux.spice
 .include cir/tap_core.spice
@@ -41,9 +41,12 @@ vinject inject 0 dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 100 mV steps below the handover, 25 mV steps from 0.7 V up through it at every corner
+let levels = vector(34)
+compose levels values 0.2 0.3 0.4 0.5 0.6 0.7 0.725 0.75 0.775 0.8 0.825 0.85 0.875 0.9 0.925 0.95 0.975 1 1.025 1.05 1.075 1.1 1.125 1.15 1.175 1.2 1.225 1.25 1.275 1.3 1.325 1.35 1.375 1.4
 let index = 0
-let level = 0.2
-while index < 49
+while index < 34
+  let level = levels[index]
   alter vsrc dc = level
   save out vinn
   ac dec 20 10 1g
@@ -57,7 +60,6 @@ while index < 49
   end
   wrdata $name tdb tph
   let index = index + 1
-  let level = level + 0.025
   destroy all
 end
 .endc

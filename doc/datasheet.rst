@@ -186,7 +186,7 @@ Stability
    worst    –          67.8 (ff_hot, low power, 30 pF)      – 
    =======  =========  ===================================  =====
 
-The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 49 input levels in 25 mV steps.
+The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V. The core's own loop bench takes 49 levels in 25 mV steps.
 
 Supply, leakage and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

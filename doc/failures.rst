@@ -99,3 +99,5 @@ Decoder bench and flow
 **The model bench's time.** Run one deck after another, the model bench took about five minutes a corner, and the two fault entries that rerun it set CI at 34 minutes. Its six decks now run three at a time, each ngspice run on one thread in its own folder, the stage runs take seven levels rather than ten, and the charge run is 35 ns long. A run takes about two minutes. signoff runs a fault's corners and loads two at a time, so the twelve loop runs of a fault on phase_margin take six rounds, and two such faults set the end of CI. nulling_short now aims at phase_margin_low_supply, which runs four times at ff_hot.
 
 **A noise band below the spectrum.** The noise record integrated over 0.5 to 150 Hz, below the follower run's first point at 1 Hz, and stopped. The band is 1 to 150 Hz.
+
+**CI over its half hour.** With the model and the new faults CI took 30.4 minutes on 8 cores. The cc_slip fault reruns phase_margin, twelve loop runs of 49 operating points each, in six rounds of two. The loop bench now takes 100 mV steps below 0.7 V, where the unity-gain bandwidth changes smoothly, and keeps 25 mV steps from 0.7 V up through the handover at every corner, 34 levels in all.

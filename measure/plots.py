@@ -22,7 +22,8 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 
 # steps and input levels of bench/settle.sp and bench/loop.sp
 SETTLE_STEPS = 8
-LOOP_LEVELS = 0.2 + 0.025 * np.arange(49)
+# the levels of bench/loop.sp
+LOOP_LEVELS = np.array([0.2, 0.3, 0.4, 0.5, 0.6, 0.7] + [0.725 + 0.025 * k for k in range(28)])
 BODE_LEVEL = 0.9
 
 NOISE_LEVELS = (0.3, 0.9, 1.3)
@@ -79,9 +80,10 @@ def ugb_curve(path):
 
 
 def loop_gain(path, level):
-    index = int(round((level - LOOP_LEVELS[0]) / (LOOP_LEVELS[1] - LOOP_LEVELS[0])))
-    if not 0 <= index < len(LOOP_LEVELS) or not np.isclose(LOOP_LEVELS[index], level):
+    matches = np.flatnonzero(np.isclose(LOOP_LEVELS, level))
+    if not matches.size:
         raise MeasureError(f"{level} V is not an input level of the loop bench")
+    index = int(matches[0])
     file = loop_paths(path)[index]
     wave = read(file, ["frequency", "tdb", "tph"])
     ugb, phase = unity_gain(file, wave)

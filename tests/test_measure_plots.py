@@ -33,8 +33,9 @@ def level_ugb(level):
 
 def save_loops(folder, count=len(LOOP_LEVELS)):
     folder.mkdir(parents=True)
+    levels = list(LOOP_LEVELS) + [1.425, 1.45]
     for index in range(count):
-        write(folder / f"loop_{index:02d}.dat", one_pole(level_ugb(0.2 + 0.025 * index)))
+        write(folder / f"loop_{index:02d}.dat", one_pole(level_ugb(levels[index])))
 
 
 def save_settle(folder, levels=SETTLE_LEVELS):
@@ -111,19 +112,20 @@ def test_ugb_curve(tmp_path):
     save_loops(tmp_path / "loop")
     levels, ugbs = ugb_curve(tmp_path / "loop")
     assert levels[0] == pytest.approx(0.2) and levels[-1] == pytest.approx(1.4)
-    assert len(levels) == 49
+    assert len(levels) == 34
+    assert np.all(np.diff(levels[5:]) == pytest.approx(0.025))
     assert ugbs == pytest.approx([level_ugb(level) for level in levels], rel=2e-3)
 
 
 def test_ugb_curve_short_sweep(tmp_path):
-    save_loops(tmp_path / "loop", count=48)
-    with pytest.raises(MeasureError, match="at least 49"):
+    save_loops(tmp_path / "loop", count=33)
+    with pytest.raises(MeasureError, match="at least 34"):
         ugb_curve(tmp_path / "loop")
 
 
 def test_ugb_curve_long_sweep(tmp_path):
-    save_loops(tmp_path / "loop", count=50)
-    with pytest.raises(MeasureError, match="50 loop files"):
+    save_loops(tmp_path / "loop", count=35)
+    with pytest.raises(MeasureError, match="35 loop files"):
         ugb_curve(tmp_path / "loop")
 
 
@@ -144,7 +146,7 @@ def test_loop_gain_off_grid(tmp_path):
 def test_loop_gain_wrong_sign(tmp_path):
     save_loops(tmp_path / "loop")
     wave = one_pole(level_ugb(0.9))
-    write(tmp_path / "loop" / "loop_28.dat", {**wave, "tph": wave["tph"] + 180})
+    write(tmp_path / "loop" / "loop_13.dat", {**wave, "tph": wave["tph"] + 180})
     with pytest.raises(MeasureError, match="wrong sign"):
         loop_gain(tmp_path / "loop", 0.9)
 

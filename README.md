@@ -118,7 +118,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 |---|---|---|
 | settle | steps 0.3 to 1.3 V, 1.3 to 0.3 V and steps ending at 0.7, 1.0 and 1.3 V from either side, 3 us windows in fast mode and 30 us in low-power mode | t_settle_us, worst step, from the start of the source's edge to the pad's last entry into 0.1% of the step around its settled value |
 | gain | the selected node ramped from 0.15 to 1.45 V at 0.1 V/ms, slow enough to stand for a dc sweep | error_pct = 100 abs(slope - 1) of the least-squares line of pad against source over 0.2 to 1.4 V |
-| loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 49 input levels in 25 mV steps from 0.2 to 1.4 V | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz |
+| loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 34 input levels from 0.2 to 1.4 V, 100 mV steps up to 0.7 V and 25 mV steps through the handover above it | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz |
 | offset | one operating point at vin | vos_mv, pad minus source |
 | supply | transient with idle windows at 0.3, 0.9 and 1.3 V | idd_ua, the largest mean over the second half of a window |
 | leak | pd high, each node at 0.2 or 1.4 V in all 16 patterns, one operating point each | ileak_na, the largest magnitude of any node's current |
