@@ -79,7 +79,7 @@ noise at 10 kHz and 0.9 V (nV/rtHz)     77.3        76.0        73.1
 noise, 10 Hz to 1 MHz (uV rms)          43.0        43.3        40.6
 ======================================  ==========  ==========  ==========
 
-The least phase margin of the model falls in low-power mode at 30 pF at every corner, as the loop bench's does, at 1.4 V at tt, 0.2 V at ss_cold and 0.3 V at ff_hot (the loop bench's at 0.2, 0.2 and 0.25 V). The model reads up to 2 degrees low in low-power mode. At tt, level by level, the model's unity-gain frequency lies within 1.5% and its phase margin within 0.4 degrees of the loop bench in fast mode. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher at ff_hot.
+The least phase margin of the model falls in low-power mode at 30 pF at every corner, as the loop bench's does, at 1.4 V at tt, 0.2 V at ss_cold and 0.3 V at ff_hot (the loop bench's at its low end, 0.2 to 0.3 V, at every corner). The model reads up to 2 degrees low in low-power mode. At tt, level by level, the model's unity-gain frequency lies within 1.5% and its phase margin within 0.4 degrees of the loop bench in fast mode. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher at ff_hot.
 
 Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 45.3 degrees at ff_hot and 54.9 at ss_cold, and the transistors' on the extracted core to 41.2 degrees at ff_hot and 1.62 V (phase_margin_low_supply) and 45.5 degrees at ff_hot (phase_margin). With one fast-mode Cc unit left out (cc_slip) it moves only from 65.7 to 65.3 degrees at ff_hot, and the transistors' least margin there from 67.7 to 67.9 degrees, so neither row can catch that slip.
 
