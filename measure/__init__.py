@@ -29,17 +29,22 @@ def format_figure(value):
     return f"{value:.9g}"
 
 
-def run(bench, figures, argv=None):
-    folder = data_folder(argv)
+def report(label, compute, errors=(MeasureError,)):
+    """prints compute()'s figures as name = value, or the reason on stderr with exit status 1"""
     try:
-        results = figures(folder)
+        results = compute()
         for name, value in results.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"{bench}: {error}", file=sys.stderr)
+    except (MeasureError, *errors) as error:
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
 
     for name, value in results.items():
         print(f"{name} = {format_figure(value)}")
     return 0
+
+
+def run(bench, figures, argv=None):
+    folder = data_folder(argv)
+    return report(bench, lambda: figures(folder))

@@ -7,14 +7,19 @@ from measure import MeasureError, warn
 SCALES = ("time", "frequency", "v-sweep")
 
 
-def parse(path):
+def read_text(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: unreadable ({error})")
+
+
+def parse(path):
+    path = Path(path)
+    text = read_text(path)
 
     # blank lines carry nothing, so they are skipped rather than refused
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]

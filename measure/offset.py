@@ -4,18 +4,14 @@ import re
 import numpy as np
 
 from measure import MeasureError
+from measure.data import read_text
 
 LINE = re.compile(r"^vos_mv = (.*)$", re.M)
 SAMPLE = re.compile(r"_sample_(\d+)$")
 
 
 def read_offset(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})")
+    text = read_text(path)
 
     found = LINE.findall(text)
     if len(found) != 1:

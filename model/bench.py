@@ -8,7 +8,7 @@ import numpy as np
 from measure import MeasureError
 from measure import settle as settle_measure
 from measure.data import write
-from model import ModelError, blocks, charge_injection, decks, gain_error, loop, noise, settling
+from model import ModelError, report, blocks, charge_injection, decks, gain_error, loop, noise, settling
 from model.netlist import cells
 from model.spice import printed, run
 
@@ -120,18 +120,10 @@ def figures(folder, header, netlist):
 
 
 def main():
-    try:
+    def compute():
         header, netlist, folder = environment()
-        results = figures(folder, header, netlist)
-        for name, value in results.items():
-            if not np.isfinite(value):
-                raise ModelError(f"{name} came out as {value}")
-    except ModelError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+        return figures(folder, header, netlist)
+    return report("model", compute)
 
 
 if __name__ == "__main__":

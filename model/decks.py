@@ -70,6 +70,16 @@ end
 """
 
 
+def complex_columns(stem, columns):
+    """let lines for the real and imaginary part of each (name, expression), and their wrdata"""
+    lines = []
+    for name, expression in columns:
+        lines += [f"  let {name}_re = real({expression})", f"  let {name}_im = imag({expression})"]
+    names = " ".join(f"{name}_{part}" for name, _ in columns for part in ("re", "im"))
+    lines.append(f"  wrdata {stem}_{{$tag}}.dat {names}")
+    return "\n".join(lines)
+
+
 def stage(header, netlist, fast, levels=None):
     """small-signal runs with the loop open at vinn for ac and closed for dc
 
@@ -78,33 +88,23 @@ def stage(header, netlist, fast, levels=None):
     m2: drive driven, out held: the output stage's gm and the compensation branch
     m3: out driven, drive held: the output node and the pad branch
     """
-    body = """  op
-  wrdata op_{$tag}.dat v(vin) v(out) v(xcore.drive)
-  alter vinj ac = 1
-  ac dec 10 1k 1g
-  let gm_re = real(i(vsd))
-  let gm_im = imag(i(vsd))
-  wrdata m1_{$tag}.dat gm_re gm_im
-  alter vinj ac = 0
-  alter vsd ac = 1
-  ac dec 10 1k 1g
-  let ydd_re = real(-i(vsd))
-  let ydd_im = imag(-i(vsd))
-  let yod_re = real(i(vso))
-  let yod_im = imag(i(vso))
-  wrdata m2_{$tag}.dat ydd_re ydd_im yod_re yod_im
-  alter vsd ac = 0
-  alter vso ac = 1
-  ac dec 10 1k 1g
-  let yoo_re = real(-i(vso))
-  let yoo_im = imag(-i(vso))
-  let yc_re = real(i(vsd))
-  let yc_im = imag(i(vsd))
-  let ypad_re = real(i(vpadm))
-  let ypad_im = imag(i(vpadm))
-  wrdata m3_{$tag}.dat yoo_re yoo_im yc_re yc_im ypad_re ypad_im
-  alter vso ac = 0
-  destroy all"""
+    body = "\n".join([
+        "  op",
+        "  wrdata op_{$tag}.dat v(vin) v(out) v(xcore.drive)",
+        "  alter vinj ac = 1",
+        "  ac dec 10 1k 1g",
+        complex_columns("m1", [("gm", "i(vsd)")]),
+        "  alter vinj ac = 0",
+        "  alter vsd ac = 1",
+        "  ac dec 10 1k 1g",
+        complex_columns("m2", [("ydd", "-i(vsd)"), ("yod", "i(vso)")]),
+        "  alter vsd ac = 0",
+        "  alter vso ac = 1",
+        "  ac dec 10 1k 1g",
+        complex_columns("m3", [("yoo", "-i(vso)"), ("yc", "i(vsd)"), ("ypad", "i(vpadm)")]),
+        "  alter vso ac = 0",
+        "  destroy all",
+    ])
     return top("stage runs", header, netlist, fast, loop="open") + f"""
 vsrc src 0 dc 0.9
 rsrc src in0 10k

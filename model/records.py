@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ModelError, blocks, charge_injection, decks, gain_error, noise, offset
+from model import ModelError, report, blocks, charge_injection, decks, gain_error, noise, offset
 from model.bench import GAP, environment
 from model.netlist import cells
 from model.spice import printed, run
@@ -133,19 +133,16 @@ RECORDS = {"offset": offset_record, "linearity": linearity_record, "noise": nois
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
+
+    def compute():
         if not argv or any(name not in RECORDS for name in argv):
             raise ModelError(f"name one or more of {', '.join(RECORDS)}")
         header, netlist, folder = environment()
         results = {}
         for name in argv:
             results.update(RECORDS[name](folder, header, netlist))
-    except ModelError as error:
-        print(f"model records: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.9g}")
-    return 0
+        return results
+    return report("model records", compute)
 
 
 if __name__ == "__main__":

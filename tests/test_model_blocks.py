@@ -40,3 +40,16 @@ def test_printed_values_must_all_be_there_and_numbers():
         printed(log, ["rise_00", "sink_00"])
     with pytest.raises(ModelError, match="printed as"):
         printed("rise_00 = nan?\n", ["rise_00"])
+
+
+def test_report_prints_figures_and_refuses_a_broken_one(capsys):
+    from model import ModelError, report
+    assert report("model", lambda: {"pm_deg": 65.5}) == 0
+    assert capsys.readouterr().out == "pm_deg = 65.5\n"
+    assert report("model", lambda: {"pm_deg": float("nan")}) == 1
+    assert "pm_deg came out as nan" in capsys.readouterr().err
+
+    def failing():
+        raise ModelError("no run")
+    assert report("model", failing) == 1
+    assert capsys.readouterr().out == ""
