@@ -103,10 +103,10 @@ Accuracy
    =======  =========  ===========================  =======
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =======
-   tt       –          0.0193 (low power)           0.0234
+   tt       –          0.0193 (low power)           0.0245
    ss_cold  –          0.0161 (low power)           0.0157
-   ff_hot   –          0.0454 (low power)           0.0717
-   worst    0.0424     0.0454 (ff_hot, low power)   0.0717
+   ff_hot   –          0.0454 (low power)           0.0793
+   worst    0.0424     0.0454 (ff_hot, low power)   0.0793
    =======  =========  ===========================  =======
 
 .. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)

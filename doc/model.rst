@@ -12,8 +12,8 @@ Every deck is written by model/decks.py and includes $SIGNOFF_HEADER and $SIGNOF
 Run             What it does                                            Parameters
 ==============  ======================================================  ===============================================
 stage           loop opened at vinn as in the loop bench, with large    gm1 and the folding nodes' pole, g1 and c1 at
-                capacitors that hold drive or out at ac ground, at ten  drive, Cc and Rz, gm2, g2 and c2 at out, the pad
-                input levels from 0.2 to 1.4 V in each mode             branch (Rs and the load behind it), the
+                capacitors that hold drive or out at ac ground, at      drive, Cc and Rz, gm2, g2 and c2 at out, the pad
+                seven input levels from 0.2 to 1.4 V in each mode       branch (Rs and the load behind it), the
                                                                         operating point
 slew            drive and out held at their balanced levels, input      rise and fall currents of the first stage, the
                 0.3 V above and below out, then drive at vdd            output stage's sink current
@@ -38,7 +38,7 @@ Loop gain (model/loop.py). With vinp at ac ground and a unit signal at vinn, the
    out:    (g2 + s c2) vo + s Cc (vo - vz) + (vo - vp)/Rs + gm2 vd = 0
    pad:    (vp - vo)/Rs + s Cpad vp                 = 0
 
-and the loop gain is -vo/vinn. pm_deg is the least phase margin over the ten levels, both modes and 10 and 30 pF (Cpad from the runs at 10 pF plus 20 pF).
+and the loop gain is -vo/vinn. pm_deg is the least phase margin over the seven levels, both modes and 10 and 30 pF (Cpad from the runs at 10 pF plus 20 pF).
 
 Settling (model/settling.py). The state is vin, drive, the voltage across Cc, out, pad and the first stage's current i1:
 
@@ -74,7 +74,7 @@ settling time, transistors (us)         0.408       0.607       0.345
 settle_error_pct (at most 15)           5.74        2.79        2.83
 pm_deg, model (at least 55)             70.1        77.2        65.7
 least phase margin, loop bench (deg)    71.9        77.8        67.7
-gain error, model (%)                   0.0234      0.0157      0.0717
+gain error, model (%)                   0.0245      0.0157      0.0793
 noise at 10 kHz and 0.9 V (nV/rtHz)     77.3        76.0        73.1
 noise, 10 Hz to 1 MHz (uV rms)          43.0        43.3        40.6
 ======================================  ==========  ==========  ==========
