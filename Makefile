@@ -31,11 +31,14 @@ build: setup tables cir/tap_control.spice layout
 # what the benches simulate, without regenerating the tables
 netlists: setup cir/tap_control.spice layout
 
-layout: build/gds/tap_core.gds
+# drawn cells, each written by its own script
+DRAWN := $(foreach cell,tap_core tap_mux tap_pad tap_analog,$(if $(wildcard layout/$(cell).py),$(cell)))
 
-build/gds/tap_core.gds: $(LAYOUT) | setup
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.py $(LAYOUT) | setup
 	mkdir -p build/gds
-	$(PYTHON) layout/tap_core.py $@
+	$(PYTHON) layout/$*.py $@
 
 # the committed picture of the drawn core; klayout's python module lives in $(PYTHON_EXE)
 layout-png: build/gds/tap_core.gds
