@@ -1,8 +1,6 @@
 kansa-tap loop gain at out over vinn, 34 input levels from 0.2 to 1.4 V
 .include cir/tap_control.spice
-.include cir/tap_mux.spice
-.include cir/tap_core.spice
-.include cir/tap_pad.spice
+.include cir/tap_analog.spice
 .include bench/fixture/pins.spice
 .param fast=1 cload=10p vin=0.9
 
@@ -26,11 +24,7 @@ xcore vin vinn out run boost vdd 0 tap_core
 xpad out pad vdd 0 tap_pad
 cpad pad 0 {cload}
 
-* wire estimates as in tap_top
-cw_vin vin 0 25f
-cw_out out 0 40f
-cw_run run 0 10f
-cw_boost boost 0 10f
+xwires vin out run boost on0 on1 on2 on3 0 tap_analog_wires
 
 * the loop opens at vinn: dc through lbreak, ac from vinject
 lbreak out vinn 1g

@@ -1,3 +1,9 @@
+from pathlib import Path
+
+from model.netlist import wire_loads
+
+MACRO = Path(__file__).resolve().parents[1] / "cir" / "tap_analog.spice"
+
 LEVELS = [0.2, 0.3, 0.7, 1.0, 1.2, 1.3, 1.4]
 SETTLE_LEVELS = [0.3, 0.7, 1.0, 1.3]
 NOISE_LEVELS = [0.3, 0.9, 1.3]
@@ -10,8 +16,12 @@ SOURCE = 10e3
 STEPS = [0.3, 1.3, 0.3, 0.7, 1.0, 1.3, 1.0, 0.7, 0.3]
 
 
+def wires():
+    return "\n".join(f"{name} {net} 0 {value}" for name, net, value in wire_loads(MACRO))
+
+
 def top(title, header, netlist, fast, cload=10e-12, loop="closed", switches="decoder"):
-    """the ip from the listed cells alone: decoder, mux, core and pad with the wire estimates;
+    """the ip from the listed cells alone: decoder, mux, core and pad with the macro's wire loads;
     with switches="pins" the mux's on0 to on3 come from pin drivers instead of the decoder"""
     vinn = "vinn" if loop == "open" else "out"
     on = "on0 on1 on2 on3" if switches == "decoder" else "dec0 dec1 dec2 dec3"
@@ -38,11 +48,8 @@ vpadm out outp 0
 xpad outp pad vdd 0 tap_pad
 cpad pad 0 {{cload}}
 
-* wire estimates of the top level
-cw_vin vin 0 25f
-cw_out out 0 40f
-cw_run run 0 10f
-cw_boost boost 0 10f
+* wiring between the blocks, as in the macro's schematic
+{wires()}
 
 vidle idle 0 0.9
 ridle1 idle in1 10k

@@ -1,0 +1,22 @@
+.subckt tap_analog in0 in1 in2 in3 on0 on1 on2 on3 run boost pad vdd vss
+xmux in0 in1 in2 in3 on0 on1 on2 on3 vin vdd vss tap_mux
+xcore vin out out run boost vdd vss tap_core
+xpad out pad vdd vss tap_pad
+xwires vin out run boost on0 on1 on2 on3 vss tap_analog_wires
+.ends tap_analog
+
+* wiring between the blocks, for runs that simulate the blocks apart
+.subckt tap_analog_wires vin out run boost on0 on1 on2 on3 vss
+cw_vin vin vss 25f
+cw_out out vss 40f
+cw_run run vss 10f
+cw_boost boost vss 10f
+cw_on0 on0 vss 10f
+cw_on1 on1 vss 10f
+cw_on2 on2 vss 10f
+cw_on3 on3 vss 10f
+.ends tap_analog_wires
+
+.include tap_mux.spice
+.include tap_core.spice
+.include tap_pad.spice

@@ -1,0 +1,149 @@
+import argparse
+import sys
+
+import klayout.db as db
+
+# drawn layer, pin layer and text layer of each routing layer, as GDS (layer, datatype)
+METALS = {
+    "li1": ((67, 20), (67, 16), (67, 5)),
+    "met1": ((68, 20), (68, 16), (68, 5)),
+    "met2": ((69, 20), (69, 16), (69, 5)),
+    "met3": ((70, 20), (70, 16), (70, 5)),
+    "met4": ((71, 20), (71, 16), (71, 5)),
+}
+
+
+class LefError(Exception):
+    pass
+
+
+def region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def labels(layout, cell, layer):
+    """text of the top cell alone, as (net, point)"""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.append((shape.text.string, shape.text.trans.disp))
+    return found
+
+
+def rectangles(area):
+    """a Manhattan region cut into rectangles, in database units"""
+    boxes = []
+    for polygon in area.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        box = polygon.bbox()
+        if polygon.area() != box.area():
+            raise LefError(f"a shape near {box} is not Manhattan")
+        boxes.append(box)
+    return sorted(boxes, key=lambda b: (b.bottom, b.left))
+
+
+def abstract(path, name, pins):
+    """pins: net -> (direction, use). Returns the macro's size, its pin rectangles by net and
+    layer, and its obstructions by layer, all in um from the cell's lower left corner."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LefError(f"{path}: unreadable ({error})")
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{path}: no cell {name}")
+    unit = layout.dbu
+    bbox = cell.bbox()
+    if bbox.empty():
+        raise LefError(f"{path}: {name} is empty")
+
+    ports = {net: {} for net in pins}
+    obstructions = {}
+    for metal, (drawn, pin, text) in METALS.items():
+        metal_area = region(layout, cell, drawn)
+        pin_area = db.Region()
+        pin_shapes = region(layout, cell, pin)
+        for net, point in labels(layout, cell, text):
+            if net not in pins:
+                raise LefError(f"{path}: label {net} on {metal} is no port of the macro")
+            touched = [p for p in pin_shapes.each() if p.bbox().contains(point)]
+            if not touched:
+                raise LefError(f"{path}: label {net} on {metal} has no pin shape under it")
+            for polygon in touched:
+                piece = db.Region(polygon)
+                if not (piece - metal_area).is_empty():
+                    raise LefError(f"{path}: pin {net} on {metal} reaches beyond drawn metal")
+                ports[net].setdefault(metal, []).extend(rectangles(piece))
+                pin_area += piece
+        rest = metal_area - pin_area
+        if not rest.is_empty():
+            obstructions[metal] = rectangles(rest)
+
+    missing = [net for net, shapes in ports.items() if not shapes]
+    if missing:
+        raise LefError(f"{path}: no pin drawn for {', '.join(missing)}")
+
+    def um(box):
+        return tuple(round(v * unit, 4) for v in (box.left - bbox.left, box.bottom - bbox.bottom,
+                                                   box.right - bbox.left, box.top - bbox.bottom))
+
+    size = (round(bbox.width() * unit, 4), round(bbox.height() * unit, 4))
+    ports = {net: {metal: [um(b) for b in boxes] for metal, boxes in shapes.items()}
+             for net, shapes in ports.items()}
+    obstructions = {metal: [um(b) for b in boxes] for metal, boxes in obstructions.items()}
+    return size, ports, obstructions
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def rect(box):
+    return "RECT " + " ".join(number(v) for v in box) + " ;"
+
+
+def write(name, size, ports, obstructions, pins):
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {name}", "  CLASS BLOCK ;", f"  FOREIGN {name} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {number(size[0])} BY {number(size[1])} ;"]
+    for net, (direction, use) in pins.items():
+        lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
+        for metal, boxes in ports[net].items():
+            lines.append(f"      LAYER {metal} ;")
+            lines += [f"        {rect(box)}" for box in boxes]
+        lines += ["    END", f"  END {net}"]
+    lines.append("  OBS")
+    for metal, boxes in obstructions.items():
+        lines.append(f"    LAYER {metal} ;")
+        lines += [f"      {rect(box)}" for box in boxes]
+    lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("out")
+    args = parser.parse_args(argv)
+
+    sys.path.insert(0, __file__.rsplit("/", 1)[0])
+    module = __import__(args.cell)
+    try:
+        size, ports, obstructions = abstract(args.gds, args.cell, module.PINS)
+    except LefError as error:
+        print(f"lef: {error}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as handle:
+        handle.write(write(args.cell, size, ports, obstructions, module.PINS))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
