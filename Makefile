@@ -64,9 +64,11 @@ check-generated: build
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# the drawn blocks alone, the assembled macro, then the whole ip
+CONFIGS := $(DRAWN) tap
+
 signoff: build
-	$(SIGNOFF) run signoff/tap_core.toml
-	$(SIGNOFF) run $(CONFIG)
+	for name in $(CONFIGS); do $(SIGNOFF) run signoff/$$name.toml || exit 1; done
 
 pending:
 	@echo "signoff/pending:"
@@ -126,9 +128,8 @@ mux-bbm: netlists
 # every configuration, every row's value at each corner, then the open items, whatever the verdicts
 test: check-generated pytest
 	status=0; \
-	$(SIGNOFF) run signoff/tap_core.toml || status=$$?; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
-	for name in tap_core tap; do \
+	for name in $(CONFIGS); do $(SIGNOFF) run signoff/$$name.toml || status=$$?; done; \
+	for name in $(CONFIGS); do \
 		echo "values of every row, build/signoff/$$name/spec/values.csv:"; \
 		cat build/signoff/$$name/spec/values.csv || status=1; \
 	done; \
