@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tap_bias  # noqa: E402
 import tap_input_stage  # noqa: E402
 import tap_output_stage  # noqa: E402
-from devices import box, label, snap, via1, via2  # noqa: E402
+from devices import Block, box, snap, via1, via2  # noqa: E402
 
 # gaps between the bands, holding the met2 tracks between blocks
 CHANNEL = 8.0
@@ -59,6 +59,7 @@ def draw(lib):
     stage = tap_input_stage.draw(lib)
     output = tap_output_stage.draw(lib)
     core = lib.new_cell("tap_core")
+    result = Block(core)
 
     # three bands, output at the bottom
     def size(block):
@@ -98,26 +99,24 @@ def draw(lib):
     box(core, "met3", VSS_SPINE[0], 0, VSS_SPINE[1], top)
 
     # core ports
-    label(core, "vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)
-    label(core, "vss", "met3", VSS_SPINE[0], 0, VSS_SPINE[1], 2.0)
+    result.pin("vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)
+    result.pin("vss", "met3", VSS_SPINE[0], 0, VSS_SPINE[1], 2.0)
     x, y = at(stage, stage_origin, "vinp")
     horizontal(core, y, EDGE_LEFT, x)
-    label(core, "vinp", "met2", EDGE_LEFT, y - WIRE / 2, EDGE_LEFT + 0.5, y + WIRE / 2)
+    result.pin("vinp", "met2", EDGE_LEFT, y - WIRE / 2, EDGE_LEFT + 0.5, y + WIRE / 2)
     x, y = at(stage, stage_origin, "vinn")
     right = size(bias)[0] + 2.0
     horizontal(core, y, x, right)
-    label(core, "vinn", "met2", right - 0.5, y - WIRE / 2, right, y + WIRE / 2)
+    result.pin("vinn", "met2", right - 0.5, y - WIRE / 2, right, y + WIRE / 2)
     x, y = at(output, output_origin, "out")
     box(core, "met2", x - WIRE / 2, -2.0, x + WIRE / 2, y)
-    label(core, "out", "met2", x - WIRE / 2, -2.0, x + WIRE / 2, -1.5)
+    result.pin("out", "met2", x - WIRE / 2, -2.0, x + WIRE / 2, -1.5)
     for net in ("run", "boost"):
         x, y = at(bias, bias_origin, net)
-        label(core, net, "met2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        result.pin(net, "met2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
-    return core
+    return result
 
 
 if __name__ == "__main__":
-    library = gdstk.Library()
-    draw(library)
-    library.write_gds(sys.argv[1])
+    draw(gdstk.Library()).write_alone(sys.argv[1])
