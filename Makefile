@@ -8,7 +8,7 @@ GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
 .PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
-	noise-parts loop-mismatch handover-step model-records mux-bbm layout-png datasheet-plots logic flow test pending clean
+	noise-parts loop-mismatch handover-step model-records mux-bbm wire-loads layout-png datasheet-plots logic flow test pending clean
 
 all: build
 
@@ -34,15 +34,29 @@ netlists: setup cir/tap_control.spice layout
 # drawn cells, each written by its own script
 DRAWN := $(foreach cell,tap_core tap_mux tap_pad tap_analog,$(if $(wildcard layout/$(cell).py),$(cell)))
 
-layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds)
+layout: $(foreach cell,$(DRAWN),build/gds/$(cell).gds) build/lef/tap_analog.lef build/lvs/tap_analog.spice
 
 build/gds/%.gds: layout/%.py $(LAYOUT) | setup
 	mkdir -p build/gds
 	$(PYTHON) layout/$*.py $@
 
-# the committed picture of the drawn core; klayout's python module lives in $(PYTHON_EXE)
-layout-png: build/gds/tap_core.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/layout/tap_core.png
+# the macro's abstract, and the netlist that its layout is compared with
+build/lef/tap_analog.lef: build/gds/tap_analog.gds layout/lef.py
+	mkdir -p build/lef
+	$(PYTHON) layout/lef.py $< tap_analog $@
+
+build/lvs/tap_analog.spice: cir/tap_analog.spice layout/lvs_schematic.py
+	$(PYTHON) layout/lvs_schematic.py $< $@
+
+# the wiring between the blocks, from the macro's extraction less each block's own (cir/tap_analog.spice)
+wire-loads: layout
+	for cell in tap_mux tap_core tap_pad tap_analog; do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m measure.wires
+
+# the committed pictures of the drawn core and macro; klayout's python module lives in $(PYTHON_EXE)
+layout-png: build/gds/tap_core.gds build/gds/tap_analog.gds
+	$(PYTHON_EXE) layout/plot.py build/gds/tap_core.gds doc/layout/tap_core.png
+	$(PYTHON_EXE) layout/plot.py build/gds/tap_analog.gds doc/layout/tap_analog.png
 
 # the datasheet's figures, from the spec folder of a finished run of signoff/tap.toml
 SPEC ?= build/signoff/tap/spec

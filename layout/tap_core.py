@@ -98,6 +98,10 @@ def draw(lib):
     box(core, "met3", VDD_SPINE[0], 0, VDD_SPINE[1], top)
     box(core, "met3", VSS_SPINE[0], 0, VSS_SPINE[1], top)
 
+    # run and boost tracks, which the macro carries on to its top edge
+    result.tracks = {"run": snap(stage_origin[1] + size(stage)[1] + 1.5 + tracks.index("run") * TRACK_PITCH),
+                     "boost": snap(lower + 1.5 + 2 * TRACK_PITCH)}
+
     # core ports
     result.pin("vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)
     result.pin("vss", "met3", VSS_SPINE[0], 0, VSS_SPINE[1], 2.0)
