@@ -8,7 +8,7 @@ GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
 .PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
-	noise-parts loop-mismatch handover-step model-records mux-bbm layout-png datasheet-plots logic flow test pending clean
+	noise-parts loop-mismatch handover-step model-records mux-bbm mux-leak-mismatch layout-png datasheet-plots logic flow test pending clean
 
 all: build
 
@@ -122,6 +122,10 @@ model-records: netlists
 mux-bbm: netlists
 	$(SIGNOFF) sim records/records.toml mux_bbm --corner ss_cold
 	$(SIGNOFF) sim records/records.toml mux_bbm --corner ff_hot
+
+# powered-down mux leakage under mismatch at the low supply end
+mux-leak-mismatch: netlists
+	$(SIGNOFF) sim records/records.toml leak --corner ff_hot --at vdd=1.62 --samples 30
 
 # every configuration, every row's value at each corner, then the open items, whatever the verdicts
 test: check-generated pytest
