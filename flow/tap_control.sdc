@@ -3,7 +3,8 @@ current_design tap_control
 # break-before-make budget. a pin change must reach on0 to on3 before the mux can close the
 # new channel, so the decoder gets the mux's least turn-on delay (on_x to ngate_x at 50%).
 # the mux_bbm bench gave 0.893 ns at ff_hot and 1.726 ns at ss_cold, and the lesser one is
-# held at both liberty corners
+# held at both liberty corners. the mux with its longer pmos switches now turns on after
+# 0.943 ns at ff_hot, so the budget below is the tighter, earlier figure
 set budget 0.893
 
 # virtual clock, the pins change on its edge and the outputs are due one period later
