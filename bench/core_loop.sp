@@ -31,7 +31,8 @@ let level = 0.2
 while index < 49
   alter vsrc dc = level
   save out vinn
-  ac dec 20 10 1g
+  * the sweep starts below the dominant pole, where the loop gain is read
+  ac dec 20 0.1 1g
   let loop = -v(out)/v(vinn)
   let tdb = db(loop)
   let tph = 180/pi*cph(loop)

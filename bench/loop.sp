@@ -49,7 +49,8 @@ while index < 34
   let level = levels[index]
   alter vsrc dc = level
   save out vinn
-  ac dec 20 10 1g
+  * the sweep starts below the dominant pole, where the loop gain is read
+  ac dec 20 0.1 1g
   let loop = -v(out)/v(vinn)
   let tdb = db(loop)
   let tph = 180/pi*cph(loop)

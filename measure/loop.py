@@ -16,6 +16,20 @@ def normalised_phase(path, phase):
     return phase - offset
 
 
+# phase lag allowed at the sweep's lowest frequency, where a lone pole at 5.7 times that frequency
+# leaves the reading 0.13 dB under the dc gain
+LOW_LAG_DEG = 10.0
+
+
+def low_gain(path, wave):
+    """loop gain at the sweep's lowest frequency, which must lie well below the dominant pole"""
+    lag = -normalised_phase(path, wave["tph"])[0]
+    if lag > LOW_LAG_DEG:
+        raise MeasureError(f"{path}: phase lags {lag:.3g} deg at {wave['frequency'][0]:.3g} Hz, "
+                           "so the sweep starts above the dominant pole")
+    return wave["tdb"][0]
+
+
 def unity_gain(path, wave):
     """unity-gain frequency and phase there, both interpolated in log frequency"""
     frequency, gain = wave["frequency"], wave["tdb"]
@@ -33,17 +47,20 @@ def unity_gain(path, wave):
 
 
 def figures(folder):
-    ugbs, margins = [], []
+    ugbs, margins, gains = [], [], []
     for path in numbered(folder, "loop", least=2):
-        ugb, phase = unity_gain(path, read(path, ["frequency", "tdb", "tph"]))
+        wave = read(path, ["frequency", "tdb", "tph"])
+        ugb, phase = unity_gain(path, wave)
         ugbs.append(ugb)
         margins.append(180 + phase)
+        gains.append(low_gain(path, wave))
 
     return {
         "ugb_ratio": max(ugbs) / min(ugbs),
         "pm_deg": min(margins),
         "ugb_min_mhz": min(ugbs) / 1e6,
         "ugb_max_mhz": max(ugbs) / 1e6,
+        "gain_db": min(gains),
     }
 
 

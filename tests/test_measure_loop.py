@@ -59,6 +59,7 @@ def test_figures(tmp_path, order):
     assert result["ugb_min_mhz"] == pytest.approx(min(ugbs) / 1e6, rel=2e-3)
     assert result["ugb_max_mhz"] == pytest.approx(max(ugbs) / 1e6, rel=2e-3)
     assert result["ugb_ratio"] == pytest.approx(max(ugbs) / min(ugbs), rel=2e-3)
+    assert result["gain_db"] == pytest.approx(20 * np.log10(min(loop[0] for loop in chosen)), abs=0.01)
 
 
 def test_known_answer(tmp_path):
@@ -68,6 +69,21 @@ def test_known_answer(tmp_path):
     result = figures(tmp_path)
     assert result["pm_deg"] == pytest.approx(margin, abs=0.05)
     assert result["ugb_min_mhz"] == pytest.approx(ugb / 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("gains", [(2e4, 1e4), (1e4, 2e4)])
+def test_least_gain_at_low_frequency(tmp_path, gains):
+    save(tmp_path, [two_pole(gain, 1e3, 40e6) for gain in gains])
+    assert figures(tmp_path)["gain_db"] == pytest.approx(80.0, abs=0.01)
+
+
+def test_gain_is_read_below_the_dominant_pole(tmp_path):
+    # a first pole at 100 Hz lags 5.7 deg at 10 Hz, a pole at 30 Hz lags 18 deg
+    save(tmp_path, [two_pole(1e4, 100, 40e6), two_pole(1e4, 1e3, 40e6)])
+    assert figures(tmp_path)["gain_db"] == pytest.approx(80 - 10 * np.log10(1.01), abs=0.01)
+    save(tmp_path, [two_pole(1e4, 30, 40e6), two_pole(1e4, 1e3, 40e6)])
+    with pytest.raises(MeasureError, match="above the dominant pole"):
+        figures(tmp_path)
 
 
 @pytest.mark.parametrize("turn", [360.0, -360.0, 720.0])
@@ -121,7 +137,7 @@ def test_command_line(tmp_path):
     result = command(tmp_path)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(lines) == ["ugb_ratio", "pm_deg", "ugb_min_mhz", "ugb_max_mhz"]
+    assert list(lines) == ["ugb_ratio", "pm_deg", "ugb_min_mhz", "ugb_max_mhz", "gain_db"]
     assert float(lines["pm_deg"]) == pytest.approx(exact(*LOOPS[1])[1], abs=0.05)
 
 
