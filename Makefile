@@ -8,7 +8,8 @@ GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
 .PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
-	noise-parts loop-mismatch handover-step model-records mux-bbm layout-png datasheet-plots logic flow test pending clean
+	noise-parts loop-mismatch handover-step headroom-op model-records mux-bbm layout-png datasheet-plots logic flow \
+	test pending clean
 
 all: build
 
@@ -112,6 +113,16 @@ loop-mismatch: netlists
 
 handover-step: netlists
 	$(SIGNOFF) sim records/records.toml handover_step --corner ss_cold --samples 30
+
+# recorded outside CI: Vds - Vdsat of each signal-path device, drive and its window, at 0.2, 0.9 and 1.4 V in
+# both modes, and with ff devices at 85 C at the low supply end
+HEADROOM_AT := --at fast=0,1 --at vin=0.2,0.9,1.4
+
+headroom-op: netlists
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim records/records.toml headroom_op --corner $$corner --schematic $(HEADROOM_AT) || exit 1; \
+	done
+	$(SIGNOFF) sim records/records.toml headroom_op --corner ff_hot --schematic --at vdd=1.62 $(HEADROOM_AT)
 
 # the model's records, doc/model.rst
 model-records: netlists

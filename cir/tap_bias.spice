@@ -1,21 +1,23 @@
 .subckt tap_bias vbp vbp_tail vbp_cas vref vbn vbn_cas run boost vdd vss
 
+* ad, as, pd and ps of multi-finger devices follow the kit convention for nf
+
 * control inverters
-xinv_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xinv_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ logic inverter
 xinv_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
-xinvb_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
+xinvb_p boost_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ logic inverter
 xinvb_n boost_b boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter
 
 * beta multiplier
-xbm_n1 vbm_n vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA in weak inversion, long for mirror accuracy
-xbm_n2a vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
-xbm_n2b vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
-xbm_n2c vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
-xbm_n2d vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units of xbm_n1 set the ratio of 4
+xbm_n1 vbm_n vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 0.5 uA in weak inversion, long for mirror accuracy
+xbm_n2a vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ four units of xbm_n1 set the ratio of 4
+xbm_n2b vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ four units of xbm_n1 set the ratio of 4
+xbm_n2c vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ four units of xbm_n1 set the ratio of 4
+xbm_n2d vbm_p vbm_n bm_src vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ four units of xbm_n1 set the ratio of 4
 xbm_r1 bm_src bm_r_1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ half of 95 kOhm, sets 0.5 uA with the ratio of 4
 xbm_r2 bm_r_1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50 $ half of 95 kOhm, sets 0.5 uA with the ratio of 4
-xbm_p1 vbm_p vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, long for output resistance
-xbm_p2 vbm_n vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 mirror, long for output resistance
+xbm_p1 vbm_p vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:1 mirror, long for output resistance
+xbm_p2 vbm_n vbm_p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 1:1 mirror, long for output resistance
 
 * start-up
 * the capacitor holds sg high on a slow supply ramp, and sg is precharged while run is low
@@ -37,35 +39,35 @@ xoff_ncas vbn_cas run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 
 * mode-scaled reference into vbp
 * one unit always, seven more in fast mode
-xref_u1 ref_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xref_u1 ref_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
 xref_s1 vbp run ref_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, few mV drop
-xref_u2 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u3 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u4 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u5 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u6 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u7 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_u8 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xref_s2 vbp boost ref_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths for seven units
-xd_fold vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ one tenth of a folding source
+xref_u2 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u3 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u4 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u5 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u6 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u7 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_u8 ref_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xref_s2 vbp boost ref_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ seven switch widths for seven units
+xd_fold vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ one tenth of a folding source, two of its 6 um fingers
 
 * sink and nmos cascode lines
-xcp_sink vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xd_fold
-xd_sink vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one 28th of the output sink
-xcp_ncas vbn_cas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of xd_fold
-xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of a cascode, same density
-xd_ncas_low ncas_low vbn_cas vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=2 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ triode, mirror drains at 0.1 V low power, 0.23 V fast
+xcp_sink vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of xd_fold
+xd_sink vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one 28th of the output sink, one of its 6 um fingers
+xcp_ncas vbn_cas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ copy of xd_fold
+xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of a cascode, one of its 4 um fingers
+xd_ncas_low ncas_low vbn_cas vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, mirror drains at 0.09 V low power, 0.19 V fast
 
 * tail and pmos cascode lines
-xcn_tail vbp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xd_sink
-xd_tail vbp_tail vbp_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one eighth of the tail, low Vdsat
-xcn_pcas vbp_cas vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of xd_sink
-xd_pcas_high pcas_high vbp_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, folding sources get 0.36 V fast, 0.18 V low power
-xd_pcas vbp_cas vbp_cas pcas_high vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one tenth of a cascode, same density
+xcn_tail vbp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xd_sink
+xd_tail vbp_tail vbp_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one eighth of the tail, two of its 10 um fingers
+xcn_pcas vbp_cas vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xd_sink
+xd_pcas_high pcas_high vbp_cas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, folding sources get 1.5 to 2.1 times their own Vdsat
+xd_pcas vbp_cas vbp_cas pcas_high vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one 16th of a cascode, one of its 10 um fingers
 
 * current-switch reference
 * the drop resistor is cut to one eighth in fast mode, so the 0.15 V holds in both modes
-xd_vref vref_top vref_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ pair current density
+xd_vref vref_top vref_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 $ pair current density
 xvr_r1 vref_top vref_tap vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ one eighth of the drop, 37.5 kOhm
 xvr_r2 vref_tap vr_r_2 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
 xvr_r3 vr_r_2 vr_r_3 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
@@ -74,16 +76,16 @@ xvr_r5 vr_r_4 vr_r_5 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
 xvr_r6 vr_r_5 vr_r_6 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
 xvr_r7 vr_r_6 vr_r_7 vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
 xvr_r8 vr_r_7 vref vss sky130_fd_pr__res_high_po w=0.35 l=39.4 $ same segment
-xvr_short vref boost_b vref_tap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 1 kOhm, small against 37.5 kOhm
-xvr_u1 vr_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
+xvr_short vref boost_b vref_tap vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ about 1 kOhm, small against 37.5 kOhm
+xvr_u1 vr_on vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
 xvr_s1 vref run vr_on vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xvr_u2 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u3 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u4 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u5 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u6 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u7 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_u8 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of xbm_n1
-xvr_s2 vref boost vr_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ seven switch widths
+xvr_u2 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u3 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u4 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u5 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u6 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u7 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_u8 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xvr_s2 vref boost vr_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ seven switch widths
 
 .ends tap_bias

@@ -133,12 +133,19 @@ def ring(cell, kind, x0, y0, x1, y1, width=0.5):
 # transistors
 
 class Block:
-    """a drawn block: its cell, its ports' pin boxes, and the finger centres of its devices"""
+    """a drawn block: its cell, its ports' pin boxes, the finger centres of its devices, and the
+    finger width, length and count of each piece of a device"""
 
     def __init__(self, cell):
         self.cell = cell
         self.pins = {}
         self.fingers = {}
+        self.units = {}
+
+    def unit(self, name, width, length, fingers):
+        """records fingers of one width and length drawn for a device; a device drawn in several
+        pieces is recorded once for each"""
+        self.units.setdefault(name, []).append((round(width, 4), round(length, 4), fingers))
 
     def pin(self, net, layer, x0, y0, x1, y1):
         box(self.cell, layer, x0, y0, x1, y1)

@@ -36,20 +36,21 @@ MIRROR_UNITS = {
 }
 MIRROR = "DABBAD"
 
-# xd_fold, xcp_sink and xcp_ncas, w=12 l=3 as one unit each
+# xd_fold, xcp_sink and xcp_ncas, w=12 l=3 as one unit each, the unit of xfs
 FOLD_W, FOLD_L = 6.0, 3.0
 FOLD = [("vbp", "vbp"), ("vbp", "vbn"), ("vbp", "vbn_cas")]
+FOLD_NAMES = ["xd_fold", "xcp_sink", "xcp_ncas"]
 
-# xd_tail, w=20 l=1
-TAIL_W, TAIL_L, TAIL_UNITS = 5.0, 1.0, 2
+# xd_tail, w=20 l=1 as one unit of xtail
+TAIL_W, TAIL_L, TAIL_UNITS = 10.0, 1.0, 1
 
 # small devices as strips: instances, finger width, length, column nets, gate, low vt
 SINK_ROW = [
-    ("xd_ncas_low", 0.65, 2.0, ["ncas_low", "vss"], "vbn_cas", False),
-    ("xd_ncas", 2.0, 1.0, ["vbn_cas", "ncas_low", "vbn_cas"], "vbn_cas", False),
+    ("xd_ncas_low", 0.7, 2.0, ["ncas_low", "vss"], "vbn_cas", False),
+    ("xd_ncas", 4.0, 3.0, ["vbn_cas", "ncas_low"], "vbn_cas", False),
     ("xoff_sink xoff_ncas", 0.42, 0.15, ["vbn", "vss", "vbn_cas"], "run_b", False),
-    ("xcn_tail xd_sink xcn_pcas", 1.5, 1.0, ["vss", "vbp_tail", "vss", "vbn", "vss", "vbp_cas", "vss"],
-     "vbn", False),
+    ("xcn_tail xd_sink", 6.0, 1.0, ["vbp_tail", "vss", "vbn"], "vbn", False),
+    ("xcn_pcas", 6.0, 1.0, ["vss", "vbp_cas"], "vbn", False),
 ]
 SWITCH_ROW = [
     ("xsu_det", 1.0, 1.0, ["sg", "vss"], "vbm_n", False),
@@ -66,13 +67,16 @@ SWITCH_ROW = [
 PMOS_ROW = [
     ("xd_vref", 5.0, 0.5, ["vdd", "vref_top"] * 8, "vref_top", True),
     ("xvr_short", 3.0, 0.35, ["vref_tap", "vref", "vref_tap"], "boost_b", True),
-    ("xd_pcas", 4.0, 1.0, ["vbp_cas", "pcas_high", "vbp_cas"], "vbp_cas", True),
-    ("xd_pcas_high", 1.0, 2.0, ["pcas_high", "vdd"], "vbp_cas", True),
+    ("xd_pcas", 10.0, 1.0, ["vbp_cas", "pcas_high"], "vbp_cas", True),
+    ("xd_pcas_high", 6.0, 4.0, ["pcas_high", "vdd"], "vbp_cas", True),
     ("xinvb_p", 0.42, 0.15, ["boost_b", "vdd", "boost_b"], "boost", False),
     ("xoff_vref xsu_pre", 0.42, 0.15, ["vref", "vdd", "sg"], "run", False),
     ("xoff_tail xoff_pcas", 0.42, 0.15, ["vbp_tail", "vdd", "vbp_cas"], "run", False),
     ("xoff_bmp xinv_p xoff_fold", 0.42, 0.15, ["vbm_p", "vdd", "run_b", "vdd", "vbp"], "run", False),
 ]
+
+# devices by gate, left to right, in a strip where one device has more than one gate
+SHARED = {"xoff_bmp xinv_p xoff_fold": ["xoff_bmp", "xinv_p", "xinv_p", "xoff_fold"]}
 
 BM_R = (0.35, 50.0)
 VR_R = (0.35, 39.4)
@@ -137,6 +141,44 @@ class Wiring:
 
 def units(pattern, dummy, table):
     return [table[u][1:] if u in table else (dummy, dummy) for u in pattern]
+
+
+def unit_names(label):
+    """device names behind a table label: xref_u2-u8 and xbm_n2a-d stand for seven and four"""
+    if "-" not in label:
+        return [label]
+    first, last = label.split("-")
+    return [first[:-1] + chr(k) for k in range(ord(first[-1]), ord(last[-1]) + 1)]
+
+
+def record_units(block, patterns, table, width, length):
+    """a two-finger unit for each letter; the units of a label that names several devices are
+    handed out to them in order, one each"""
+    names = {letter: unit_names(label) for letter, (label, _, _) in table.items()}
+    drawn = {letter: 0 for letter in names}
+    for pattern in patterns:
+        for letter in pattern:
+            if letter in names:
+                queue = names[letter]
+                name = queue[drawn[letter]] if len(queue) > 1 else queue[0]
+                block.unit(name, width, length, 2)
+                drawn[letter] += 1
+    for letter, queue in names.items():
+        if len(queue) > 1 and drawn[letter] != len(queue):
+            label = table[letter][0]
+            raise ValueError(f"{drawn[letter]} units drawn for the {len(queue)} devices of {label}")
+
+
+def record_strips(block, specs):
+    for name, width, length, nets, _, _ in specs:
+        devices = name.split()
+        gates = len(nets) - 1
+        if len(devices) == 1:
+            devices = devices * gates
+        elif len(devices) != gates:
+            devices = SHARED[name]
+        for device in dict.fromkeys(devices):
+            block.unit(device, width, length, devices.count(device))
 
 
 def record_fingers(block, row, pattern, table):
@@ -374,6 +416,7 @@ def draw(lib):
     for row, pattern in ((n2, BM_N2), (lower, LOWER), (upper, UPPER)):
         wiring.row(row)
         record_fingers(block, row, pattern, UNITS)
+    record_units(block, [BM_N2, LOWER, UPPER], UNITS, UNIT_W, UNIT_L)
 
     # substrate ties under the copy rows, on their source columns
     for row, y in ((lower, tap_lower), (upper, tap_upper)):
@@ -429,7 +472,9 @@ def draw(lib):
     x_small = snap(x_vss + 0.6)
     sink_low, sink_up, _, _ = small_row(wiring, x_small, 3.4, SINK_ROW, exits, gap=0.7)
     vr = vr_resistors(wiring, 3.0, snap(upper_bus + 0.85))
-    switch_bottom = snap(upper.rail_y("vr_extra") + 0.5)
+    # the switch row's lower tracks pass above the start-up capacitor's met2 taps
+    cap_y = snap(max(sink_up.values()) + 0.65)
+    switch_bottom = snap(max(upper.rail_y("vr_extra") + 0.5, cap_y + CAP_L))
     x_tie = snap(x_run_b - 1.4)
     switch_low, switch_up, _, _ = small_row(wiring, x_small, switch_bottom, SWITCH_ROW,
                                             dict(exits, vref=[trunk["vref"], vr["vref"][0]]),
@@ -441,7 +486,6 @@ def draw(lib):
         wiring.vline(net, "met1", x, y0 - 0.16, y1 + 0.16)
     wiring.vline("vref", "met1", vr["vref"][0], vr["vref"][1], switch_low["vref"])
 
-    cap_y = snap(max(sink_up.values()) + 0.65)
     cap_sg, cap_vdd = capacitor(wiring, snap(x_small + 1.9), cap_y, x_sg, x_vdd)
 
     # the far end of the switch row is more than 15 um from the tie at x_vss
@@ -482,6 +526,11 @@ def draw(lib):
     for row in (mirror, fold, tail):
         wiring.row(row)
     record_fingers(block, mirror, MIRROR, MIRROR_UNITS)
+    record_units(block, [MIRROR], MIRROR_UNITS, MIRROR_W, MIRROR_L)
+    for name in FOLD_NAMES:
+        block.unit(name, FOLD_W, FOLD_L, 2)
+    block.unit("xd_tail", TAIL_W, TAIL_L, 2 * TAIL_UNITS)
+    record_strips(block, SINK_ROW + SWITCH_ROW + PMOS_ROW)
 
     # xbm_p1's drain meets the gate bus in the gap after the mirror
     mirror_bus = gate_bus(wiring, mirror, "vdd", mirror.gate_pins[1][0] - 0.115, x_diode + 0.15)

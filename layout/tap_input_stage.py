@@ -20,15 +20,15 @@ FINGER = {
     "xpp": (12.5, 0.5),
     "xnp": (6.0, 2.0),
     "xtail": (10.0, 1.0),
-    "xfs": (15.0, 3.0),
+    "xfs": (6.0, 3.0),
     "xpc": (10.0, 1.0),
-    "xnc": (10.0, 1.0),
-    "xmir": (10.0, 4.0),
+    "xnc": (4.0, 3.0),
+    "xmir": (10.0, 2.0),
     "xnt": (4.0, 1.0),
 }
 
 # two-finger units of each device outside the pairs (xsteer shares the pmos pair's row and fingers)
-UNITS = {"xsteer": 24, "xtail": 8, "xfs": 4, "xpc": 4, "xnc": 2, "xmir": 4, "xnt": 2}
+UNITS = {"xsteer": 24, "xtail": 8, "xfs": 10, "xpc": 8, "xnc": 5, "xmir": 8, "xnt": 2}
 
 # xoff_drive, one finger
 OFF = (0.42, 0.15)
@@ -127,6 +127,16 @@ def tie_dummies(cell, row):
     for u, (x, ym) in enumerate(row.gate_pins):
         if row.units[u] == (row.source, row.source):
             box(cell, "met1", x - 0.115, row.top - 0.1, x + 0.115, ym)
+
+
+def record(block, row, names):
+    """fingers of each named device in a row, keyed by unit (gate, drain); other units are dummies"""
+    counts = {}
+    for unit in row.units:
+        if unit in names:
+            counts[names[unit]] = counts.get(names[unit], 0) + 2
+    for name, fingers in counts.items():
+        block.unit(name, row.width, row.length, fingers)
 
 
 def source_columns(cell, row, ya, yb):
@@ -281,23 +291,33 @@ def draw(lib):
     vbp_tail_bus = snap(vbp_cas_bus + BUS_PITCH)
     strap_y = snap(vbp_tail_bus + BUS_PITCH)
 
-    # folding sources right under the vdd rail
+    # folding sources right under the vdd rail, their common centroid over two rows
     width, length = FINGER["xfs"]
     fold_units = centroid(("vbp", "ftop_a"), ("vbp", "ftop_b"), UNITS["xfs"], ("vdd", "vdd"))
-    span = row_width(fold_units, length)
-    fold = Row(cell, CENTRE - span / 2, strap_y + 0.5 + 1.0, "p", width, length, fold_units, "vdd",
+    half = len(fold_units) // 2
+    halves = [fold_units[:half] + [fold_units[0]], [fold_units[-1]] + fold_units[half:]]
+    span = row_width(halves[0], length)
+    fold = Row(cell, CENTRE - span / 2, strap_y + 0.5 + 1.0, "p", width, length, halves[0], "vdd",
                rails=["vdd", "ftop_a", "ftop_b"])
-    vbp_bus = snap(fold.top + 1.1)
+    fold_bus = snap(fold.top + 1.1)
+    fold_upper = Row(cell, fold.x, snap(fold_bus + 0.8), "p", width, length, halves[1], "vdd",
+                     rails=["vdd", "ftop_a", "ftop_b"])
+    folds = (fold, fold_upper)
+    vbp_bus = snap(fold_upper.top + 1.1)
     height = snap(vbp_bus + 0.7 + SUPPLY)
 
     box(cell, "nwell", 0, vdd_well, WIDTH, height)
     tap(cell, "n", fold.x - 0.5, strap_y, fold.x1 + 0.5, strap_y + 0.5)
     tap(cell, "n", 0.5, height - 1.25, WIDTH - 0.5, height - 0.75)
-    source_columns(cell, fold, strap_y + 0.25, height - 1.0)
+    source_columns(cell, fold, strap_y + 0.25, fold_upper.y + 0.1)
+    source_columns(cell, fold_upper, fold_upper.top - 0.1, height - 1.0)
     for row in (tail_a, tail_b):
         source_columns(cell, row, row.top, strap_y + 0.25)
-    tie_dummies(cell, fold)
-    gate_bus(cell, fold, "vbp", vbp_bus, span=(fold.x, fold.x1))
+    link = snap(fold.x - 1.0)
+    for row, bus in ((fold, fold_bus), (fold_upper, vbp_bus)):
+        tie_dummies(cell, row)
+        gate_bus(cell, row, "vbp", bus, span=(link, row.x1))
+    track(cell, link, fold_bus, vbp_bus)
     gate_bus(cell, pcas_a, "vbp_cas", vbp_cas_bus, reach=left("vbp_cas"),
              span=(pcas_b.gate_pins[-1][0],))
     gate_bus(cell, pcas_b, "vbp_cas", vbp_cas_bus)
@@ -332,7 +352,7 @@ def draw(lib):
     drop(cell, left("tailn"), "tailn", [tail_mirror, nmos])
     drop(cell, left("tailp"), "tailp", [pmos, tail_a])
     track(cell, left("vinp"), vinp_p, vinp_n)
-    drop(cell, left("ftop_a"), "ftop_a", [nmos, fold], ftop_wire)
+    drop(cell, left("ftop_a"), "ftop_a", [nmos, *folds], ftop_wire)
 
     # right channel
     drive_down = snap(pcas_b.x1 + 1.6)
@@ -347,7 +367,7 @@ def draw(lib):
     drop(cell, right("steer"), "steer", [tail_mirror, pmos], steer_bus)
     drop(cell, right("tailp"), "tailp", [pmos, tail_b])
     track(cell, right("vinn"), vinn_p, vinn_n)
-    drop(cell, right("ftop_b"), "ftop_b", [nmos, fold], ftop_wire)
+    drop(cell, right("ftop_b"), "ftop_b", [nmos, *folds], ftop_wire)
 
     # top edge pins come down on met2 across the vdd rail
     pin_y = height - SUPPLY - 0.4
@@ -378,6 +398,22 @@ def draw(lib):
             device = PAIR_DEVICES[kind].get(gate)
             if device:
                 block.fingers.setdefault(device, []).append((x, y))
+
+    # unit of every device
+    record(block, pmos, {("vinp", "fbot_b"): "xpp_p", ("vinn", "fbot_a"): "xpp_n",
+                         ("vref", "steer"): "xsteer"})
+    record(block, nmos, {("vinp", "ftop_b"): "xnp_p", ("vinn", "ftop_a"): "xnp_n"})
+    record(block, mirror, {("x1", "fbot_a"): "xmir_a", ("x1", "fbot_b"): "xmir_b"})
+    record(block, tail_mirror, {("steer", "steer"): "xnt_d", ("steer", "tailn"): "xnt_m"})
+    record(block, ncas_a, {("vbn_cas", "x1"): "xnc_a"})
+    record(block, ncas_b, {("vbn_cas", "drive"): "xnc_b"})
+    record(block, pcas_a, {("vbp_cas", "x1"): "xpc_a"})
+    record(block, pcas_b, {("vbp_cas", "drive"): "xpc_b"})
+    for row in (tail_a, tail_b):
+        record(block, row, {("vbp_tail", "tailp"): "xtail"})
+    for row in folds:
+        record(block, row, {("vbp", "ftop_a"): "xfs_a", ("vbp", "ftop_b"): "xfs_b"})
+    block.unit("xoff_drive", *OFF, 1)
     return block
 
 

@@ -7,8 +7,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import Block, Row, box, cuts, li_to_met1, mim, res_high_po, snap, tap, via1, via2, via3  # noqa: E402
 
 # device sizes: total width, length, fingers
-DRIVER = (100, 1, 10)
-SINK = (84, 1, 28)
+DRIVER = (160, 1.6, 16)
+SINK = (168, 1, 28)
 SINK_ROWS = 2
 SWITCH = (10, 0.35, 2)
 HOLD = (1, 0.15)
@@ -166,9 +166,14 @@ def draw(lib):
         "xcc2_sw": [(x, y) for _, x, y in switch.fingers],
         "xcc2_hold": [(snap(HOLD_X + HOLD[0] / 2), snap(HOLD_Y + 0.3 + HOLD[1] / 2))],
     }
+    for name, rows in (("xdrv", [driver]), ("xsink", sinks), ("xcc2_sw", [switch])):
+        for row in rows:
+            block.unit(name, row.width, row.length, len(row.fingers))
+    block.unit("xcc2_hold", *HOLD, 1)
 
-    width = snap(sink.x1 + 1.6)
-    vbn_x = snap(sink.x1 + 0.9)
+    right = max(sink.x1, driver.x1)
+    width = snap(right + 1.6)
+    vbn_x = snap(right + 0.9)
 
     # supplies
     block.pin("vss", "met1", 0, 0, width, RAIL)
@@ -189,8 +194,10 @@ def draw(lib):
     for row in sinks[1:]:
         hbar(cell, "met2", tie_x, row.x, row.rail_y("vss"), 0.3)
         via1(cell, tie_x, row.rail_y("vss"))
-    if len(sinks) > 1:
-        vbar(cell, "met1", tie_x, RAIL, sinks[-1].rail_y("vss"), 0.28)
+    # a tie above the top sink row keeps its far corner within the latch-up distance
+    tie_y = snap(sinks[-1].gate_pins[0][1] + 0.8)
+    tap(cell, "p", tie_x - 0.25, tie_y, sink.x1, tie_y + 0.5)
+    vbar(cell, "met1", tie_x, RAIL, tie_y + 0.25, 0.28)
 
     # out: drains to the bottom plates, pin below the bar
     for k in range(1, driver.columns, 2):
