@@ -5,11 +5,15 @@ kansa-tap is an analog test-and-monitor buffer in SKY130 for a wearable biopoten
 The buffer's first stage is a folded cascode with complementary NMOS and PMOS input pairs (nfet_01v8_lvt and pfet_01v8_lvt). A current switch steers the PMOS tail current into a 1:1 NMOS mirror that feeds the NMOS pair's tail, with its reference Vref following vdd - Vsg of a pair-type diode. The total tail current is therefore constant through the handover, and since both pairs run in weak to moderate inversion the stage's Gm stays flat with it. A Miller-compensated common-source stage drives the output, with 6 pF in fast mode and a second 6 pF switched in for low-power mode. A beta multiplier with its start-up makes every bias line. Fast mode multiplies the reference current handed to the bias lines by 8, so no current source in the signal path is split or gated.
 
 ```
- in0 ─┐                 ┌───────────────────── tap_core ──────────────────────┐
- in1 ─┤   tap_mux       │ tap_bias ─► tap_input_stage ─► tap_output_stage      ├─ out ─► tap_pad ─► pad
- in2 ─┤  4 TGs, BBM ─vin┤ (+)                  (−) ◄──────────────────── out   │        2 kOhm + clamps
- in3 ─┘     ▲ on0..3    └──────────▲ run, boost ────────────────────────────────┘
-            └───── tap_control (sel0, sel1, fast, pd) ─┘
+           ┌────────────────── tap_analog ───────────────────┐
+ in0..in3 ─┤ tap_mux ─vin─► tap_core ─────────out─► tap_pad  ├─► pad
+           │ 4 TGs, BBM     tap_bias            2 kOhm,      │
+           │                tap_input_stage     clamps       │
+           │                tap_output_stage                 │
+           │                (vinn ◄─ out)                    │
+           └────▲──────────────▲─────────────────────────────┘
+                │ on0..on3     │ run, boost
+           tap_control (sel0, sel1, fast, pd)
 ```
 
 ## Results
