@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, and W1 to W8 from a reading of the plan for the drawn core and the model against the built project.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, and Y1 and Y4 from a reading of the plan for the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +147,36 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The SDC period is the mux's least turn-on delay, 0.893 ns at ff_hot (1.726 ns at ss_cold) from bench/mux_bbm.sp (``make mux-bbm``), held at both Liberty corners with zero port delays and a 5% derate. The routed decoder keeps 0.037 ns at the slow corner and 0.62 ns at the fast one.
      - flow_slack_slow, flow_slack_fast, ``make mux-bbm``
+   * - X1
+     - Mirror references were drawn with other finger widths than their copies (xd_tail 5 um against 10 um in xtail, xd_fold 6 um against 15 um in xfs, xd_sink 1.5 um against 3 um in xsink). The narrow-width threshold shift moved every ratio, so the tail current on the extracted core was 14 to 21% low and low-power settling took 9.22 us at ss_cold. LVS merges parallel fingers and cannot see it.
+     - serious
+     - Every mirror is drawn from one unit, with the ratio set by the number of fingers (Mirror units, below). The schematic's w and nf follow the drawn units. Low-power settling at ss_cold is 7.49 us on the extracted core.
+     - tests/test_layout_mirrors.py, which reads the units that the layout scripts record, and settle_lp
+   * - X2
+     - The powered-down mux leaked 0.91 nA at ff, 1.62 V, 85 C, because an off lvt PMOS switch had only 0.22 V of reverse gate drive against a node at 1.4 V. Two of 12 mismatch seeds read over 1 nA.
+     - serious
+     - The PMOS switch is now lvt at l = 0.6 um in 5 um fingers (w = 10 um), with its dummy and drivers scaled to match. The leakage is 0.046 nA at 1.62 V and 0.0028 nA at 1.98 V on the drawn mux, and the worst of 30 mismatch samples is 0.053 nA. The largest on-resistance is 1.75 kOhm at tt and 9.22 kOhm at ss_cold.
+     - leakage_pd at both supply ends, mux_leakage (signoff/tap_mux.toml), ``make mux-leak-mismatch``, the mux_ron runs of ``make crossings``
+   * - X3
+     - The output branch's PMOS cascode xpc_b was in triode at ff_hot (0.09 to 0.11 V across it against a Vdsat of 0.21 V), so the loop gain was 67 dB at 0.2 V in fast mode.
+     - serious
+     - The folding-source drop now tracks xfs (xd_pcas_high lvt w=6 l=4), so the folding sources get 1.5 to 2.1 times their own Vdsat at every corner. The cascodes are wider (xpc 160/1) and the NMOS cascodes longer (xnc 40/3), and xsink and the summing mirror were widened for the output at 0.2 V. The least loop gain is 81.6 dB at ff_hot.
+     - loop_gain (project row, at least 80 dB), ``make headroom-op`` (Headroom)
+   * - X4
+     - Every row of tap.toml simulated the mux, the pad and the wires between the blocks from schematics and estimates.
+     - minor
+     - tap_mux and tap_pad are drawn, each signed off alone, and listed in tap.toml with their layout keys. The wire loads between the blocks come from the drawn macro's extraction.
+     - signoff/tap_mux.toml, signoff/tap_pad.toml, the netlist column of every row in tap.toml
+   * - Y1
+     - Listing the assembled macro in tap.toml would hide its blocks, so every row whose cell is tap_core or tap_mux would find no such cell, and the loop bench would lose vinn.
+     - serious
+     - tap.toml keeps listing the leaf cells, each drawn one with its layout key. tap_analog is judged alone in signoff/tap_analog.toml, and its schematic holds the wire loads between the blocks for the runs of tap.toml.
+     - signoff/tap.toml, signoff/tap_analog.toml (macro_settle_fast)
+   * - Y4
+     - Moving drive up at ff_hot by a change of xdrv's type moves it at every corner, down to about 0.70 V at ss_cold in low-power mode, where xcc2_sw needs about 0.9 V to conduct.
+     - serious
+     - The fix of X3 leaves xdrv an lvt device and moves the folding-source drop instead. drive stays at or above 0.917 V in low-power mode at ss_cold and at least 0.43 V above fbot + Vdsat(xnc) + 0.1 V in fast mode.
+     - ``make headroom-op`` (Headroom), phase_margin in low-power mode
 
 Recorded runs
 -------------
@@ -172,12 +202,41 @@ handover step, ss_cold         ``make handover-step`` (30 samples, extracted    
                                                                                 gain_error_mismatch needs at ss_cold
 mux turn-on and turn-off       ``make mux-bbm`` (bench/mux_bbm.sp at ss_cold    least turn-on delay 1.726 ns at ss_cold and 0.893 ns at
                                and ff_hot)                                      ff_hot, largest turn-off 0.513 and 0.196 ns; 0.893 ns is the
-                                                                                decoder's budget in flow/tap_control.sdc
+                                                                                decoder's budget in flow/tap_control.sdc. With the longer
+                                                                                PMOS switches of X2 the least turn-on delay is 0.943 ns at
+                                                                                ff_hot (1.839 ns at ss_cold), and the budget keeps 0.893 ns
+mux leakage under mismatch     ``make mux-leak-mismatch`` (30 samples, ff_hot   worst sample 0.053 nA (samples from 0.042 to 0.053 nA),
+                               at 1.62 V, drawn mux in tap.toml)                against 1 nA; before X2, 9 of 30 samples were over 1 nA
+low-power settling, ss_cold    ``signoff sim signoff/tap.toml settle --corner   9.22 us before the mirror units of X1, 7.49 us after, on the
+                               ss_cold --at fast=0`` (extracted core)           extracted core, against 10 us and the 8 us target
+output-branch headroom         ``make headroom-op`` (schematic, tt, ss_cold,    every output-branch device in saturation at the three
+                               ff_hot and ff at 1.62 V, 85 C)                   corners (Headroom); xdrv 68 mV into triode at ff, 1.62 V,
+                                                                                fast mode, 1.4 V input
+wiring between the blocks      ``make wire-loads`` (Magic extraction of the     vin 0.39 fF, out 19.9 fF, run 8.1 fF, boost 18.3 fF, on0 to
+                               drawn macro less each block's own)               on3 10.5 to 14.4 fF; the values in cir/tap_analog.spice
 model records                  ``make model-records`` (offset on the            offset sigma of 1,000 dice 1.06 to 1.72 mV; loop gain under
                                schematic at tt, the rest on the extracted       80 dB below 0.5 V at ff_hot (67 dB at 0.2 V in fast mode);
                                core at tt, ss_cold and ff_hot)                  pad error from released charge 0.48 mV at most (Model,
                                                                                 Records)
 =============================  ===============================================  ============================================================
+
+Mirror units
+------------
+
+Each mirror is drawn from one unit, so the reference and its copies share finger width and length and the ratio is a count of fingers. The layout scripts record every device's unit, and tests/test_layout_mirrors.py checks each mirror below against the records and every schematic device against its drawing.
+
+==========================================  =================  ======================
+Mirror (reference, then copies)             Unit, W x L (um)   Fingers
+==========================================  =================  ======================
+xd_tail, xtail                              10 x 1             2, 16
+xd_fold, xcp_sink, xcp_ncas, xfs_a, xfs_b   6 x 3              2, 2, 2, 20, 20
+xd_sink, xcn_tail, xcn_pcas, xsink          6 x 1              1, 1, 1, 28
+xd_pcas, xpc_a, xpc_b                       10 x 1 (lvt)       1, 16, 16
+xd_ncas, xnc_a, xnc_b                       4 x 3              1, 10, 10
+xbm_n1, xbm_n2, xref_u, xvr_u               5 x 4              2 each
+==========================================  =================  ======================
+
+xd_vref is not on the pair's unit. It is a copy of the PMOS pair's Vsg rather than a current mirror, and it keeps 5 um fingers against the pair's 12.5 um, which would need a 12.5 um row in tap_bias.
 
 Gain error under mismatch
 -------------------------

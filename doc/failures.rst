@@ -24,12 +24,27 @@ Buffer core
 
 **Mismatch seed ignored in scratch decks.** A second ``.option seed`` after the corner header did nothing, because the header's seed wins, so every scratch mismatch run gave a sigma of zero. Scratch decks now take a copy of the header with its seed replaced. The project's benches take their seed from signoff.
 
+**Cascode bias alone did not restore the loop gain.** Correcting the folding-source drop (a wider xpc and a longer xd_pcas_high) took the PMOS cascode out of triode at ff_hot, but the loop gain at 0.2 V stayed near 75 dB in low-power mode and 72 dB in fast mode. The 0.2 V point was held back by xsink near its knee, by the PMOS pair squeezed between tailp and fbot, and by the short NMOS cascode. A wider xsink and summing mirror, NMOS cascodes of L = 3 um and a longer xdrv brought the least loop gain to 81.6 dB.
+
+**Wide summing mirror at L = 4 um.** Widening xmir to 160/4 for its Vdsat put about 6 degrees of phase margin into the gate capacitance on x1. It is 160/2 instead, which keeps the gate area of the old 80/4.
+
+**Sizing sweeps on other finger widths.** The kit's models change with finger width, and sweeps run with other fingers than the drawn ones gave 2 dB more loop gain at ff_hot than the drawing. The output sink's unit went from 3 to 6 um to recover it, and every size is now swept on its drawn unit.
+
+**Leakage of narrow PMOS fingers.** In the kit's models a 2 um pfet_01v8_lvt finger leaks about four times more per um than one of 5 um or more, and the extracted mux simulates each finger apart. The mux's PMOS switches are drawn in 5 um fingers.
+
 Layout
 ------
 
 **Corners of a tap ring.** The four strips of a ring were drawn with their li1 and met1 inset from the tap's ends, which left notches of less than 0.17 um at each corner (li.3, m1.2). The side strips' li1 and met1 now run into the corners.
 
 **Gate pads and rail ends.** The met1 pad on each gate strap was 0.067 um2, under the 0.083 um2 minimum (m1.6), and the met2 rails of a transistor row ended flush with the last via, which leaves less than the 0.085 um two-edge enclosure (m2.5). The pad is now 0.38 um tall and the rails run 0.1 um past the row.
+
+**Wire loads in the macro's schematic.** The inter-block wire loads in cir/tap_analog.spice are capacitors that nothing draws, so LVS of the drawn macro refused the schematic ("ideal elements, which can't be drawn"), also with the loads moved into a subcircuit. The loads now sit in their own subcircuit (tap_analog_wires), and make writes build/lvs/tap_analog.spice, the same schematic without that subcircuit, for LVS. The macro's own extraction holds the wiring that the loads stand for.
+
+Benches
+-------
+
+**ngspice control syntax.** In a ``let`` line ``<`` is read as an input redirection, and ``? :`` is not accepted, so the headroom deck printed nothing useful at first. It uses ``lt`` and arithmetic instead.
 
 Decoder synthesis
 -----------------

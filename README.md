@@ -18,7 +18,16 @@ The buffer's first stage is a folded cascode with complementary NMOS and PMOS in
 
 ## Results
 
-The core (tap_bias, tap_input_stage and tap_output_stage) is drawn with gdstk and signed off on its own by `signoff run signoff/tap_core.toml`: zero errors in both DRC decks, an LVS match, and a least phase margin of 67.8 degrees over every corner, mode and load on the extracted netlist (SIGNOFF PASS). signoff/tap.toml simulates that extracted core inside the schematic mux, pad and decoder.
+The whole analog path is drawn with gdstk. Each drawn block is signed off on its own, and the assembled macro once more as a whole, each by `signoff run` on its configuration (zero errors in both DRC decks, an LVS match, and its row met at every corner on the extracted netlist).
+
+| Cell | Layout | Configuration | Row of its own | Size |
+|---|---|---|---|---|
+| tap_core (tap_bias, tap_input_stage, tap_output_stage) | layout/tap_core.py | signoff/tap_core.toml | core_phase_margin | 140.0 x 275.8 um |
+| tap_mux | layout/tap_mux.py | signoff/tap_mux.toml | mux_leakage, fault mux_dummy_slip | 23.6 x 61.8 um |
+| tap_pad | layout/tap_pad.py | signoff/tap_pad.toml | pad_phase_margin | 20.0 x 45.0 um |
+| tap_analog (the three blocks and the wiring between them, with its LEF abstract) | layout/tap_analog.py | signoff/tap_analog.toml | macro_settle_fast | 168.6 x 281.8 um |
+
+signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
 The extracted column comes from `signoff run signoff/tap.toml` on the committed design. The schematic column comes from `signoff sim signoff/tap.toml` with the same benches and tap_core's layout key left out, so that the core is simulated from cir/. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. Every row that is not met is listed in signoff/pending with its value.
 
@@ -52,7 +61,7 @@ The model rows compare the Python model, whose parameters come from block runs o
 
 offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 30 of 120 samples, because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
 
-![drawn core](doc/layout/tap_core.png)
+![drawn macro](doc/layout/tap_analog.png)
 
 ## Running
 
@@ -60,12 +69,12 @@ The project needs ngspice, Yosys, Magic, netgen, KLayout, the SKY130 kit under $
 
 ```
 make sim     # function and settling benches at tt, with their figures
-make test    # build, pytest, signoff run on signoff/tap_core.toml and signoff/tap.toml, every row's values, signoff/pending
+make test    # build, pytest, signoff run on every configuration in signoff/, every row's values, signoff/pending
 ```
 
 `bash .ci/run` does the same as CI: it calls `make test` and prints its wall time.
 
-`make layout` writes build/gds/tap_core.gds from layout/tap_core.py, and `make layout-png` redraws doc/layout/tap_core.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst), `make model-records` (doc/model.rst) and `make mux-bbm`, which measures the mux's turn-on delay behind the decoder's timing budget in flow/tap_control.sdc. `make logic` and `make flow` run the decoder's bench and flow outside signoff, and `make datasheet-plots` redraws doc/plots/ from a finished run of signoff/tap.toml.
+`make layout` writes build/gds/tap_core.gds, tap_mux.gds, tap_pad.gds and tap_analog.gds from the scripts in layout/, the macro's LEF abstract build/lef/tap_analog.lef, and build/lvs/tap_analog.spice, the macro's schematic without its wire loads, which LVS compares with the drawing. `make wire-loads` extracts the four cells and prints the wiring between the blocks that cir/tap_analog.spice holds, and `make layout-png` redraws doc/layout/tap_core.png and doc/layout/tap_analog.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst), `make headroom-op` (doc/headroom.rst), `make mux-leak-mismatch` (doc/design_review.rst), `make model-records` (doc/model.rst) and `make mux-bbm`, which measures the mux's turn-on delay behind the decoder's timing budget in flow/tap_control.sdc. `make logic` and `make flow` run the decoder's bench and flow outside signoff, and `make datasheet-plots` redraws doc/plots/ from a finished run of signoff/tap.toml.
 
 flow/run.sh stops after the flow's final report. The flow's own `make lvs` fails as installed, so it is not called, and the decoder's netlist is checked by the logic bench and by signoff's simulation of cir/tap_control.spice in the function bench.
 
@@ -82,6 +91,7 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | cc_slip | one of the four fast-mode Cc units left out, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin (listed miss, see below) |
 | cc_slip_model | the same patch | model_phase_margin (listed miss) |
 | nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin_low_supply |
+| mux_dummy_slip | one channel's PMOS dummy gate on the switch's own phase, in layout/tap_mux.py (signoff/tap_mux.toml) | lvs |
 | nulling_short_model | the same patch | model_phase_margin |
 
 With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows a phase-margin row and the model's row failing on a compensation slip. It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would.
@@ -101,18 +111,18 @@ With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot
 
 | Path | What it holds |
 |---|---|
-| cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_control (generated), tap_top |
-| layout/ | the gdstk drawing of tap_core: unit devices, one file a block, the top cell, the centroid check and the picture script |
+| cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_analog (with the wire loads between the blocks), tap_control (generated), tap_top |
+| layout/ | the gdstk drawings: unit devices, one file a block, the tap_core and tap_analog top cells, the macro's LEF writer and LVS netlist, the centroid and mirror-unit checks and the picture script |
 | rtl/ | tap_control.sv, its Yosys script, and netlist_to_spice.py, which writes cir/tap_control.spice |
 | bench/ | the ngspice testbenches, one deck a bench, and the decoder's Icarus testbench in bench/logic/ |
-| measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain, noise contributions and others) |
+| measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain, noise contributions and others) and the wiring between the blocks from the extractions |
 | model/ | the Python model: block decks, the loop, settling, gain error, offset, charge injection and noise, the command bench and the records |
 | flow/ | run.sh, the ORFS configuration and SDC of tap_control, the per-corner slack hook and the report reader |
 | gmid/ | the gm/ID sweep deck generator and its tables, and the pair headroom check |
-| signoff/ | tap.toml and tap_core.toml, their locked limits, and pending |
+| signoff/ | tap.toml, tap_core.toml, tap_mux.toml, tap_pad.toml and tap_analog.toml, their locked limits, and pending |
 | records/ | the configurations of the runs kept outside CI: crossings.toml and records.toml |
 | doc/ | the datasheet and its plots, the model, headroom, design review, design failures, noise, crossings, and the layout picture |
-| tests/ | pytest tests of the measurements, the model, the flow's report reader, the logic runner, the netlist writer and the layout's centroids, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the measurements, the model, the flow's report reader, the logic runner, the netlist writer and the layouts (centroids, mirror units, the pad's and the macro's floorplans, the LEF writer), with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 ## Benches
 
@@ -122,7 +132,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 |---|---|---|
 | settle | steps 0.3 to 1.3 V, 1.3 to 0.3 V and steps ending at 0.7, 1.0 and 1.3 V from either side, 3 us windows in fast mode and 30 us in low-power mode | t_settle_us, worst step, from the start of the source's edge to the pad's last entry into 0.1% of the step around its settled value |
 | gain | the selected node ramped from 0.15 to 1.45 V at 0.1 V/ms, slow enough to stand for a dc sweep | error_pct = 100 abs(slope - 1) of the least-squares line of pad against source over 0.2 to 1.4 V |
-| loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 34 input levels from 0.2 to 1.4 V, 100 mV steps up to 0.7 V and 25 mV steps through the handover above it | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz |
+| loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 34 input levels from 0.2 to 1.4 V, 100 mV steps up to 0.7 V and 25 mV steps through the handover above it, swept from 0.1 Hz | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz, gain_db (least loop gain at 0.1 Hz, below the dominant pole) |
 | offset | one operating point at vin | vos_mv, pad minus source |
 | supply | transient with idle windows at 0.3, 0.9 and 1.3 V | idd_ua, the largest mean over the second half of a window |
 | leak | pd high, each node at 0.2 or 1.4 V in all 16 patterns, one operating point each | ileak_na, the largest magnitude of any node's current |
@@ -133,5 +143,8 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | logic | command: bench/logic/run.sh, the self-checking Icarus bench of rtl/tap_control.sv against a reference function, with every ordered change between input combinations and a reset test with sel and fast unknown | failures |
 | flow | command: flow/run.sh, the stock ORFS flow on sky130hd at the slow and fast Liberty corners | slack_slow_ns, slack_fast_ns, violations |
 | core_loop | tap_core alone in unity gain, opened at vinn as in loop, out driving tap_pad into cload, 49 levels from 0.2 to 1.4 V (signoff/tap_core.toml) | pm_deg (least), ugb_ratio |
+| mux_leak | tap_mux alone with pd high through the decoder, vin loaded by the core's schematic powered down, each node at 0.2 or 1.4 V through 10 kOhm in all 16 patterns, one operating point each (signoff/tap_mux.toml) | ileak_na, the largest magnitude of any node's current |
+| pad_loop | the loop bench with the drawn pad between out and cload and the other blocks from their schematics (signoff/tap_pad.toml) | pm_deg (least), ugb_ratio |
+| macro_settle | the settle bench's fast-mode steps on tap_top, with the whole macro extracted (signoff/tap_analog.toml) | t_settle_us |
 
-The runs outside CI use four more decks: noise_parts (each device's share of the noise at 10 kHz), handover_step (the offset at 1.35 V less the offset at 0.3 V), mux_ron (the on-resistance of channel 0 from 0.2 to 1.4 V, with 10 mV across the switch) and mux_bbm (each channel's turn-on and turn-off delay from its on pin to its switch gates).
+The runs outside CI use five more decks: headroom_op (each signal-path device's Vds - Vdsat, drive and its window), noise_parts (each device's share of the noise at 10 kHz), handover_step (the offset at 1.35 V less the offset at 0.3 V), mux_ron (the on-resistance of channel 0 from 0.2 to 1.4 V, with 10 mV across the switch) and mux_bbm (each channel's turn-on and turn-off delay from its on pin to its switch gates).
