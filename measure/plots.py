@@ -43,7 +43,11 @@ def netlist(path):
     if not file.is_file():
         raise MeasureError(f"{file}: missing, so the netlist of the run is unknown")
     text = file.read_text(errors="replace")
-    if re.search(r"^\* tap_core, extracted by ", text, re.M):
+    drawn = [cell for cell in ("tap_mux", "tap_core", "tap_pad")
+             if re.search(rf"^\* {cell}, extracted by ", text, re.M)]
+    if drawn == ["tap_mux", "tap_core", "tap_pad"]:
+        return "extracted mux, core and pad"
+    if "tap_core" in drawn:
         return "extracted core"
     if re.search(r"^\.subckt tap_core\b", text, re.M | re.I):
         return "schematic"

@@ -206,6 +206,7 @@ def test_noise_spectra_not_positive(tmp_path):
 
 
 @pytest.mark.parametrize("case, kind", [("cells_extracted.spice", "extracted core"),
+                                        ("cells_blocks_extracted.spice", "extracted mux, core and pad"),
                                         ("cells_schematic.spice", "schematic")])
 def test_netlist(tmp_path, case, kind):
     shutil.copy(CASES / case, tmp_path / "cells.spice")
