@@ -1,12 +1,12 @@
 Model
 =====
 
-The model in model/ describes the buffer with the equations of a two-stage Miller amplifier, a first-order input network, the pad's series resistor and load, and the mux's released charge. Its parameters are measured at the corner being judged by block runs on the netlist that signoff hands to the bench, which holds the extracted core. No parameter is typed in. ``signoff run signoff/tap.toml`` runs it as the command bench ``model`` (``python3 -m model.bench``) at tt, ss_cold and ff_hot, and the same bench runs the transistors' own settling, so the model's settling time is compared with a simulation made in the same run.
+The model in model/ describes the buffer with the equations of a two-stage Miller amplifier, a first-order input network, the pad's series resistor and load, and the mux's released charge. Its parameters are measured at the corner being judged by block runs on the netlist that signoff hands to the bench, which holds the extracted mux, core and pad. No parameter is typed in. ``signoff run signoff/tap.toml`` runs it as the command bench ``model`` (``python3 -m model.bench``) at tt, ss_cold and ff_hot, and the same bench runs the transistors' own settling, so the model's settling time is compared with a simulation made in the same run.
 
 Block runs
 ----------
 
-Every deck is written by model/decks.py and includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and nothing else. The top level (decoder, mux, core, pad and the top level's wire estimates) is built from the listed cells in the deck itself, because a deck that included cir/tap_top.spice first would keep the schematic core. Each run's command.log names the origin that signoff gives tap_core.
+Every deck is written by model/decks.py and includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and nothing else. The top level (decoder, mux, core, pad and the wire loads between the blocks) is built from the listed cells in the deck itself, because a deck that included cir/tap_top.spice first would keep the schematic blocks. The wire loads are read from the wiring subcircuit of cir/tap_analog.spice, so the model and the benches share one set of values. Each run's command.log names the origin that signoff gives tap_core.
 
 ==============  ======================================================  ===============================================
 Run             What it does                                            Parameters
@@ -64,24 +64,26 @@ Noise (model/noise.py). The input-referred density of the follower run is interp
 Agreement with the transistors
 ------------------------------
 
-The table comes from the CI run of ``signoff run signoff/tap.toml`` on the extracted core (see the datasheet's Runs). model_settle holds settle_error_pct to 15% at every corner, and model_phase_margin holds pm_deg to 55 degrees.
+The table comes from the CI run of ``signoff run signoff/tap.toml`` on the extracted mux, core and pad (see the datasheet's Runs). model_settle holds settle_error_pct to 15% at every corner, and model_phase_margin holds pm_deg to 55 degrees.
 
 ======================================  ==========  ==========  ==========
 Figure                                  tt          ss_cold     ff_hot
 ======================================  ==========  ==========  ==========
-settling time, model (us)               0.431       0.590       0.335
-settling time, transistors (us)         0.408       0.607       0.345
-settle_error_pct (at most 15)           5.74        2.79        2.83
-pm_deg, model (at least 55)             70.1        77.2        65.7
-least phase margin, loop bench (deg)    71.9        77.8        67.7
-gain error, model (%)                   0.0245      0.0157      0.0793
-noise at 10 kHz and 0.9 V (nV/rtHz)     77.3        76.0        73.1
-noise, 10 Hz to 1 MHz (uV rms)          43.0        43.3        40.6
+settling time, model (us)               0.392       0.557       0.299
+settling time, transistors (us)         0.370       0.553       0.317
+settle_error_pct (at most 15)           5.96        0.80        5.45
+pm_deg, model (at least 55)             63.8        69.1        62.0
+least phase margin, loop bench (deg)    67.6        70.3        65.6
+gain error, model (%)                   0.0254      0.0252      0.0360
+noise at 10 kHz and 0.9 V (nV/rtHz)     97.6        89.6        95.8
+noise, 10 Hz to 1 MHz (uV rms)          46.1        43.6        45.4
+released charge, step on vin (mV)       4.54        1.99        6.40
+released charge, pad peak (mV)          0.64        0.33        0.95
 ======================================  ==========  ==========  ==========
 
-The least phase margin of the model falls in low-power mode at 30 pF at every corner, as the loop bench's does, at 1.4 V at tt, 0.2 V at ss_cold and 0.3 V at ff_hot (the loop bench's at its low end, 0.2 to 0.3 V, at every corner). The model reads up to 2 degrees low in low-power mode. At tt, level by level, the model's unity-gain frequency lies within 1.5% and its phase margin within 0.4 degrees of the loop bench in fast mode. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher at ff_hot.
+The model's least phase margin lies 1.2 to 3.8 degrees below the loop bench's at each corner, and both fall in low-power mode at 30 pF. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher than the bench at ff_hot. The step that the released charge leaves on vin is larger on the drawn mux than on its schematic (4.5 against 1.3 mV at tt, from the model bench on each), and the pad's peak stays under 1 mV at every corner.
 
-Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 45.3 degrees at ff_hot and 54.9 at ss_cold, and the transistors' on the extracted core to 41.2 degrees at ff_hot and 1.62 V (phase_margin_low_supply) and 45.5 degrees at ff_hot (phase_margin). With one fast-mode Cc unit left out (cc_slip) it moves only from 65.7 to 65.3 degrees at ff_hot, and the transistors' least margin there from 67.7 to 67.9 degrees, so neither row can catch that slip.
+Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 39.2 degrees at ff_hot, and the transistors' to 36.1 degrees at ff_hot and 1.62 V (phase_margin_low_supply). With one fast-mode Cc unit left out (cc_slip) the model keeps 58.6 degrees at ff_hot and the transistors 61.4 degrees, so neither row can catch that slip.
 
 Records
 -------
