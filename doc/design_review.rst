@@ -155,7 +155,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - X2
      - The powered-down mux leaked 0.91 nA at ff, 1.62 V, 85 C, because an off lvt PMOS switch had only 0.22 V of reverse gate drive against a node at 1.4 V. Two of 12 mismatch seeds read over 1 nA.
      - serious
-     - The PMOS switch is now lvt at l = 0.6 um in 5 um fingers (w = 10 um), with its dummy and drivers scaled to match. The leakage is 0.046 nA at 1.62 V and 0.0028 nA at 1.98 V on the drawn mux, and the worst of 30 mismatch samples is 0.053 nA. The largest on-resistance is 1.75 kOhm at tt and 9.22 kOhm at ss_cold.
+     - The PMOS switch is now lvt at l = 0.6 um in 5 um fingers (w = 10 um), with its dummy and drivers scaled to match. The leakage is 0.046 nA at 1.62 V and 0.0028 nA at 1.98 V on the drawn mux, and the worst of 30 mismatch samples is 0.053 nA. The largest on-resistance is 1.75 kOhm at tt and 9.56 kOhm at ss_cold.
      - leakage_pd at both supply ends, mux_leakage (signoff/tap_mux.toml), ``make mux-leak-mismatch``, the mux_ron runs of ``make crossings``
    * - X3
      - The output branch's PMOS cascode xpc_b was in triode at ff_hot (0.09 to 0.11 V across it against a Vdsat of 0.21 V), so the loop gain was 67 dB at 0.2 V in fast mode.

@@ -65,9 +65,9 @@ def draw(lib):
     cell = lib.new_cell("tap_analog")
     macro = Block(cell)
 
-    (core_x0, core_y0), (core_x1, core_y1) = core.cell.bounding_box()
-    (_, _), (mux_w, mux_h) = mux.cell.bounding_box()
-    (_, _), (pad_w, pad_h) = pad.cell.bounding_box()
+    (core_x0, _), (core_x1, core_y1) = core.cell.bounding_box()
+    _, (mux_w, _) = mux.cell.bounding_box()
+    _, (pad_w, _) = pad.cell.bounding_box()
 
     # mux left of the core with vin straight across, pad in the empty corner right of the output stage
     vinp = pin_box(core, "vinp")
@@ -98,7 +98,7 @@ def draw(lib):
 
     # run and boost out of the core's side, then up on met3
     for net, x in (("run", RUN_X), ("boost", BOOST_X)):
-        layer, x0, y0, x1, y1 = pin_box(core, net)
+        x0 = pin_box(core, net)[1]
         track = core.tracks[net]
         hwire(cell, "met2", track, x0, x + 0.2)
         via2(cell, x, track)
