@@ -54,19 +54,19 @@ Fast mode multiplies by 8 the reference current that the bias block hands to its
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
 ==  ====  ==========  ==================  ======================  ===========================
-0   1     fast        6 pF                241 uA                  4.9 to 5.9 MHz
-0   0     low power   12 pF               31.1 uA                 0.50 to 0.60 MHz
+0   1     fast        6 pF                247 uA                  5.4 to 6.6 MHz
+0   0     low power   12 pF               33.1 uA                 0.60 to 0.75 MHz
 1   x     power-down  none                leakage only            none
 ==  ====  ==========  ==================  ======================  ===========================
 
-The supply currents and bandwidths come from the sign-off run on the extracted core. A bandwidth is the range over inputs of 0.2 to 1.4 V at 10 pF.
+The supply currents and bandwidths come from the sign-off run on the extracted blocks. A bandwidth is the range over inputs of 0.2 to 1.4 V at 10 pF.
 
 Performance
 -----------
 
 Each table gives a sign-off row at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The title of each table gives the specification's limit, or the project's own where it says project row. A corner's value is the worst over the cases that the row runs there, and the case is named in parentheses. The pad carries 10 pF unless a table says otherwise.
 
-The extracted column comes from the sign-off run, where the core (tap_bias, tap_input_stage and tap_output_stage) is extracted from its layout and the mux, pad and decoder are simulated from their schematics. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model column comes from the command bench model in the same sign-off run, whose parameters are measured by block runs on the extracted core at that corner (Model in doc/model.rst). A dash marks a value that no run gives. Every run is listed under Runs.
+The extracted column comes from the sign-off run, where the mux, the core (tap_bias, tap_input_stage and tap_output_stage) and the pad are each extracted from their layouts, joined by the wire loads taken from the extraction of the whole drawn macro, and the decoder is simulated from its netlist of kit cells. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model column comes from the command bench model in the same sign-off run, whose parameters are measured by block runs on the extracted blocks at that corner (Model in doc/model.rst). A dash marks a value that no run gives. Every run is listed under Runs.
 
 Settling
 ~~~~~~~~
@@ -76,10 +76,10 @@ Settling
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          0.408            0.431
-   ss_cold  –          0.607            0.590
-   ff_hot   –          0.345            0.335
-   worst    0.513      0.607 (ss_cold)  0.590 (ss_cold)
+   tt       –          0.370            0.392
+   ss_cold  –          0.553            0.557
+   ff_hot   –          0.317            0.299
+   worst    0.537      0.553 (ss_cold)  0.557 (ss_cold)
    =======  =========  ===============  =======
 
 .. table:: Settling to 0.1 % at the pad in low-power mode, worst of the eight steps, us (at most 10 us)
@@ -87,10 +87,21 @@ Settling
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          5.83             –
-   ss_cold  –          9.22             –
-   ff_hot   –          3.92             –
-   worst    7.18       9.22 (ss_cold)   –
+   tt       –          4.95             –
+   ss_cold  –          7.49             –
+   ff_hot   –          3.42             –
+   worst    7.19       7.49 (ss_cold)   –
+   =======  =========  ===============  =======
+
+.. table:: Settling of the whole drawn macro to 0.1 % at the pad in fast mode, worst of the eight steps, us (at most 1 us, macro sign-off run)
+
+   =======  =========  ===============  =======
+   Corner   Schematic  Extracted        Model
+   =======  =========  ===============  =======
+   tt       –          0.370            –
+   ss_cold  –          0.553            –
+   ff_hot   –          0.317            –
+   worst    –          0.553 (ss_cold)  –
    =======  =========  ===============  =======
 
 The eight steps are 0.3 to 1.3 V and back, then 0.3 V up through 0.7, 1.0 and 1.3 V and back down through 1.0 and 0.7 to 0.3 V, each from a 10 kOhm source with a 10 ns edge. Each step has a window of 3 us in fast mode and 30 us in low-power mode. Settling is timed from the start of the source's edge to the pad's last entry into a band of 0.1 % of the step around its settled value.
@@ -103,10 +114,10 @@ Accuracy
    =======  =========  ===========================  =======
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =======
-   tt       –          0.0193 (low power)           0.0245
-   ss_cold  –          0.0161 (low power)           0.0157
-   ff_hot   –          0.0454 (low power)           0.0793
-   worst    0.0424     0.0454 (ff_hot, low power)   0.0793
+   tt       –          0.0189 (low power)           0.0254
+   ss_cold  –          0.0265 (low power)           0.0252
+   ff_hot   –          0.0283 (low power)           0.0360
+   worst    0.0282     0.0283 (ff_hot, low power)   0.0360
    =======  =========  ===========================  =======
 
 .. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)
@@ -114,9 +125,9 @@ Accuracy
    =============  =========  ===========================  =======
    Corner         Schematic  Extracted                    Model
    =============  =========  ===========================  =======
-   tt, fast       –          1.47 (0.3 V)                 1.52 (0.3 V)
-   tt, low power  –          1.61 (0.3 V)                 1.72 (0.3 V)
-   worst          1.67       1.61 (low power, 0.3 V)      1.72 (low power, 0.3 V)
+   tt, fast       –          1.68 (0.3 V)                 MODEL_FAST
+   tt, low power  –          1.75 (0.3 V)                 MODEL_LP
+   worst          1.73       1.75 (low power, 0.3 V)      MODEL_WORST
    =============  =========  ===========================  =======
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
@@ -124,9 +135,9 @@ Accuracy
    =======  =========  ========================================  =====
    Corner   Schematic  Extracted                                 Model
    =======  =========  ========================================  =====
-   tt       –          0.101 (fast, sample 28), 1 of 60 over     – 
-   ss_cold  –          0.333 (fast, sample 28), 29 of 60 over    – 
-   worst    0.328      0.333 (ss_cold, fast, sample 28)          – 
+   tt       –          0.105 (fast, sample 14), 1 of 60 over     – 
+   ss_cold  –          0.408 (fast, sample 29), 31 of 60 over    – 
+   worst    0.331      0.408 (ss_cold, fast, sample 29)          – 
    =======  =========  ========================================  =====
 
 .. table:: Function, worst pad error against the selected node at a window's end, every channel and both modes, mV (at most 5 mV)
@@ -134,10 +145,10 @@ Accuracy
    =======  =========  ===============  =====
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =====
-   tt       0.943      0.876            – 
-   ss_cold  –          0.289            – 
-   ff_hot   –          1.15             – 
-   worst    1.71       1.15 (ff_hot)    – 
+   tt       0.858      0.810            – 
+   ss_cold  –          0.326            – 
+   ff_hot   –          1.28             – 
+   worst    1.29       1.28 (ff_hot)    – 
    =======  =========  ===============  =====
 
 The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel.
@@ -147,24 +158,24 @@ Stability
 
 .. table:: Highest over lowest unity-gain bandwidth over 0.2 to 1.4 V (at most 1.5)
 
-   =======  =========  ======================  =====
-   Corner   Schematic  Extracted               Model
-   =======  =========  ======================  =====
-   tt       –          1.21 (low power)        – 
-   ss_cold  –          1.17 (low power)        – 
-   ff_hot   –          1.19 (fast)             – 
-   worst    1.23       1.21 (tt, low power)    – 
-   =======  =========  ======================  =====
+   =======  =========  ========================  =====
+   Corner   Schematic  Extracted                 Model
+   =======  =========  ========================  =====
+   tt       –          1.24 (low power)          – 
+   ss_cold  –          1.26 (low power)          – 
+   ff_hot   –          1.12 (fast)               – 
+   worst    1.24       1.26 (ss_cold, low power) – 
+   =======  =========  ========================  =====
 
 .. table:: Least phase margin over 0.2 to 1.4 V, both modes, 10 and 30 pF, degrees (at least 55)
 
    =======  =========  ===================================  =======
    Corner   Schematic  Extracted                            Model
    =======  =========  ===================================  =======
-   tt       –          71.9 (low power, 30 pF)              70.1
-   ss_cold  –          77.8 (low power, 30 pF)              77.2
-   ff_hot   –          67.7 (low power, 30 pF)              65.7
-   worst    66.3       67.7 (ff_hot, low power, 30 pF)      65.7 (ff_hot)
+   tt       –          67.6 (low power, 30 pF)              63.8
+   ss_cold  –          70.3 (low power, 30 pF)              69.1
+   ff_hot   –          65.6 (low power, 30 pF)              62.0
+   worst    65.3       65.6 (ff_hot, low power, 30 pF)      62.0 (ff_hot)
    =======  =========  ===================================  =======
 
 .. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
@@ -172,21 +183,43 @@ Stability
    ================  =========  ========================  =====
    Corner            Schematic  Extracted                 Model
    ================  =========  ========================  =====
-   ff, 1.62 V, 85 C  64.3       67.6 (low power, 30 pF)   – 
+   ff, 1.62 V, 85 C  64.3       64.4 (fast, 10 pF)        – 
    ================  =========  ========================  =====
+
+.. table:: Least low-frequency loop gain over 0.2 to 1.4 V at 0.1 Hz, 10 pF, dB (at least 80, project row)
+
+   =======  =========  ===========================  =====
+   Corner   Schematic  Extracted                    Model
+   =======  =========  ===========================  =====
+   tt       –          88.2 (low power)             – 
+   ss_cold  –          87.6 (low power)             – 
+   ff_hot   –          81.6 (low power)             – 
+   worst    81.6       81.6 (ff_hot, low power)     – 
+   =======  =========  ===========================  =====
 
 .. table:: Least phase margin of the core alone into the pad cell, both modes, 10 and 30 pF, degrees (at least 55, core sign-off run)
 
    =======  =========  ===================================  =====
    Corner   Schematic  Extracted                            Model
    =======  =========  ===================================  =====
-   tt       –          71.9 (low power, 30 pF)              – 
-   ss_cold  –          72.6 (low power, 30 pF)              – 
-   ff_hot   –          67.8 (low power, 30 pF)              – 
-   worst    –          67.8 (ff_hot, low power, 30 pF)      – 
+   tt       –          67.8 (low power, 30 pF)              – 
+   ss_cold  –          70.9 (low power, 30 pF)              – 
+   ff_hot   –          65.1 (low power, 30 pF)              – 
+   worst    –          65.1 (ff_hot, low power, 30 pF)      – 
    =======  =========  ===================================  =====
 
-The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V. The core's own loop bench takes 49 levels in 25 mV steps.
+.. table:: Least phase margin with the drawn pad cell between out and the load, both modes, 10 and 30 pF, degrees (at least 55, pad sign-off run)
+
+   =======  =========  ===================================  =====
+   Corner   Schematic  Extracted                            Model
+   =======  =========  ===================================  =====
+   tt       –          67.9 (low power, 30 pF)              – 
+   ss_cold  –          71.4 (low power, 30 pF)              – 
+   ff_hot   –          65.3 (low power, 30 pF)              – 
+   worst    –          65.3 (ff_hot, low power, 30 pF)      – 
+   =======  =========  ===================================  =====
+
+The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V, from 0.1 Hz, below the dominant pole. The core's own loop bench takes 49 levels in 25 mV steps. The pad's bench is the loop bench with the drawn pad cell and the other blocks from their schematics.
 
 Supply, leakage and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,27 +229,30 @@ Supply, leakage and start-up
    =============  =========  =========  =====
    Mode           Schematic  Extracted  Model
    =============  =========  =========  =====
-   fast           245        241        – 
-   low power      32.6       31.1       – 
+   fast           247        247        – 
+   low power      33.1       33.1       – 
    =============  =========  =========  =====
 
 .. table:: Leakage drawn from any monitored node with pd high, nodes at 0.2 or 1.4 V in all 16 patterns, nA (at most 1 nA)
 
-   =======  =========  =========  =====
-   Corner   Schematic  Extracted  Model
-   =======  =========  =========  =====
-   ff_hot   0.00155    0.00155    – 
-   =======  =========  =========  =====
+   ===============  =========  =========  =====
+   Corner           Schematic  Extracted  Model
+   ===============  =========  =========  =====
+   ff_hot, 1.62 V   0.0467     0.0464     – 
+   ff_hot, 1.98 V   0.00136    0.00277    – 
+   ===============  =========  =========  =====
+
+The mux's own sign-off run gives the same figures on the drawn mux alone (mux_leakage, 0.0464 nA at 1.62 V), and 30 mismatch samples at ff, 1.62 V, 85 C read 0.053 nA at most (``make mux-leak-mismatch``).
 
 .. table:: Start-up, the longer of the times from the end of a 100 us supply ramp and from pd falling to the pad's last entry into 10 mV of the input, us (at most 20 us)
 
    =======  =========  ===========================  =====
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =====
-   tt       –          5.22 (low power)             – 
-   ss_cold  –          11.4 (low power)             – 
+   tt       –          4.46 (low power)             – 
+   ss_cold  –          10.0 (low power)             – 
    ff_hot   –          1.86 (low power)             – 
-   worst    8.68       11.4 (ss_cold, low power)    – 
+   worst    9.29       10.0 (ss_cold, low power)    – 
    =======  =========  ===========================  =====
 
 Noise
@@ -227,10 +263,10 @@ Noise
    =======  =========  ===============  =======
    Corner   Schematic  Extracted        Model
    =======  =========  ===============  =======
-   tt       –          78.7             77.3 (0.9 V)
-   ss_cold  –          87.5             76.0 (0.9 V)
-   ff_hot   –          73.3             73.1 (0.9 V)
-   worst    78.6       87.5 (ss_cold)   77.3 (tt)
+   tt       –          99.0             97.6 (0.9 V)
+   ss_cold  –          105              89.6 (0.9 V)
+   ff_hot   –          95.8             95.8 (0.9 V)
+   worst    105        105 (ss_cold)    97.6 (tt)
    =======  =========  ===============  =======
 
 The source resistor is noiseless in the noise bench, so the figure is the IP's own. The model's figure is its follower run's density at 0.9 V, interpolated at 10 kHz.
@@ -243,8 +279,8 @@ The Python model must match the transistors' fast-mode settling time within 15 %
 ==================  ======================  =================  =======  =======  =======
 Row                 Figure                  Limit              tt       ss_cold  ff_hot
 ==================  ======================  =================  =======  =======  =======
-model_settle        model.settle_error_pct  at most 15 %       5.74     2.79     2.83
-model_phase_margin  model.pm_deg            at least 55 deg    70.1     77.2     65.7
+model_settle        model.settle_error_pct  at most 15 %       5.96     0.80     5.45
+model_phase_margin  model.pm_deg            at least 55 deg    63.8     69.1     62.0
 ==================  ======================  =================  =======  =======  =======
 
 The model's offset sigma comes from its offset record (1,000 dice from the block sigmas, on the schematic core at tt), and the other model figures come from the sign-off run. The transistors' settling time that model_settle compares with is simulated by the model bench itself on the settle bench's fast-mode steps.
@@ -252,7 +288,7 @@ The model's offset sigma comes from its offset record (1,000 dice from the block
 Decoder
 ~~~~~~~
 
-The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in two ways. Its self-checking Icarus testbench runs every ordered change between the 16 input combinations, pd forcing every output off, at most one channel on at any time, and a reset test that drives sel0, sel1 and fast unknown with pd high. The stock ORFS flow places and routes it at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate. Its timing budget is the mux's least turn-on delay, 0.893 ns at ff_hot, since a pin change must reach the switch drivers before the mux can close the new channel.
+The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in two ways. Its self-checking Icarus testbench runs every ordered change between the 16 input combinations, pd forcing every output off, at most one channel on at any time, and a reset test that drives sel0, sel1 and fast unknown with pd high. The stock ORFS flow places and routes it at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate. Its timing budget is 0.893 ns, the mux's least turn-on delay at ff_hot before the mux's PMOS switches were lengthened (0.943 ns now), since a pin change must reach the switch drivers before the mux can close the new channel.
 
 ==================  ===================  ==========
 Row                 Limit                Value
@@ -266,34 +302,45 @@ flow_violations     0                    0
 Area
 ~~~~
 
-The drawn core takes 38,667 um2, the area of its bounding box. The area is reported and has no limit.
+Area is reported and has no limit. Each figure is the bounding box of the drawn cell.
+
+==========  =================  ===========
+Cell        Size (um)          Area (um2)
+==========  =================  ===========
+tap_core    140.0 x 275.8      38,618
+tap_mux     23.6 x 61.8        1,459
+tap_pad     20.0 x 45.0        900
+tap_analog  168.6 x 281.8      47,519
+==========  =================  ===========
+
+The macro takes 1.16 times the area of its three blocks. It is placed as one block with its LEF abstract (build/lef/tap_analog.lef). The inputs in0 to in3 are on met2 at the left edge, on0 to on3 (met2), run and boost (met3) at the top edge, pad on wide met4 at the right edge, vss on a met3 strap along the bottom and vdd on a met4 bar along the top.
 
 Figures
 -------
 
 .. figure:: plots/ugb_flatness.png
 
-   Unity-gain bandwidth against input level at 10 pF in both modes, at tt, ss_cold and ff_hot, from the sign-off run on the extracted core. The bump near 1.3 V at tt and near 1.0 V at ss_cold is the handover between the pairs. At ff_hot the switch's reference lies above the input range, so the PMOS pair carries the whole tail and the ratio is set by the fall toward 0.2 V.
+   Unity-gain bandwidth against input level at 10 pF in both modes, at tt, ss_cold and ff_hot, from the sign-off run on the extracted mux, core and pad. The bump near 1.3 V at tt and near 1.0 V at ss_cold is the handover between the pairs. At ff_hot the switch's reference lies above the input range, so the PMOS pair carries the whole tail and the ratio is set by the fall toward 0.2 V.
 
 .. figure:: plots/settling.png
 
-   The 0.3 to 1.3 V step and the step back at tt in both modes, from the sign-off run on the extracted core, with the time of each step's last entry into the 0.1 % band marked.
+   The 0.3 to 1.3 V step and the step back at tt in both modes, from the sign-off run on the extracted mux, core and pad, with the time of each step's last entry into the 0.1 % band marked.
 
 .. figure:: plots/bode.png
 
-   Loop gain and phase at tt with the input at 0.9 V, in both modes at 10 and 30 pF, from the sign-off run on the extracted core. The legend gives each case's unity-gain frequency and phase margin.
+   Loop gain and phase at tt with the input at 0.9 V, in both modes at 10 and 30 pF, from the sign-off run on the extracted mux, core and pad. The legend gives each case's unity-gain frequency and phase margin.
 
 .. figure:: plots/noise.png
 
-   Input-referred noise density in fast mode at tt and ss_cold, at 0.3, 0.9 and 1.3 V, from the sign-off run on the extracted core. The 0.3 and 0.9 V curves lie almost on top of each other.
+   Input-referred noise density in fast mode at tt and ss_cold, at 0.3, 0.9 and 1.3 V, from the sign-off run on the extracted mux, core and pad. The 0.3 and 0.9 V curves lie almost on top of each other.
 
 .. figure:: plots/offset_histogram.png
 
-   Input offset (pad minus source) of the 30 mismatch samples at tt, at each input level in both modes, from the sign-off run on the extracted core.
+   Input offset (pad minus source) of the 30 mismatch samples at tt, at each input level in both modes, from the sign-off run on the extracted mux, core and pad.
 
-.. figure:: layout/tap_core.png
+.. figure:: layout/tap_analog.png
 
-   The drawn core, with tap_bias at the top, the input stage in the middle and the output stage with its MIM capacitors at the bottom (layout picture).
+   The drawn macro tap_analog: tap_mux at the left, joined to the core by a 2 um vin wire on met2, the core in the middle with tap_bias at the top, the input stage in the middle and the output stage with its MIM capacitors at the bottom, and tap_pad in the corner right of the output stage (layout picture).
 
 Unmet and open rows
 -------------------
@@ -301,20 +348,20 @@ Unmet and open rows
 Two rows are not met. Both are printed by every sign-off run with their values, and both stand in the pending list (signoff/pending).
 
 ===================  ============================  ================================================  ========================================
-Row                  Limit                         Value on the extracted core                       Status
+Row                  Limit                         Value on the extracted blocks                     Status
 ===================  ============================  ================================================  ========================================
-gain_error_mismatch  at most 0.1 %, every sample   0.333 % at ss_cold in fast mode, 29 of 60         unmet, out of reach after three recorded
-                                                   samples over 0.1 % at ss_cold, worst 0.101 %      attempts (project row)
+gain_error_mismatch  at most 0.1 %, every sample   0.408 % at ss_cold in fast mode, 31 of 60         unmet, out of reach after three recorded
+                                                   samples over 0.1 % at ss_cold, worst 0.105 %      attempts (project row)
                                                    and 1 of 60 over at tt
-noise_10k            at most 40 nV/rtHz            87.5 nV/rtHz at ss_cold and 78.7 at tt,           unmet, stretch row that gates nothing
+noise_10k            at most 40 nV/rtHz            105 nV/rtHz at ss_cold and 99.0 at tt,            unmet, stretch row that gates nothing
                                                    fast mode
 ===================  ============================  ================================================  ========================================
 
 The gain error under mismatch comes from the step in offset where the tail moves from one pair to the other. The two pairs' random offsets differ, so the offset steps at the handover by about 1.3 mV sigma, and closing the row needs about a quarter of that. The attempts and the reason the row is out of reach are given in Design review, Gain error under mismatch.
 
-About 85 % of the noise at 10 kHz is the flicker noise of the summing mirror. A longer mirror lowers it, but its gate pole costs the phase margin, as shown in Noise, Sizing toward 40 nV/rtHz.
+Most of the noise at 10 kHz is the flicker noise of the summing mirror. It rose from 79 to 99 nV/rtHz at tt when the mirror went from W/L 20 to 80, which the output at 0.2 V needs for its loop gain (Design review, X3).
 
-Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 67.9 degrees at ff_hot with the unit missing, and the model 65.3, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses.
+Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 61.4 degrees at ff_hot with the unit missing, and the model 58.6, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses. The project's loop-gain target of 80 dB is missed at three crossings with the low supply in fast mode, down to 73.4 dB at ff, 1.62 V, 85 C, while the gain error there holds (Crossings).
 
 Runs
 ----
@@ -324,14 +371,18 @@ Every measured value and every plot in this datasheet comes from one of the runs
 ==============  ==================================================  ======================================================  ====================================
 Run             Netlist                                             Command                                                 Gives
 ==============  ==================================================  ======================================================  ====================================
-sign-off        core extracted by Magic, mux, pad and decoder       ``signoff run signoff/tap.toml`` in CI (``make test``)  the extracted column and every plot
-                from their schematics                               then ``make datasheet-plots``
+sign-off        mux, core and pad extracted by Magic, joined by     ``signoff run signoff/tap.toml`` in CI (``make test``)  the extracted column and every plot
+                the macro's wire loads, decoder from its netlist    then ``make datasheet-plots``
 core sign-off   core extracted by Magic, alone with the pad cell    ``signoff run signoff/tap_core.toml`` in CI             the core's phase margin
-schematic       every cell from its schematic                       ``signoff sim signoff/tap.toml`` with the core's        the schematic column
-                                                                    layout key left out
-layout picture  build/gds/tap_core.gds from layout/tap_core.py      ``make layout-png``                                     the picture of the drawn core
-model           block runs on the core extracted by Magic, mux,     the command bench model in the sign-off run             the model column, offset aside
-                pad and decoder from their schematics
+mux sign-off    mux extracted by Magic, core from its schematic     ``signoff run signoff/tap_mux.toml`` in CI              the drawn mux's leakage
+pad sign-off    pad extracted by Magic, the other blocks from       ``signoff run signoff/tap_pad.toml`` in CI              the drawn pad's phase margin
+                their schematics
+macro sign-off  the whole macro extracted by Magic, decoder from    ``signoff run signoff/tap_analog.toml`` in CI           the macro's settling
+                its netlist
+schematic       every cell from its schematic                       ``signoff sim signoff/tap.toml BENCH --schematic``      the schematic column
+                                                                    for each bench
+layout picture  build/gds/tap_analog.gds from layout/tap_analog.py  ``make layout-png``                                     the picture of the drawn macro
+model           block runs on the extracted mux, core and pad       the command bench model in the sign-off run             the model column, offset aside
 model offset    every cell from its schematic                       ``make model-records`` (records/records.toml,           the model's offset sigma
                                                                     model_offset at tt)
 decoder         rtl/tap_control.sv, and the flow's routed netlist   the command benches logic and flow in the sign-off run  the decoder's rows

@@ -29,37 +29,43 @@ The whole analog path is drawn with gdstk. Each drawn block is signed off on its
 
 signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
-The extracted column comes from `signoff run signoff/tap.toml` on the committed design. The schematic column comes from `signoff sim signoff/tap.toml` with the same benches and tap_core's layout key left out, so that the core is simulated from cir/. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. Every row that is not met is listed in signoff/pending with its value.
+The extracted column comes from `signoff run signoff/tap.toml` in the CI run of the committed design (`make test`), where the mux, core and pad are extracted. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
 
 | Row | Limit | tt, extracted | Worst, extracted | Worst at | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
-| settle_fast | at most 1 us | 0.408 | 0.607 | ss_cold fast=1 | 0.513 | met |
-| settle_lp | at most 10 us | 5.83 | 9.22 | ss_cold fast=0 | 7.18 | met |
-| gain_error | at most 0.1 % | 0.0193 | 0.0454 | ff_hot fast=0 | 0.0424 | met |
-| ugb_ratio | at most 1.5 | 1.21 | 1.21 | tt cload=10p fast=0 | 1.23 | met |
-| phase_margin | at least 55 deg | 71.9 | 67.7 | ff_hot cload=30p fast=0 | 66.3 | met |
-| phase_margin_low_supply (project) | at least 55 deg | - | 67.6 | ff 1.62 V 85 C cload=30p fast=0 | 64.3 | met |
-| offset_sigma | at most 4 mV | 1.61 | 1.61 | tt fast=0 vin=0.3 | 1.67 | met |
-| supply_fast | at most 350 uA | 241 | 241 | tt fast=1 | 245 | met |
-| supply_lp | at most 40 uA | 31.1 | 31.1 | tt fast=0 | 32.6 | met |
-| leakage_pd | at most 1 nA | - | 0.00155 | ff_hot | 0.00155 | met |
-| noise_10k (stretch) | at most 40 nV/rtHz | 78.7 | 87.5 | ss_cold fast=1 | 78.6 | unmet, stretch |
-| core_area | reported only | - | 38,667 um2 | drawn core | - | reported |
-| function_tt | at most 5 mV | 0.876 | 0.876 | tt | 0.943 | met |
-| function | at most 5 mV | 0.876 | 1.15 | ff_hot | 1.71 | met |
-| startup | at most 20 us | 5.22 | 11.4 | ss_cold fast=0 | 8.68 | met |
-| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.101 | 0.333 | ss_cold fast=1 sample 28 | 0.328 | unmet, out of reach after three attempts |
-| core_phase_margin (tap_core.toml) | at least 55 deg | 71.9 | 67.8 | ff_hot cload=30p fast=0 | - | met |
-| model_settle | at most 15 % | 5.74 | 5.74 | tt | - | met |
-| model_phase_margin (project) | at least 55 deg | 70.1 | 65.7 | ff_hot | - | met |
+| settle_fast | at most 1 us | 0.370 | 0.553 | ss_cold fast=1 | 0.537 | met |
+| settle_lp | at most 10 us | 4.95 | 7.49 | ss_cold fast=0 | 7.19 | met |
+| gain_error | at most 0.1 % | 0.0189 | 0.0283 | ff_hot fast=0 | 0.0282 | met |
+| ugb_ratio | at most 1.5 | 1.24 | 1.26 | ss_cold cload=10p fast=0 | 1.24 | met |
+| phase_margin | at least 55 deg | 67.6 | 65.6 | ff_hot cload=30p fast=0 | 65.3 | met |
+| phase_margin_low_supply (project) | at least 55 deg | - | 64.4 | ff 1.62 V 85 C cload=10p fast=1 | 64.3 | met |
+| loop_gain (project) | at least 80 dB | 88.2 | 81.6 | ff_hot fast=0 | 81.6 | met |
+| offset_sigma | at most 4 mV | 1.75 | 1.75 | tt fast=0 vin=0.3 | 1.73 | met |
+| supply_fast | at most 350 uA | 247 | 247 | tt fast=1 | 247 | met |
+| supply_lp | at most 40 uA | 33.1 | 33.1 | tt fast=0 | 33.1 | met |
+| leakage_pd | at most 1 nA | - | 0.0464 | ff_hot vdd=1.62 | 0.0467 | met |
+| noise_10k (stretch) | at most 40 nV/rtHz | 99.0 | 105 | ss_cold fast=1 | 105 | unmet, stretch |
+| core_area | reported only | - | 38,618 um2 | drawn core | - | reported |
+| function_tt | at most 5 mV | 0.810 | 0.810 | tt | 0.858 | met |
+| function | at most 5 mV | 0.810 | 1.28 | ff_hot | 1.29 | met |
+| startup | at most 20 us | 4.46 | 10.0 | ss_cold fast=0 | 9.29 | met |
+| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.105 | 0.408 | ss_cold fast=1 sample 29 | 0.331 | unmet, out of reach after three attempts |
+| model_settle | at most 15 % | 5.96 | 5.96 | tt | - | met |
+| model_phase_margin (project) | at least 55 deg | 63.8 | 62.0 | ff_hot | - | met |
 | logic_bench | 0 failed checks | - | 0 | Icarus, 4,567 checks | - | met |
 | flow_slack_slow | at least 0 ns | - | 0.037 | ss_n40C_1v60 Liberty | - | met |
 | flow_slack_fast | at least 0 ns | - | 0.619 | ff_100C_1v95 Liberty | - | met |
 | flow_violations | 0 | - | 0 | routed decoder | - | met |
+| core_phase_margin (tap_core.toml) | at least 55 deg | 67.8 | 65.1 | ff_hot cload=30p fast=0 | - | met |
+| mux_leakage (tap_mux.toml) | at most 1 nA | - | 0.0464 | ff_hot vdd=1.62 | - | met |
+| pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.9 | 65.3 | ff_hot cload=30p fast=0 | - | met |
+| macro_settle_fast (tap_analog.toml) | at most 1 us | 0.370 | 0.553 | ss_cold | - | met |
 
-The model rows compare the Python model, whose parameters come from block runs on the extracted core at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in [doc/model.rst](doc/model.rst). The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the [datasheet](doc/datasheet.rst).
+The macro takes 47,519 um2, 1.16 times the 40,977 um2 of its three blocks (budget 1.3). The wiring that vin gains between the mux and the core is 0.39 fF (budget 30 fF), from `make wire-loads`. The whole vin net carries 91 fF of wiring in the macro's extraction, most of it inside the core on the pairs' gate buses.
 
-offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 30 of 120 samples, because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
+The model rows compare the Python model, whose parameters come from block runs on the extracted blocks at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in [doc/model.rst](doc/model.rst). The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the [datasheet](doc/datasheet.rst).
+
+offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 32 of 120 samples (31 of them at ss_cold), because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch), and the row's out_of_reach key names their records in records/gain_error_mismatch/. The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
 
 ![drawn macro](doc/layout/tap_analog.png)
 
