@@ -125,9 +125,9 @@ Accuracy
    =============  =========  ===========================  =======
    Corner         Schematic  Extracted                    Model
    =============  =========  ===========================  =======
-   tt, fast       –          1.68 (0.3 V)                 MODEL_FAST
-   tt, low power  –          1.75 (0.3 V)                 MODEL_LP
-   worst          1.73       1.75 (low power, 0.3 V)      MODEL_WORST
+   tt, fast       –          1.68 (0.3 V)                 1.68 (0.3 V)
+   tt, low power  –          1.75 (0.3 V)                 1.75 (0.3 V)
+   worst          1.73       1.75 (low power, 0.3 V)      1.75 (low power, 0.3 V)
    =============  =========  ===========================  =======
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)

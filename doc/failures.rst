@@ -46,6 +46,11 @@ Benches
 
 **ngspice control syntax.** In a ``let`` line ``<`` is read as an input redirection, and ``? :`` is not accepted, so the headroom deck printed nothing useful at first. It uses ``lt`` and arithmetic instead.
 
+Sign-off configuration
+----------------------
+
+**Records of the out-of-reach attempts.** The out_of_reach key of gain_error_mismatch was first given the three attempts as lines of text, and the spec check stopped on it, because the key names the files that record each attempt. The records are now records/gain_error_mismatch/attempt_1.txt to attempt_3.txt.
+
 Decoder synthesis
 -----------------
 

@@ -18,7 +18,7 @@ The overlap at ss_cold is 145 mV in fast mode and 313 mV in low-power mode, agai
 
 The handover must fall inside the overlap at every corner. Fast mode at ss_cold is the narrow case, where the reference Vref must switch the tail between about 0.78 and 0.93 V.
 
-In the built core the reference sits higher than this estimate, because the lvt PMOS pair runs in weak inversion with a small Vsg (about 0.31 V at tt). An operating point of tap_top at 0.9 V input, run once with ngspice outside CI, gives these values of Vref.
+In the built core the reference sits higher than this estimate, because the lvt PMOS pair runs in weak inversion with a small Vsg (about 0.31 V at tt). An operating point of tap_top at 0.9 V input, run once with ngspice outside CI on the core before its mirror units were made equal (Design review, X1), gives these values of Vref.
 
 =========  ===========  ===========
 Corner     Fast mode    Low power

@@ -104,18 +104,18 @@ charge injection                                                                
 Offset
 ~~~~~~
 
-1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.05 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases.
+1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.06 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases on the core before its mirror units were made equal, and the 30-sample offset_sigma row of the CI run gives 1.28 to 1.75 mV now.
 
 =====  ===========  ===============  ===============  ==========  ==========  ===============
 Level  Mode         Systematic (mV)  Input stage      Sigma (mV)  Worst of    Dice beyond
                                      sigma (mV)                   1,000 (mV)  4 mV
 =====  ===========  ===============  ===============  ==========  ==========  ===============
-0.3    fast         0.27             1.48             1.52        5.00        1.1 %
-0.9    fast         0.21             1.48             1.52        4.92        0.8 %
-1.3    fast         0.14             1.03             1.06        3.43        0
-0.3    low power    0.85             1.67             1.72        6.24        4.0 %
-0.9    low power    0.73             1.66             1.70        6.06        3.5 %
-1.3    low power    0.64             1.54             1.58        5.61        1.6 %
+0.3    fast         0.35             1.64             1.68        5.60        2.0 %
+0.9    fast         0.30             1.63             1.67        5.51        2.1 %
+1.3    fast         0.22             1.15             1.18        3.90        0
+0.3    low power    0.99             1.71             1.75        6.50        4.8 %
+0.9    low power    0.89             1.69             1.74        6.35        4.5 %
+1.3    low power    0.81             1.59             1.64        5.96        3.2 %
 =====  ===========  ===============  ===============  ==========  ==========  ===============
 
 Every sigma is within the specification's 4 mV. Single dice beyond 4 mV are expected at 2.3 sigma and are not what the row judges.
