@@ -90,7 +90,7 @@ Records
 
 The records below are too long for CI. Each was run once with the command in its row of the table below, and ``make model-records`` runs them all. Their files stand in the run folder under build/signoff/records.sim.*.
 
-The offset record runs on the schematic core, because the extracted devices carry no block names. The others run on the extracted core at each corner. Each record's full table is written to the run folder (offset_record.txt, linearity_record.txt, noise_record.txt and charge_record.txt).
+The offset record runs on the schematic core, because the extracted devices carry no block names. The others run on the extracted mux, core and pad at each corner. Each record's full table is written to the run folder (offset_record.txt, linearity_record.txt, noise_record.txt and charge_record.txt).
 
 ====================  =================================================================  ==========================
 Record                Command                                                            Run
@@ -98,7 +98,7 @@ Record                Command                                                   
 offset                ``signoff sim records/records.toml model_offset --corner tt        tt, schematic core
                       --schematic``
 linearity, noise,     ``signoff sim records/records.toml model_records --corner C``      tt, ss_cold and ff_hot,
-charge injection                                                                         extracted core
+charge injection                                                                         extracted blocks
 ====================  =================================================================  ==========================
 
 Offset
@@ -130,15 +130,15 @@ Corner   Mode       Loop gain above       Deviation,        Gain error (%)     S
                     80 dB (V)             0.2 to 1.4 V                         offset (mV)
                                           (mV)
 =======  =========  ====================  ================  =================  ==============
-tt       fast       0.15 to 1.60          0.016             0.012              0.14 to 0.30
-tt       low power  0.15 to 1.65          0.119             0.021              0.46 to 0.84
-ss_cold  fast       0.15 to 1.45          0.004             0.003              0.04 to 0.07
-ss_cold  low power  0.10 to 1.50          0.036             0.016              0.21 to 0.36
-ff_hot   fast       0.50 to 1.50          0.815             0.052              0.58 to 1.88
-ff_hot   low power  0.45 to 1.70          0.442             0.050              1.22 to 2.11
+tt       fast       0.15 to 1.60          0.035             0.012              0.20 to 0.38
+tt       low power  0.10 to 1.65          0.181             0.021              0.61 to 1.03
+ss_cold  fast       0.10 to 1.45          0.011             0.006              0.10 to 0.16
+ss_cold  low power  0.10 to 1.50          0.074             0.027              0.28 to 0.54
+ff_hot   fast       0.20 to 1.65          0.275             0.025              0.46 to 0.98
+ff_hot   low power  0.20 to 1.75          0.191             0.030              1.31 to 1.78
 =======  =========  ====================  ================  =================  ==============
 
-The plan asks for a loop gain above 80 dB over 0.2 to 1.4 V at every corner. At ff_hot it is missed below 0.5 V, where it falls to 67 dB in fast mode and 74 dB in low-power mode at 0.2 V, and the systematic offset rises to 1.9 and 2.1 mV there. The gain error still holds 0.1% at ff_hot, by the model (0.052%) and by the gain bench (0.045%). Toward either rail the loop gain falls below 60 dB within 0.1 V of vss and 0.15 V of vdd.
+The plan asks for a loop gain above 80 dB over 0.2 to 1.4 V at every corner, and the record meets it everywhere. ff_hot is the closest case, with 81.7 dB in fast mode and 81.6 dB in low-power mode at 0.2 V, as the loop bench's loop_gain row also reads. Before the headroom repair (Design review, X3) it fell to 67 dB there. Toward either rail the loop gain falls below 80 dB within 0.2 V of vss and within 0.17 to 0.33 V of vdd.
 
 Noise spectrum
 ~~~~~~~~~~~~~~
@@ -150,12 +150,12 @@ Densities are in nV/rtHz and the integrals in uV rms.
 =======  ======  ======  ======  ======  ======  ========  ============  =============
 Corner   1 Hz    100 Hz  10 kHz  1 MHz   10 MHz  1-150 Hz  10 Hz-1 MHz   1 Hz-10 MHz
 =======  ======  ======  ======  ======  ======  ========  ============  =============
-tt       3681    502     77.3    39.8    87.6    9.82      43.0          202
-ss_cold  3617    493     76.0    41.0    95.3    9.64      43.3          220
-ff_hot   3511    475     73.1    37.1    80.6    9.32      40.6          181
+tt       4602    648     97.6    38.6    75.4    12.5      46.1          182
+ss_cold  4235    594     89.6    37.7    79.2    11.5      43.6          186
+ff_hot   4527    635     95.8    37.9    74.0    12.3      45.4          174
 =======  ======  ======  ======  ======  ======  ========  ============  =============
 
-At ss_cold the density at 0.3 V is 87.5 nV/rtHz at 10 kHz, as the noise bench gives for noise_10k. The rise above 1 MHz is the loop's peaking near its unity-gain frequency.
+At tt the density at 0.3 V is 99.0 nV/rtHz at 10 kHz, as the noise bench gives for noise_10k, and the summing mirror gives 93% of it (Noise). The rise above 1 MHz is the loop's peaking near its unity-gain frequency.
 
 Charge injection
 ~~~~~~~~~~~~~~~~
@@ -165,9 +165,9 @@ Four channels held at 0.3, 0.7, 1.0 and 1.3 V, and every one of the 12 changes b
 =======  ===========================  ======================  =================================
 Corner   Released step (mV)           Largest pad peak (mV)   Longest time to 10 uV (ns)
 =======  ===========================  ======================  =================================
-tt       -0.95 to 0.36                0.247 (1.0 to 1.3 V)    96
-ss_cold  -0.55 to 1.00                0.250 (0.7 to 1.3 V)    140
-ff_hot   -2.27 to 0.00                0.484 (0.7 to 1.3 V)    89
+tt       -4.54 to -1.35               0.640 (1.0 to 0.7 V)    115
+ss_cold  -1.99 to -0.28               0.328 (0.7 to 1.0 V)    130
+ff_hot   -6.40 to -2.75               0.946 (1.0 to 0.3 V)    94
 =======  ===========================  ======================  =================================
 
-The pad's error from the released charge is half a millivolt at most and is gone within 0.14 us, well inside the settling time of any channel change.
+The pad's error from the released charge is under 1 mV and is gone within 0.13 us, well inside the settling time of any channel change. The drawn mux leaves a larger step on vin than its schematic, and the step is larger than before the mux's PMOS switches were lengthened for the leakage (0.95 mV at tt on the schematic mux of that time).
