@@ -10,10 +10,16 @@ vboost boost_drive 0 {fast*vdd}
 xbuf_run run_drive 0 0 vddb vddb run sky130_fd_sc_hd__buf_2
 xbuf_boost boost_drive 0 0 vddb vddb boost sky130_fd_sc_hd__buf_2
 
+* choppers at rest in the straight position, the oscillator leg returned to vdd
+vch ch_drive 0 0
+vchb chb_drive 0 {vdd}
+xbuf_ch ch_drive 0 0 vddb vddb ch sky130_fd_sc_hd__buf_2
+xbuf_chb chb_drive 0 0 vddb vddb chb sky130_fd_sc_hd__buf_2
+
 vsrc src 0 {vin}
 rsrc src vin 10k
 
-xcore vin vinn out run boost vdd 0 tap_core
+xcore vin vinn out run boost ch chb vdd vdd 0 tap_core
 xpad out pad vdd 0 tap_pad
 cpad pad 0 {cload}
 

@@ -13,6 +13,7 @@ vsel0 sel0_drive 0 pwl(0 0 30u 0 {30u+edge} {vdd} 36u {vdd} {36u+edge} 0 42u 0 {
 vsel1 sel1_drive 0 pwl(0 0 36u 0 {36u+edge} {vdd} 94u {vdd} {94u+edge} 0)
 vfast fast_drive 0 pwl(0 {vdd} 48u {vdd} {48u+edge} 0 78u 0 {78u+edge} {vdd})
 vpd pd_drive 0 pwl(0 0 84u 0 {84u+edge} {vdd} 94u {vdd} {94u+edge} 0)
+vchop chop_drive 0 0
 
 vnode0 src0 0 0.3
 vnode1 src1 0 0.7
@@ -23,7 +24,7 @@ rsrc1 src1 in1 10k
 rsrc2 src2 in2 10k
 rsrc3 src3 in3 10k
 
-xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd pad tap_top
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 
 .control

@@ -9,6 +9,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 {vdd}
+vchop chop_drive 0 0
 
 vnode0 src0 0 0.2
 vnode1 src1 0 0.2
@@ -19,7 +20,7 @@ rsrc1 src1 in1 10k
 rsrc2 src2 in2 10k
 rsrc3 src3 in3 10k
 
-xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd pad tap_top
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 
 .control

@@ -9,6 +9,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 0
 vpd pd_drive 0 0
+vchop chop_drive 0 0
 
 * decoder outputs through buf_2 cells, channel 0 then 1, 2, 3 and back to 0, 20 ns apart
 von0 on0_drive 0 pwl(0 {vdd} 5n {vdd} {5n+edge} 0 65n 0 {65n+edge} {vdd})

@@ -1,5 +1,6 @@
 kansa-tap mux powered-down leakage from the monitored nodes, vin loaded by the core, one operating point per pattern
 .include cir/tap_control.spice
+.include cir/tap_osc.spice
 .include cir/tap_core.spice
 .include bench/fixture/pins.spice
 .param fast=1
@@ -10,6 +11,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 {vdd}
+vchop chop_drive 0 0
 
 vnode0 src0 0 0.2
 vnode1 src1 0 0.2
@@ -20,9 +22,10 @@ rsrc1 src1 in1 10k
 rsrc2 src2 in2 10k
 rsrc3 src3 in3 10k
 
-xcontrol sel0 sel1 fast pd on0 on1 on2 on3 run boost vdd 0 tap_control
+xcontrol sel0 sel1 fast pd chop clk on0 on1 on2 on3 run boost en ch chb vdd 0 tap_control
+xosc en osc_bias clk vdd 0 tap_osc
 xmux in0 in1 in2 in3 on0 on1 on2 on3 vin vdd 0 tap_mux
-xcore vin out out run boost vdd 0 tap_core
+xcore vin out out run boost ch chb osc_bias vdd 0 tap_core
 
 .control
 set num_threads=1

@@ -9,6 +9,9 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {vdd}
 vpd pd_drive 0 0
+vchop chop_drive 0 0
+vclk clk_drive 0 0
+xbuf_clk clk_drive 0 0 vddb vddb clk sky130_fd_sc_hd__buf_2
 
 * 10 mV across the switch, in0 on the low side
 vlevel in0 0 0.2
@@ -18,7 +21,7 @@ ridle1 idle in1 10k
 ridle2 idle in2 10k
 ridle3 idle in3 10k
 
-xcontrol sel0 sel1 fast pd on0 on1 on2 on3 run boost vdd 0 tap_control
+xcontrol sel0 sel1 fast pd chop clk on0 on1 on2 on3 run boost en ch chb vdd 0 tap_control
 xmux in0 in1 in2 in3 on0 on1 on2 on3 vin vdd 0 tap_mux
 
 .control

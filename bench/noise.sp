@@ -9,6 +9,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 0
+vchop chop_drive 0 0
 
 * the source resistor is noiseless, so the figure is the ip's own
 vsrc src 0 dc {vin} ac 1
@@ -18,7 +19,7 @@ ridle1 idle in1 10k noisy=0
 ridle2 idle in2 10k noisy=0
 ridle3 idle in3 10k noisy=0
 
-xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd pad tap_top
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 
 .control

@@ -9,6 +9,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 0
+vchop chop_drive 0 0
 
 vsrc src 0 {vin}
 rsrc src in0 10k
@@ -17,7 +18,7 @@ ridle1 idle in1 10k
 ridle2 idle in2 10k
 ridle3 idle in3 10k
 
-xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd pad tap_top
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 
 .control

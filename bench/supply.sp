@@ -1,7 +1,7 @@
 kansa-tap supply current at 0.3, 0.9 and 1.3 V
 .include cir/tap_top.spice
 .include bench/fixture/pins.spice
-.param fast=1 cload=10p vin=0.9
+.param fast=1 chop=0 cload=10p vin=0.9
 .param window={fast > 0.5 ? 10u : 40u}
 
 vdd vdd 0 {vdd}
@@ -10,6 +10,7 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {fast*vdd}
 vpd pd_drive 0 0
+vchop chop_drive 0 {chop*vdd}
 
 vsrc src 0 pwl(0 0.3 {window} 0.3 {window+10n} 0.9 {2*window} 0.9 {2*window+10n} 1.3)
 rsrc src in0 10k
@@ -18,7 +19,7 @@ ridle1 idle in1 10k
 ridle2 idle in2 10k
 ridle3 idle in3 10k
 
-xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd pad tap_top
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 vwindow window_node 0 {window}
 

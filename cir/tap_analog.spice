@@ -1,6 +1,6 @@
-.subckt tap_analog in0 in1 in2 in3 on0 on1 on2 on3 run boost pad vdd vss
+.subckt tap_analog in0 in1 in2 in3 on0 on1 on2 on3 run boost ch chb osc_bias pad vdd vss
 xmux in0 in1 in2 in3 on0 on1 on2 on3 vin vdd vss tap_mux
-xcore vin out out run boost vdd vss tap_core
+xcore vin out out run boost ch chb osc_bias vdd vss tap_core
 xpad out pad vdd vss tap_pad
 xwires vin out run boost on0 on1 on2 on3 vss tap_analog_wires
 .ends tap_analog

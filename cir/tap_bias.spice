@@ -1,4 +1,4 @@
-.subckt tap_bias vbp vbp_tail vbp_cas vref vbn vbn_cas run boost vdd vss
+.subckt tap_bias vbp vbp_tail vbp_cas vref vbn vbn_cas osc_bias run boost vdd vss
 
 * ad, as, pd and ps of multi-finger devices follow the kit convention for nf
 
@@ -87,5 +87,11 @@ xvr_u6 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2
 xvr_u7 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
 xvr_u8 vr_extra vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
 xvr_s2 vref boost vr_extra vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ seven switch widths
+
+* oscillator bias, sunk from tap_osc, off with run low as vbm_n is clamped
+xosc_u1 osc_bias vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1, four give about 2 uA at tt
+xosc_u2 osc_bias vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xosc_u3 osc_bias vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
+xosc_u4 osc_bias vbm_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ copy of xbm_n1
 
 .ends tap_bias

@@ -1,4 +1,4 @@
-.subckt tap_input_stage vinp vinn drive vbp vbp_tail vbp_cas vref vbn_cas run vdd vss
+.subckt tap_input_stage vinp vinn drive vbp vbp_tail vbp_cas vref vbn_cas ch chb run vdd vss
 
 * ad, as, pd and ps of multi-finger devices follow the kit convention for nf
 

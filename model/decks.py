@@ -36,14 +36,17 @@ vsel0 sel0_drive 0 0
 vsel1 sel1_drive 0 0
 vfast fast_drive 0 {{fast*vdd}}
 vpd pd_drive 0 0
+vchop chop_drive 0 0
 xbuf_sel0 sel0_drive 0 0 vddb vddb sel0 sky130_fd_sc_hd__buf_2
 xbuf_sel1 sel1_drive 0 0 vddb vddb sel1 sky130_fd_sc_hd__buf_2
 xbuf_fast fast_drive 0 0 vddb vddb fast sky130_fd_sc_hd__buf_2
 xbuf_pd pd_drive 0 0 vddb vddb pd sky130_fd_sc_hd__buf_2
+xbuf_chop chop_drive 0 0 vddb vddb chop sky130_fd_sc_hd__buf_2
 
-xcontrol sel0 sel1 fast pd {on} run boost vdd 0 tap_control
+xcontrol sel0 sel1 fast pd chop clk {on} run boost en ch chb vdd 0 tap_control
+xosc en osc_bias clk vdd 0 tap_osc
 xmux in0 in1 in2 in3 on0 on1 on2 on3 vin vdd 0 tap_mux
-xcore vin {vinn} out run boost vdd 0 tap_core
+xcore vin {vinn} out run boost ch chb osc_bias vdd 0 tap_core
 vpadm out outp 0
 xpad outp pad vdd 0 tap_pad
 cpad pad 0 {{cload}}

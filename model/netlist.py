@@ -3,7 +3,7 @@ from pathlib import Path
 
 from model import ModelError
 
-CELLS = ("tap_control", "tap_mux", "tap_core", "tap_pad", "sky130_fd_sc_hd__buf_2")
+CELLS = ("tap_control", "tap_osc", "tap_mux", "tap_core", "tap_pad", "sky130_fd_sc_hd__buf_2")
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 ORIGIN = re.compile(r"^\*\s*(\S+),\s*(.+?)\s*$", re.MULTILINE)
 
