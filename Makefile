@@ -145,7 +145,7 @@ model-records: netlists
 	$(SIGNOFF) sim records/records.toml model_offset --corner tt --schematic
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim records/records.toml model_records --corner $$corner || exit 1; done
 
-# the decoder's timing budget in flow/tap_control.sdc is the least turn-on delay of these two
+# the decoder's timing budget in flow/tap_control.sdc is the least break-before-make gap of these two
 mux-bbm: netlists
 	$(SIGNOFF) sim records/records.toml mux_bbm --corner ss_cold
 	$(SIGNOFF) sim records/records.toml mux_bbm --corner ff_hot

@@ -37,34 +37,50 @@ cin vin 0 1p
 .control
 set num_threads=1
 save vdd on0 on1 on2 on3 xmux.ngate0 xmux.ngate1 xmux.ngate2 xmux.ngate3
++ xmux.pgate0 xmux.pgate1 xmux.pgate2 xmux.pgate3
 tran 1p 85n
 let half = 0.5*v(vdd)[0]
 
-* turn-on, decoder output rising to the nmos switch gate rising
-meas tran rise0 trig v(on0) val=$&half rise=1 targ v(xmux.ngate0) val=$&half rise=1
+* each switch device's gate through half supply, channel k off then on again
+meas tran noff0 when v(xmux.ngate0)=$&half fall=1
+meas tran poff0 when v(xmux.pgate0)=$&half rise=1
+meas tran non0 when v(xmux.ngate0)=$&half rise=1
+meas tran pon0 when v(xmux.pgate0)=$&half fall=1
+meas tran non1 when v(xmux.ngate1)=$&half rise=1
+meas tran pon1 when v(xmux.pgate1)=$&half fall=1
+meas tran noff1 when v(xmux.ngate1)=$&half fall=1
+meas tran poff1 when v(xmux.pgate1)=$&half rise=1
+meas tran non2 when v(xmux.ngate2)=$&half rise=1
+meas tran pon2 when v(xmux.pgate2)=$&half fall=1
+meas tran noff2 when v(xmux.ngate2)=$&half fall=1
+meas tran poff2 when v(xmux.pgate2)=$&half rise=1
+meas tran non3 when v(xmux.ngate3)=$&half rise=1
+meas tran pon3 when v(xmux.pgate3)=$&half fall=1
+meas tran noff3 when v(xmux.ngate3)=$&half fall=1
+meas tran poff3 when v(xmux.pgate3)=$&half rise=1
+
+* decoder edge to the nmos switch gate, turn-on and turn-off
 meas tran rise1 trig v(on1) val=$&half rise=1 targ v(xmux.ngate1) val=$&half rise=1
 meas tran rise2 trig v(on2) val=$&half rise=1 targ v(xmux.ngate2) val=$&half rise=1
 meas tran rise3 trig v(on3) val=$&half rise=1 targ v(xmux.ngate3) val=$&half rise=1
-
-* turn-off
+meas tran rise0 trig v(on0) val=$&half rise=1 targ v(xmux.ngate0) val=$&half rise=1
 meas tran fall0 trig v(on0) val=$&half fall=1 targ v(xmux.ngate0) val=$&half fall=1
 meas tran fall1 trig v(on1) val=$&half fall=1 targ v(xmux.ngate1) val=$&half fall=1
 meas tran fall2 trig v(on2) val=$&half fall=1 targ v(xmux.ngate2) val=$&half fall=1
 meas tran fall3 trig v(on3) val=$&half fall=1 targ v(xmux.ngate3) val=$&half fall=1
 
-* gap between the old switch opening and the new one closing
-meas tran gap01 trig v(xmux.ngate0) val=$&half fall=1 targ v(xmux.ngate1) val=$&half rise=1
-meas tran gap12 trig v(xmux.ngate1) val=$&half fall=1 targ v(xmux.ngate2) val=$&half rise=1
-meas tran gap23 trig v(xmux.ngate2) val=$&half fall=1 targ v(xmux.ngate3) val=$&half rise=1
-meas tran gap30 trig v(xmux.ngate3) val=$&half fall=1 targ v(xmux.ngate0) val=$&half rise=1
-
-let t_on_ns = 1e9*min(min(rise0, rise1), min(rise2, rise3))
-let t_on_max_ns = 1e9*max(max(rise0, rise1), max(rise2, rise3))
-let t_off_ns = 1e9*max(max(fall0, fall1), max(fall2, fall3))
+* gap: the later device of the old channel off, the earlier device of the new one on
+let gap01 = min(non1, pon1) - max(noff0, poff0)
+let gap12 = min(non2, pon2) - max(noff1, poff1)
+let gap23 = min(non3, pon3) - max(noff2, poff2)
+let gap30 = min(non0, pon0) - max(noff3, poff3)
 let gap_ns = 1e9*min(min(gap01, gap12), min(gap23, gap30))
-echo "t_on_ns = $&t_on_ns"
-echo "t_on_max_ns = $&t_on_max_ns"
-echo "t_off_ns = $&t_off_ns"
+let gap_max_ns = 1e9*max(max(gap01, gap12), max(gap23, gap30))
+let t_on_ns = 1e9*min(min(rise0, rise1), min(rise2, rise3))
+let t_off_ns = 1e9*max(max(fall0, fall1), max(fall2, fall3))
 echo "gap_ns = $&gap_ns"
+echo "gap_max_ns = $&gap_max_ns"
+echo "t_on_ns = $&t_on_ns"
+echo "t_off_ns = $&t_off_ns"
 .endc
 .end

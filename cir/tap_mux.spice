@@ -6,8 +6,8 @@
 * pgate, late, so each dummy moves one stage after the switch device it cancels
 * and its charge lands on vin after vin is isolated.
 xoffp0 off0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ strong, sets the fast turn-off
-xoffn0 off0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap gives the 1 ns turn-on delay
-xoffcap0 off0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, keeps the gate charge of xoffn from pulling off below vss
+xoffn0 off0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap sets the turn-on delay
+xoffcap0 off0 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=6.4 $ about 40 fF, keeps the gap above the decoder's slowest output at ff_hot and off from being pulled below vss
 xngatep0 ngate0 off0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ light load, 60 ps edge on the switch gates
 xngaten0 ngate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 as=0.1425 pd=1.57 ps=1.57 $ light load, 60 ps edge on the switch gates
 xpgatep0 pgate0 ngate0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57 $ three times the ngate stage, keeps the old edge on a pmos switch gate 3.4 times larger
@@ -23,8 +23,8 @@ xdummyp0 vin late0 vin vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.6 nf=2 ad=1.125
 
 * channel 1
 xoffp1 off1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ strong, sets the fast turn-off
-xoffn1 off1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap gives the 1 ns turn-on delay
-xoffcap1 off1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, keeps the gate charge of xoffn from pulling off below vss
+xoffn1 off1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap sets the turn-on delay
+xoffcap1 off1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=6.4 $ about 40 fF, keeps the gap above the decoder's slowest output at ff_hot and off from being pulled below vss
 xngatep1 ngate1 off1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ light load, 60 ps edge on the switch gates
 xngaten1 ngate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 as=0.1425 pd=1.57 ps=1.57 $ light load, 60 ps edge on the switch gates
 xpgatep1 pgate1 ngate1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57 $ three times the ngate stage, keeps the old edge on a pmos switch gate 3.4 times larger
@@ -38,8 +38,8 @@ xdummyp1 vin late1 vin vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.6 nf=2 ad=1.125
 
 * channel 2
 xoffp2 off2 on2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ strong, sets the fast turn-off
-xoffn2 off2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap gives the 1 ns turn-on delay
-xoffcap2 off2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, keeps the gate charge of xoffn from pulling off below vss
+xoffn2 off2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap sets the turn-on delay
+xoffcap2 off2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=6.4 $ about 40 fF, keeps the gap above the decoder's slowest output at ff_hot and off from being pulled below vss
 xngatep2 ngate2 off2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ light load, 60 ps edge on the switch gates
 xngaten2 ngate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 as=0.1425 pd=1.57 ps=1.57 $ light load, 60 ps edge on the switch gates
 xpgatep2 pgate2 ngate2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57 $ three times the ngate stage, keeps the old edge on a pmos switch gate 3.4 times larger
@@ -53,8 +53,8 @@ xdummyp2 vin late2 vin vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.6 nf=2 ad=1.125
 
 * channel 3
 xoffp3 off3 on3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ strong, sets the fast turn-off
-xoffn3 off3 on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap gives the 1 ns turn-on delay
-xoffcap3 off3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ about 20 fF, keeps the gate charge of xoffn from pulling off below vss
+xoffn3 off3 on3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 $ weak, with xoffcap sets the turn-on delay
+xoffcap3 off3 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=6.4 $ about 40 fF, keeps the gap above the decoder's slowest output at ff_hot and off from being pulled below vss
 xngatep3 ngate3 off3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57 $ light load, 60 ps edge on the switch gates
 xngaten3 ngate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.1425 as=0.1425 pd=1.57 ps=1.57 $ light load, 60 ps edge on the switch gates
 xpgatep3 pgate3 ngate3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57 $ three times the ngate stage, keeps the old edge on a pmos switch gate 3.4 times larger

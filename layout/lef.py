@@ -47,9 +47,33 @@ def rectangles(area):
     return sorted(boxes, key=lambda b: (b.bottom, b.left))
 
 
-def abstract(path, name, pins):
-    """pins: net -> (direction, use). Returns the macro's size, its pin rectangles by net and
-    layer, and its obstructions by layer, all in um from the cell's lower left corner."""
+def cell_boxes(layout, top, names):
+    """bounding boxes, in the top cell's coordinates, of every placement of the named cells"""
+    boxes = []
+    found = set()
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        child = layout.cell(iterator.inst_cell().cell_index())
+        if child.name in names:
+            found.add(child.name)
+            boxes.append(child.bbox().transformed(iterator.trans() * iterator.inst_trans()))
+        iterator.next()
+    missing = sorted(set(names) - found)
+    if missing:
+        raise LefError(f"no placement of {', '.join(missing)} under the macro")
+    return boxes
+
+
+def on_edge(piece, bbox):
+    return piece.left == bbox.left or piece.right == bbox.right or piece.bottom == bbox.bottom \
+        or piece.top == bbox.top
+
+
+def abstract(path, name, pins, shielded=()):
+    """pins: net -> (direction, use). Every routing layer is obstructed over the whole macro
+    except its pin shapes, and met5 over the placements of the shielded cells. Returns the
+    macro's size, its pin rectangles by net and layer, and its obstructions by layer, all in
+    um from the cell's lower left corner."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -79,11 +103,20 @@ def abstract(path, name, pins):
                 piece = db.Region(polygon)
                 if not (piece - metal_area).is_empty():
                     raise LefError(f"{path}: pin {net} on {metal} reaches beyond drawn metal")
+                if not on_edge(piece.bbox(), bbox):
+                    raise LefError(f"{path}: pin {net} on {metal} does not reach the macro's edge")
                 ports[net].setdefault(metal, []).extend(rectangles(piece))
                 pin_area += piece
-        rest = metal_area - pin_area
+        rest = db.Region(bbox) - pin_area.merged()
         if not rest.is_empty():
             obstructions[metal] = rectangles(rest)
+
+    # met5 over the high-impedance nodes, which no drawn shape of the macro reaches
+    if shielded:
+        cover = db.Region()
+        for piece in cell_boxes(layout, cell, shielded):
+            cover.insert(piece & bbox)
+        obstructions["met5"] = rectangles(cover.merged())
 
     missing = [net for net, shapes in ports.items() if not shapes]
     if missing:
@@ -126,6 +159,43 @@ def write(name, size, ports, obstructions, pins):
     return "\n".join(lines)
 
 
+def read(text):
+    """a written abstract back as (size, pins, obstructions), each rectangle as (x0, y0, x1, y1)"""
+    size = None
+    pins = {}
+    obstructions = {}
+    current = None
+    shapes = None
+    for line_number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        try:
+            if words[0] == "SIZE":
+                size = (float(words[1]), float(words[3]))
+            elif words[0] == "PIN":
+                current = pins.setdefault(words[1], {})
+                shapes = None
+            elif words[0] == "OBS":
+                current = obstructions
+                shapes = None
+            elif words[0] == "LAYER":
+                if current is None:
+                    raise LefError(f"line {line_number}: a layer outside a pin or the obstructions")
+                shapes = current.setdefault(words[1], [])
+            elif words[0] == "RECT":
+                if shapes is None or len(words) != 5:
+                    raise LefError(f"line {line_number}: a rectangle outside a layer")
+                shapes.append(tuple(float(v) for v in words[1:]))
+        except (IndexError, ValueError):
+            raise LefError(f"line {line_number}: unread '{line.strip()}'") from None
+    if size is None:
+        raise LefError("no SIZE line")
+    if not obstructions:
+        raise LefError("no obstruction")
+    return size, pins, obstructions
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
@@ -136,7 +206,8 @@ def main(argv=None):
     sys.path.insert(0, __file__.rsplit("/", 1)[0])
     module = __import__(args.cell)
     try:
-        size, ports, obstructions = abstract(args.gds, args.cell, module.PINS)
+        size, ports, obstructions = abstract(args.gds, args.cell, module.PINS,
+                                             module.SHIELDED)
     except LefError as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

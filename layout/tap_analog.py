@@ -20,6 +20,9 @@ PINS = {
     "vss": ("INOUT", "GROUND"),
 }
 
+# cells under met5 obstruction in the abstract: vin and the pair gates sit in them
+SHIELDED = ("tap_mux", "tap_input_stage")
+
 WIRE = 0.3
 MUX_GAP = 2.0
 

@@ -33,7 +33,7 @@ IN_VIAS = (0.3, 3.3)
 ENTRY_X = 3.0
 VDD_SPINE = (3.7, 4.7)
 VSS_SPINE = (5.1, 6.1)
-CAP = 3.2
+CAP_W, CAP_L = 3.2, 6.4
 CAP_X, CAP_Y = 6.8, 4.0
 # the first drain carries the met3 landing of the mim's top plate, which Magic wants 1.34 um
 # from capm, so the chain starts where that landing lies 1.5 um past the capm edge
@@ -159,7 +159,7 @@ def channel(lib):
     pad, drain = ends["off"]
     box(cell, "met2", ENTRY_X, PAD_Y - 0.15, pad + 0.16, PAD_Y + 0.15)
     pickup(cell, pad, PAD_Y)
-    bottom, plate = mim(cell, CAP_X, CAP_Y, CAP, CAP)
+    bottom, plate = mim(cell, CAP_X, CAP_Y, CAP_W, CAP_L)
     box(cell, "met3", VSS_SPINE[0], bottom[1], bottom[0] + 0.1, bottom[3])
     pickup(cell, drain, OFF_Y)
     via2(cell, drain, OFF_Y)
@@ -251,7 +251,7 @@ def draw(lib):
     # supplies: met3 bars along the top and bottom edges, spines down the left
     block.pin("vss", "met3", 0, 0, WIDTH, BAR)
     block.pin("vdd", "met3", 0, HEIGHT - BAR, WIDTH, HEIGHT)
-    top_plate = channel_y(0) + CAP_Y + CAP + 0.14
+    top_plate = channel_y(0) + CAP_Y + CAP_L + 0.14
     box(cell, "met3", VSS_SPINE[0], 0, VSS_SPINE[1], top_plate)
     box(cell, "met3", VDD_SPINE[0], channel_y(CHANNELS - 1) + NTAP[0] - 0.3, VDD_SPINE[1], HEIGHT)
     return block
