@@ -4,9 +4,11 @@ import numpy as np
 
 from measure import MeasureError, run
 from measure.data import read
+from measure.chop import period_mean
 from measure.wave import edge_start
 
-PINS = ["pd", "sel0", "sel1", "fast"]
+PINS = ["pd", "sel0", "sel1", "fast", "chop"]
+PHASE = "xdut.ch"
 INPUTS = ["in0", "in1", "in2", "in3"]
 POWER_UP = 20e-6
 RAIL_BAND = 0.01
@@ -39,13 +41,23 @@ def window_ends(wave, levels):
     return ends + [len(wave["time"]) - 1]
 
 
+def chopping(levels, end):
+    return levels["chop"][end] and not levels["fast"][end] and not levels["pd"][end]
+
+
 def error_at(wave, levels, end):
+    """pad against the selected node at a window's end, over whole chopper periods while chopping,
+    since the pad then carries the chopper's ripple"""
     selected = int(levels["sel0"][end]) + 2 * int(levels["sel1"][end])
-    return abs(wave["pad"][end] - wave[INPUTS[selected]][end])
+    error = wave["pad"] - wave[INPUTS[selected]]
+    if chopping(levels, end):
+        time = wave["time"]
+        return abs(period_mean(time, error, wave[PHASE], wave["vdd"][end] / 2, time[end]))
+    return abs(error[end])
 
 
 def figures(folder):
-    wave = read(folder / "func.dat", ["time", "vdd"] + PINS + ["pad"] + INPUTS)
+    wave = read(folder / "func.dat", ["time", "vdd"] + PINS + [PHASE, "pad"] + INPUTS)
     levels = logic(wave)
 
     # a hair of slack keeps a window closing exactly at the end of power-up out of the judging
@@ -55,8 +67,12 @@ def figures(folder):
         raise MeasureError("no window ends after power-up with pd low")
 
     errors = [error_at(wave, levels, end) for end in judged]
+    chopped = [error for error, end in zip(errors, judged) if chopping(levels, end)]
+    if not chopped:
+        raise MeasureError("no window ends while chopping")
     worst = int(np.argmax(errors))
-    return {"error_mv": errors[worst] * 1e3, "worst_time_us": wave["time"][judged[worst]] * 1e6}
+    return {"error_mv": errors[worst] * 1e3, "worst_time_us": wave["time"][judged[worst]] * 1e6,
+            "chop_error_mv": max(chopped) * 1e3}
 
 
 def main(argv=None):

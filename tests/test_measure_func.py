@@ -15,8 +15,9 @@ EDGE = 100e-9
 END = 175e-6
 TAU = 0.5e-6
 LEVELS = [0.3, 0.6, 0.9, 1.2]
+PHASE_PERIOD = 2e-6
 
-# (start, pd, sel, fast, pad error) of every window
+# (start, pd, sel, fast, pad error, chop) of every window, chop low where it is left out
 SCHEDULE = [
     (0.0, 0, 3, 0, 0.0),
     (15e-6, 0, 0, 0, 0.6e-3),
@@ -24,7 +25,7 @@ SCHEDULE = [
     (55e-6, 0, 2, 1, 0.9e-3),
     (75e-6, 0, 3, 1, -0.4e-3),
     (95e-6, 1, 3, 1, 0.0),
-    (115e-6, 0, 2, 0, 1.3e-3),
+    (115e-6, 0, 2, 0, 1.3e-3, 1),
     (135e-6, 0, 1, 0, -0.7e-3),
     (155e-6, 0, 0, 0, 0.2e-3),
 ]
@@ -41,8 +42,13 @@ def pin(time, vdd, starts, levels):
     return vdd * np.interp(time, np.concatenate([[0.0], corners]), np.repeat(levels, 2)[:-1])
 
 
-def bench(schedule=SCHEDULE, channel=lambda sel: sel):
-    """pad follows the channel a few samples after every pin edge starts, off by each window's error"""
+def chop_of(row):
+    return row[5] if len(row) > 5 else 0
+
+
+def bench(schedule=SCHEDULE, channel=lambda sel: sel, ripple_v=0.0):
+    """pad follows the channel a few samples after every pin edge starts, off by each window's error;
+    in a chopped window ch runs and the pad swings by ripple_v either way with it"""
     time = np.round(STEP * np.arange(int(round(END / STEP)) + 1), 12)
     vdd = 1.8 * np.clip(time / 5e-6, 0, 1)
     starts = [row[0] for row in schedule]
@@ -51,18 +57,25 @@ def bench(schedule=SCHEDULE, channel=lambda sel: sel):
     wave["sel0"] = pin(time, vdd, starts, [row[2] & 1 for row in schedule])
     wave["sel1"] = pin(time, vdd, starts, [row[2] >> 1 for row in schedule])
     wave["fast"] = pin(time, vdd, starts, [row[3] for row in schedule])
+    wave["chop"] = pin(time, vdd, starts, [chop_of(row) for row in schedule])
+    phase = (time % PHASE_PERIOD) < PHASE_PERIOD / 2
+    running = np.zeros_like(time, dtype=bool)
 
     ripple = 0.01 * np.sin(2 * np.pi * time / 50e-6)
     inputs = [level + ripple * (k + 1) for k, level in enumerate(LEVELS)]
     pad = np.zeros_like(time)
     before = 0.0
-    for index, (start, pd, sel, fast, error) in enumerate(schedule):
+    for index, (start, pd, sel, fast, error, *_) in enumerate(schedule):
         stop = schedule[index + 1][0] if index + 1 < len(schedule) else np.inf
         inside = (time > start) & (time <= stop) if index else time <= stop
         target = 0.0 if pd else inputs[channel(sel)][inside] + error
         pad[inside] = target + (before - target) * np.exp(-(time[inside] - start) / TAU)
         before = pad[inside][-1]
+        if chop_of(schedule[index]) and not fast and not pd:
+            running |= inside
+            pad[inside] += np.where(phase[inside], ripple_v, -ripple_v)
     wave["pad"] = pad
+    wave["xdut.ch"] = np.where(running & phase, vdd, 0.0)
     wave.update({f"in{k}": inputs[k] for k in range(4)})
     return wave
 
@@ -73,7 +86,7 @@ def measure(folder, schedule=SCHEDULE, **options):
 
 
 def with_errors(errors):
-    return [row[:4] + (error,) for row, error in zip(SCHEDULE, errors)]
+    return [row[:4] + (error,) + row[5:] for row, error in zip(SCHEDULE, errors)]
 
 
 @pytest.mark.parametrize("errors, worst, at", [
@@ -103,7 +116,7 @@ def test_pins_with_simulator_noise(tmp_path):
 def test_select_pins_with_skew(tmp_path):
     # sel0 and sel1 change together, one a fraction of an edge late, so for a moment the pins name a
     # third channel; the window still ends before both edges and is judged against the old channel
-    schedule = [(0.0, 0, 0, 1, 0.0), (25e-6, 0, 1, 1, 0.4e-3), (50e-6, 0, 2, 1, -0.3e-3), (75e-6, 0, 1, 1, 0.2e-3)]
+    schedule = [(0.0, 0, 0, 1, 0.0), (25e-6, 0, 1, 1, 0.4e-3), (50e-6, 0, 2, 1, -0.3e-3), (75e-6, 0, 1, 0, 0.2e-3, 1)]
     wave = bench(schedule)
     late = np.interp(wave["time"] - 0.3 * EDGE, wave["time"], wave["sel1"])
     wave["sel1"] = late
@@ -111,6 +124,42 @@ def test_select_pins_with_skew(tmp_path):
     result = figures(tmp_path)
     assert result["error_mv"] == pytest.approx(0.4, rel=1e-3)
     assert result["worst_time_us"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_chopped_window_judged_on_the_period_mean(tmp_path):
+    # 3 mV of ripple would read as the worst error at the window's last sample
+    schedule = list(SCHEDULE)
+    schedule[6] = (115e-6, 0, 2, 0, 0.5e-3, 1)
+    write(tmp_path / "func.dat", bench(schedule, ripple_v=3e-3))
+    result = figures(tmp_path)
+    assert result["error_mv"] == pytest.approx(1.1, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(55.0, abs=1e-6)
+
+
+def test_chopped_window_error_is_seen(tmp_path):
+    schedule = list(SCHEDULE)
+    schedule[6] = (115e-6, 0, 2, 0, -2.6e-3, 1)
+    write(tmp_path / "func.dat", bench(schedule, ripple_v=1e-3))
+    result = figures(tmp_path)
+    assert result["error_mv"] == pytest.approx(2.6, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(135.0, abs=1e-6)
+
+
+def test_chop_in_fast_mode_is_judged_at_the_sample(tmp_path):
+    schedule = list(SCHEDULE)
+    schedule[4] = (75e-6, 0, 3, 1, -1.7e-3, 1)
+    result = measure(tmp_path, schedule)
+    assert result["error_mv"] == pytest.approx(1.7, rel=1e-3)
+
+
+def test_chopped_window_without_a_running_phase_fails(tmp_path):
+    schedule = list(SCHEDULE)
+    schedule[6] = (115e-6, 0, 2, 0, 0.5e-3, 1)
+    wave = bench(schedule, ripple_v=1e-3)
+    wave["xdut.ch"] = 0 * wave["xdut.ch"]
+    write(tmp_path / "func.dat", wave)
+    with pytest.raises(MeasureError, match="rising clock edges"):
+        figures(tmp_path)
 
 
 def test_wrong_channel(tmp_path):
@@ -136,6 +185,18 @@ def test_fast_alone_closes_a_window(tmp_path):
     result = measure(tmp_path, schedule)
     assert result["error_mv"] == pytest.approx(4.0, rel=1e-3)
     assert result["worst_time_us"] == pytest.approx(45.0, abs=1e-6)
+
+
+def test_chopped_window_alone(tmp_path):
+    result = measure(tmp_path, with_errors([0, 0.6e-3, -1.1e-3, 0.9e-3, -2.4e-3, 0, -0.8e-3, -0.7e-3, 1.8e-3]))
+    assert result["error_mv"] == pytest.approx(2.4, rel=1e-3)
+    assert result["chop_error_mv"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_no_chopped_window_fails(tmp_path):
+    schedule = [row[:5] for row in SCHEDULE]
+    with pytest.raises(MeasureError, match="chopping"):
+        measure(tmp_path, schedule)
 
 
 def test_nothing_judged(tmp_path):

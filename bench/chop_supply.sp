@@ -1,0 +1,37 @@
+kansa-tap supply current in low-power mode with the chopper running, and the chopper's own share
+.include cir/tap_top.spice
+.include bench/fixture/pins.spice
+.param cload=10p window=8u
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vsel0 sel0_drive 0 0
+vsel1 sel1_drive 0 0
+vfast fast_drive 0 0
+vpd pd_drive 0 0
+
+* chop low for the first window, then high through steps to 0.9 and 1.3 V
+vchop chop_drive 0 pwl(0 0 {window} 0 {window+2n} {vdd})
+vsrc src 0 pwl(0 0.3 {2*window} 0.3 {2*window+10n} 0.9 {3*window} 0.9 {3*window+10n} 1.3)
+rsrc src in0 10k
+vidle idle 0 0.9
+ridle1 idle in1 10k
+ridle2 idle in2 10k
+ridle3 idle in3 10k
+
+xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
+cpad pad 0 {cload}
+vwindow window_node 0 {window}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let tstop = 4*v(window_node)
+save vdd chop src vdd#branch
+tran 1n $&tstop 0 2n
+let idd = -vdd#branch
+wrdata chop_supply.dat vdd chop src idd
+.endc
+.end
