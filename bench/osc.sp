@@ -21,12 +21,11 @@ rsrc src vinp 10k
 xcore vinp out out run boost ch chb osc_bias vdd 0 tap_core
 cout out 0 10p
 
-* oscillator on its own supply, so i_osc counts it and its bias leg alone
+* oscillator on its own supply, so i_osc counts it and the bias leg current it passes
 vosc vddo 0 {vdd}
-vleg osc_bias_osc osc_bias 0
 ven en_drive 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n} 0)
 xbuf_en en_drive 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
-xosc en osc_bias_osc clk vddo 0 tap_osc
+xosc en osc_bias clk vddo 0 tap_osc
 
 * stand-in for tap_control's clk pin
 xff1 clk 0 vddb 0 0 vddb vddb q1 sky130_fd_sc_hd__dfrtp_1
@@ -40,10 +39,10 @@ vtstop tstop_node 0 {tstop}
 
 .control
 set num_threads=1
-save en clk vddo vosc#branch vleg#branch ten_node tsettle_node toff_node tstop_node
+save en clk vddo vosc#branch ten_node tsettle_node toff_node tstop_node
 op
 let tstop = v(tstop_node)
-tran 50p $&tstop 0 200p
+tran 50p $&tstop 0 0.5n
 let ten = v(ten_node)[0]
 let toff = v(toff_node)[0]
 let tend = v(tstop_node)[0]
@@ -52,7 +51,6 @@ let half = vsup/2
 let lo = 0.1*vsup
 let hi = 0.9*vsup
 let iosc = -i(vosc)
-let ileg = i(vleg)
 * start-up, from en to the first clk edge
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_first when v(clk)=$&half cross=1
@@ -70,7 +68,6 @@ meas tran t_f90 when v(clk)=$&hi fall=2 td=$&tw1
 meas tran t_h when v(clk)=$&half fall=1 td=$&t_a
 meas tran t_f10 when v(clk)=$&lo fall=2 td=$&tw1
 meas tran i_run avg iosc from=$&t_a to=$&t_b
-meas tran i_leg avg ileg from=$&t_a to=$&t_b
 meas tran clk_min min v(clk) from=$&t_a to=$&t_b
 meas tran clk_max max v(clk) from=$&t_a to=$&t_b
 * stopped, before en rises and after it falls
@@ -79,9 +76,7 @@ let tb1 = ten - 10n
 let ta0 = toff + 150n
 let ta1 = tend - 2n
 meas tran i_before avg iosc from=$&tb0 to=$&tb1
-meas tran leg_before avg ileg from=$&tb0 to=$&tb1
 meas tran i_after avg iosc from=$&ta0 to=$&ta1
-meas tran leg_after avg ileg from=$&ta0 to=$&ta1
 meas tran clk_rest_before find v(clk) at=$&tb1
 meas tran clk_rest_after find v(clk) at=$&ta1
 let f_clk_mhz = 1e-6*15/(t_b - t_a)
@@ -90,9 +85,7 @@ let f_ch_early_mhz = 1e-6*15/(t_e1 - t_e0)/2
 let t_start_ns = 1e9*(t_first - t_en)
 let duty_pct = 100*(t_h - t_a)*f_clk_mhz*1e6
 let i_osc_ua = 1e6*i_run
-let i_leg_ua = 1e6*i_leg
 let i_off_na = 1e9*max(abs(i_before), abs(i_after))
-let leg_off_na = 1e9*max(abs(leg_before), abs(leg_after))
 let t_rise_ns = 1e9*(t_r90 - t_r10)
 let t_fall_ns = 1e9*(t_f10 - t_f90)
 let t_en_ns = 1e9*t_en
@@ -112,9 +105,7 @@ echo "f_ch_early_mhz = $&f_ch_early_mhz"
 echo "t_start_ns = $&t_start_ns"
 echo "duty_pct = $&duty_pct"
 echo "i_osc_ua = $&i_osc_ua"
-echo "i_leg_ua = $&i_leg_ua"
 echo "i_off_na = $&i_off_na"
-echo "leg_off_na = $&leg_off_na"
 echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
 echo "clk_min_v = $&clk_min_v"
