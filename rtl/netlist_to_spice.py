@@ -66,7 +66,18 @@ def load_module(path, top):
         top = tops[0]
     if top not in modules:
         raise NetlistError(f"module {top} not found in {path}")
-    return top, modules[top]
+    return top, modules[top], cell_directions(modules)
+
+
+def cell_directions(modules):
+    """{cell type: {pin: direction}} of the empty modules that read_liberty -lib writes"""
+    directions = {}
+    for name, module in modules.items():
+        ports = module.get("ports") if isinstance(module, dict) else None
+        if isinstance(ports, dict):
+            directions[name] = {pin: port.get("direction") for pin, port in ports.items()
+                                if isinstance(port, dict)}
+    return directions
 
 
 def net_name(bit, port_of_bit):
@@ -79,13 +90,20 @@ def net_name(bit, port_of_bit):
     return f"n{bit}"
 
 
-def build_subcircuit(module, top, cell_pins, expected_ports=None):
-    """Return (ports, instances), each instance a (cell, [nets in kit pin order])."""
+def build_subcircuit(module, top, cell_pins, expected_ports=None, directions=None):
+    """Return (ports, instances), each instance a (cell, [nets in kit pin order]).
+
+    expected_ports sets the port order, since the frontend may list the ports in another.
+    """
     ports = module.get("ports", {})
     names = list(ports)
-    if expected_ports is not None and names != list(expected_ports):
-        raise NetlistError(f"ports of {top} are {' '.join(names)}, "
-                           f"expected {' '.join(expected_ports)}")
+    if expected_ports is not None:
+        expected = list(expected_ports)
+        if sorted(names) != sorted(expected) or len(set(expected)) != len(expected):
+            raise NetlistError(f"ports of {top} are {' '.join(names)}, "
+                               f"expected {' '.join(expected)}")
+        names = expected
+    directions = directions or {}
     for supply in SUPPLY_PORTS:
         if supply in names:
             raise NetlistError(f"port {supply} clashes with the supply port of the same name")
@@ -110,12 +128,13 @@ def build_subcircuit(module, top, cell_pins, expected_ports=None):
 
     instances = []
     driven = set()
-    for instance, cell in cells.items():
+    for index, (instance, cell) in enumerate(cells.items(), start=1):
         kind = cell.get("type", "")
         if not kind.startswith(CELL_PREFIX) or kind not in cell_pins:
             raise NetlistError(f"cell {instance} of type {kind} is not a kit cell")
         connections = cell.get("connections", {})
-        directions = cell.get("port_directions", {})
+        pin_directions = dict(directions.get(kind, {}))
+        pin_directions.update(cell.get("port_directions", {}))
         signal_pins = [pin for pin in cell_pins[kind] if pin not in POWER_NETS]
 
         extra = set(connections) - set(signal_pins)
@@ -129,10 +148,14 @@ def build_subcircuit(module, top, cell_pins, expected_ports=None):
                 continue
             bits = connections.get(pin)
             if not bits:
+                # unused output, such as a flop's Q_N
+                if pin not in connections and pin_directions.get(pin) == "output":
+                    nets.append(f"x{index}_{pin.lower()}")
+                    continue
                 raise NetlistError(f"pin {pin} of cell {instance} ({kind}) is not connected")
             if len(bits) != 1:
                 raise NetlistError(f"pin {pin} of cell {instance} ({kind}) has {len(bits)} bits")
-            if directions.get(pin) == "output":
+            if pin_directions.get(pin) == "output":
                 if isinstance(bits[0], str):
                     raise NetlistError(f"output {pin} of cell {instance} is tied to a constant")
                 driven.add(bits[0])
@@ -163,16 +186,17 @@ def main(argv=None):
     parser.add_argument("--top", help="module to convert (default: the marked top)")
     parser.add_argument("--cells", default=default_cell_library(),
                         help="kit cell SPICE file (default: from $PDK_ROOT)")
-    parser.add_argument("--ports", help="expected port order, space separated, without supplies")
+    parser.add_argument("--ports", help="the module's ports in the order to write them, space separated, "
+                        "without supplies")
     args = parser.parse_args(argv)
 
     try:
         if not args.cells:
             raise NetlistError("no cell library, set PDK_ROOT or pass --cells")
         cell_pins = read_cell_pins(args.cells)
-        top, module = load_module(args.netlist, args.top)
+        top, module, directions = load_module(args.netlist, args.top)
         expected = args.ports.split() if args.ports else None
-        ports, instances = build_subcircuit(module, top, cell_pins, expected)
+        ports, instances = build_subcircuit(module, top, cell_pins, expected, directions)
     except NetlistError as error:
         print(f"netlist_to_spice: error: {error}", file=sys.stderr)
         return 1

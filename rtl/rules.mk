@@ -5,7 +5,7 @@ PYTHON ?= python3
 TAP_CONTROL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 TAP_CONTROL_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 TAP_CONTROL_BUILD := build/tap_control
-TAP_CONTROL_PORTS := sel0 sel1 fast pd on0 on1 on2 on3 run boost
+TAP_CONTROL_PORTS := sel0 sel1 fast pd chop clk on0 on1 on2 on3 run boost en ch chb
 
 # keep the including makefile's default goal wherever this fragment is included
 tap_control_default_goal := $(.DEFAULT_GOAL)
