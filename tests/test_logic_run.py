@@ -75,3 +75,26 @@ def test_compile_error_fails(tmp_path):
     result = subprocess.run(["bash", str(RUNNER)], env=env, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
     assert summary_lines(result) == []
+
+
+# the planted fault on the real decoder
+
+def test_decoder_slip_fails_the_bench(tmp_path):
+    copy = tmp_path / "copy"
+    for part in ("rtl/tap_control.sv", "bench/logic/run.sh", "bench/logic/tap_control_tb.sv"):
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        (copy / part).write_bytes((ROOT / part).read_bytes())
+    patch = ROOT / "tests" / "faults" / "decoder_slip.patch"
+    applied = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "fuzz" not in applied.stdout and "offset" not in applied.stdout, applied.stdout
+
+    work = tmp_path / "work"
+    work.mkdir()
+    result = subprocess.run(["bash", str(copy / "bench" / "logic" / "run.sh")],
+                            env=dict(os.environ, SIGNOFF_DIR=str(work)),
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    counts = summary_lines(result)
+    assert len(counts) == 1 and counts[0] != "failures = 0"
