@@ -9,7 +9,7 @@ LAYOUT := $(wildcard layout/*.py)
 
 .PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
 	noise-parts loop-mismatch handover-step headroom-op model-records mux-bbm mux-leak-mismatch wire-loads layout-png \
-	datasheet-plots logic flow test pending clean
+	datasheet-plots logic flow divider-skew control-loads test pending clean
 
 all: build
 
@@ -100,6 +100,35 @@ logic: setup
 
 flow: setup
 	bash flow/run.sh
+
+# decks outside signoff, each in a build folder of its own with the typical models and the kit's cells
+SPICE_TT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+define spice_folder
+rm -rf $(1)
+mkdir -p $(1)
+printf '.lib "%s" tt\n.include "%s"\n.temp 27\n' "$(SPICE_TT_MODELS)" "$(TAP_CONTROL_CELLS)" > $(1)/models.spice
+printf 'set num_threads=1\nset ng_nomodcheck\nsetcs sourcepath = ( $$sourcepath %s )\n' "$(CURDIR)" > $(1)/.spiceinit
+endef
+
+# ngspice's exit status misses most failures, so its log is read too
+define spice_run
+cd $(1) && SPICE_USERINIT_DIR=. ngspice -b $(CURDIR)/$(2) > run.log 2>&1 \
+	&& ! grep -q -i -E 'error|too (few|many) parameters|aborted|timestep too small|singular' run.log \
+	|| { tail -n 20 $(CURDIR)/$(1)/run.log; echo "ngspice failed on $(2), see $(1)/run.log"; exit 1; }
+endef
+
+# skew of the chopper phases of cir/tap_control.spice, tt, 15 MHz clock, 30 fF each
+divider-skew: netlists
+	$(call spice_folder,build/divider_skew)
+	$(call spice_run,build/divider_skew,bench/logic/divider_skew.sp)
+	$(PYTHON) -m measure.phases --dir build/divider_skew
+
+# loads of the extracted macro's control nets on the decoder, tt (flow/tap_control.sdc)
+control-loads: netlists
+	$(SIGNOFF) extract signoff/tap_analog.toml tap_analog
+	$(call spice_folder,build/control_loads)
+	$(call spice_run,build/control_loads,bench/logic/control_loads.sp)
+	$(PYTHON) -m measure.control_loads --dir build/control_loads
 
 # recorded outside CI, doc/design_review.rst
 offset-300: netlists
