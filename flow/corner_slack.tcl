@@ -6,7 +6,9 @@ foreach corner $::env(CORNERS) {
         if { $path == "" } {
             error "no constrained $check path at the $corner corner"
         }
-        puts $report "$corner $check [sta::format_time [[$path path] slack] 4]"
+        # the path end's slack, against its required time: with the divider's clock in the
+        # design, the slack of the end's path alone came out as minus its arrival time
+        puts $report "$corner $check [sta::format_time [$path slack] 4]"
     }
 }
 close $report

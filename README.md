@@ -13,7 +13,7 @@ The buffer's first stage is a folded cascode with complementary NMOS and PMOS in
            │                (vinn ◄─ out)                    │
            └────▲──────────────▲─────────────────────────────┘
                 │ on0..on3     │ run, boost
-           tap_control (sel0, sel1, fast, pd)
+           tap_control (sel0, sel1, fast, pd, chop, clk; en, ch, chb for the chopper)
 ```
 
 ## Results
@@ -52,9 +52,9 @@ The extracted column comes from `signoff run signoff/tap.toml` in the CI run of 
 | gain_error_mismatch (project) | at most 0.1 %, every sample | 0.105 | 0.408 | ss_cold fast=1 sample 29 | 0.331 | unmet, out of reach after three attempts |
 | model_settle | at most 15 % | 5.96 | 5.96 | tt | - | met |
 | model_phase_margin (project) | at least 55 deg | 63.8 | 62.0 | ff_hot | - | met |
-| logic_bench | 0 failed checks | - | 0 | Icarus, 4,567 checks | - | met |
-| flow_slack_slow | at least 0 ns | - | 0.037 | ss_n40C_1v60 Liberty | - | met |
-| flow_slack_fast | at least 0 ns | - | 0.619 | ff_100C_1v95 Liberty | - | met |
+| logic_bench | 0 failed checks | - | 0 | Icarus, 23,223 checks | - | met |
+| flow_slack_slow | at least 0 ns | - | -0.234 | ss_n40C_1v60 Liberty, budget 0.893 ns, loads from the macro's extraction | - | unmet, pending: the budget is being remeasured |
+| flow_slack_fast | at least 0 ns | - | 0.569 | ff_100C_1v95 Liberty | - | met |
 | flow_violations | 0 | - | 0 | routed decoder | - | met |
 | core_phase_margin (tap_core.toml) | at least 55 deg | 67.8 | 65.1 | ff_hot cload=30p fast=0 | - | met |
 | mux_leakage (tap_mux.toml) | at most 1 nA | - | 0.0464 | ff_hot vdd=1.62 | - | met |
@@ -80,7 +80,7 @@ make test    # build, pytest, signoff run on every configuration in signoff/, ev
 
 `bash .ci/run` does the same as CI: it calls `make test` and prints its wall time.
 
-`make layout` writes build/gds/tap_core.gds, tap_mux.gds, tap_pad.gds and tap_analog.gds from the scripts in layout/, the macro's LEF abstract build/lef/tap_analog.lef, and build/lvs/tap_analog.spice, the macro's schematic without its wire loads, which LVS compares with the drawing. `make wire-loads` extracts the four cells and prints the wiring between the blocks that cir/tap_analog.spice holds, and `make layout-png` redraws doc/layout/tap_core.png and doc/layout/tap_analog.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst), `make headroom-op` (doc/headroom.rst), `make mux-leak-mismatch` (doc/design_review.rst), `make model-records` (doc/model.rst) and `make mux-bbm`, which measures the mux's turn-on delay behind the decoder's timing budget in flow/tap_control.sdc. `make logic` and `make flow` run the decoder's bench and flow outside signoff, and `make datasheet-plots` redraws doc/plots/ from a finished run of signoff/tap.toml.
+`make layout` writes build/gds/tap_core.gds, tap_mux.gds, tap_pad.gds and tap_analog.gds from the scripts in layout/, the macro's LEF abstract build/lef/tap_analog.lef, and build/lvs/tap_analog.spice, the macro's schematic without its wire loads, which LVS compares with the drawing. `make wire-loads` extracts the four cells and prints the wiring between the blocks that cir/tap_analog.spice holds, and `make layout-png` redraws doc/layout/tap_core.png and doc/layout/tap_analog.png. `make headroom` prints the input pairs' overlap at each corner (doc/headroom.rst), and `make tables` regenerates the gm/ID tables. The runs that stand outside CI are make targets too: `make crossings` (doc/crossings.rst), `make noise-parts` (doc/noise.rst), `make loop-mismatch`, `make handover-step` and `make offset-300` (doc/design_review.rst), `make headroom-op` (doc/headroom.rst), `make mux-leak-mismatch` (doc/design_review.rst), `make model-records` (doc/model.rst) and `make mux-bbm`, which measures the mux's turn-on delay behind the decoder's timing budget in flow/tap_control.sdc. `make logic` and `make flow` run the decoder's bench and flow outside signoff, `make divider-skew` prints the skew between the chopper phases ch and chb of cir/tap_control.spice, `make control-loads` the load that each control net of the extracted macro puts on the decoder (the set_load values of flow/tap_control.sdc), and `make datasheet-plots` redraws doc/plots/ from a finished run of signoff/tap.toml.
 
 flow/run.sh stops after the flow's final report. The flow's own `make lvs` fails as installed, so it is not called, and the decoder's netlist is checked by the logic bench and by signoff's simulation of cir/tap_control.spice in the function bench.
 
@@ -120,7 +120,7 @@ With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot
 | cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_analog (with the wire loads between the blocks), tap_control (generated), tap_top |
 | layout/ | the gdstk drawings: unit devices, one file a block, the tap_core and tap_analog top cells, the macro's LEF writer and LVS netlist, the centroid and mirror-unit checks and the picture script |
 | rtl/ | tap_control.sv, its Yosys script, and netlist_to_spice.py, which writes cir/tap_control.spice |
-| bench/ | the ngspice testbenches, one deck a bench, and the decoder's Icarus testbench in bench/logic/ |
+| bench/ | the ngspice testbenches, one deck a bench, and the decoder's Icarus testbench in bench/logic/ with the decks of make divider-skew and make control-loads |
 | measure/ | the figures computed from the benches' waveforms (settling band, best-fit slope, loop gain, noise contributions and others) and the wiring between the blocks from the extractions |
 | model/ | the Python model: block decks, the loop, settling, gain error, offset, charge injection and noise, the command bench and the records |
 | flow/ | run.sh, the ORFS configuration and SDC of tap_control, the per-corner slack hook and the report reader |
@@ -146,8 +146,8 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
 | model | command: the block runs of doc/model.rst on the listed cells, the model, and the transistors' own fast-mode settling on the settle bench's steps | settle_error_pct, t_settle_us, transistor_t_settle_us, pm_deg, and the model's gain error, noise and charge figures |
-| logic | command: bench/logic/run.sh, the self-checking Icarus bench of rtl/tap_control.sv against a reference function, with every ordered change between input combinations and a reset test with sel and fast unknown | failures |
-| flow | command: flow/run.sh, the stock ORFS flow on sky130hd at the slow and fast Liberty corners | slack_slow_ns, slack_fast_ns, violations |
+| logic | command: bench/logic/run.sh, the self-checking Icarus bench of rtl/tap_control.sv against a reference function, with every ordered change between input combinations, the chopper clock divided into ch and chb (order, duty cycle, stops by chop, fast and pd and restarts) and a reset test with every input but pd unknown | failures |
+| flow | command: flow/run.sh, the stock ORFS flow on sky130hd at the slow and fast Liberty corners, the static pins against the break-before-make budget and clk at the oscillator's highest frequency | slack_slow_ns, slack_fast_ns, violations |
 | core_loop | tap_core alone in unity gain, opened at vinn as in loop, out driving tap_pad into cload, 49 levels from 0.2 to 1.4 V (signoff/tap_core.toml) | pm_deg (least), ugb_ratio |
 | mux_leak | tap_mux alone with pd high through the decoder, vin loaded by the core's schematic powered down, each node at 0.2 or 1.4 V through 10 kOhm in all 16 patterns, one operating point each (signoff/tap_mux.toml) | ileak_na, the largest magnitude of any node's current |
 | pad_loop | the loop bench with the drawn pad between out and cload and the other blocks from their schematics (signoff/tap_pad.toml) | pm_deg (least), ugb_ratio |
