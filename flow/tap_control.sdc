@@ -1,16 +1,15 @@
 current_design tap_control
 
-# break-before-make budget, ns. a pin change must reach on0 to on3 before the mux can close the
-# new channel, so the decoder gets the mux's least turn-on delay (on_x to ngate_x at 50%).
-# the mux_bbm bench gave 0.893 ns at ff_hot and 1.726 ns at ss_cold, and the lesser one is
-# held at both liberty corners. the mux with its longer pmos switches now turns on after
-# 0.943 ns at ff_hot, so the budget below is the tighter, earlier figure. with the loads below the
-# flow misses it at the slow corner (-0.234 ns) and meets from 1.0 ns (+0.023 ns)
-set budget 0.893
+# break-before-make budget, ns. a pin change must settle on0 to on3 before the mux can close the
+# new channel, so the decoder gets the mux's least gap between the later of the old channel's two
+# switch gates turning off and the earlier of the new channel's two turning on (make mux-bbm, the
+# extracted mux): 1.303 ns at ff_hot and 2.200 ns at ss_cold. the lesser one is held at both
+# liberty corners
+set budget 1.30
 
-# the oscillator's highest clock period, ns. 25 ns (40 MHz, twice the 20 MHz ceiling of f_ch) is
-# the ceiling of the oscillator row until the tap_osc bench gives its ff_hot figure
-set clk_period 25.0
+# the oscillator's shortest clock period, ns: tap_osc runs fastest at ff_hot, at 19.64 MHz on the
+# schematic (bench/osc.sp), and the period is rounded down from 50.9 ns
+set clk_period 50.0
 
 # static pins: a virtual clock, the pins change on its edge and the outputs are due one budget later
 create_clock -name pins -period $budget
@@ -41,9 +40,10 @@ set_load 0.0487 [get_ports run]
 set_load 0.0977 [get_ports boost]
 
 # nets that do not reach the macro yet: estimates of the gates that they will drive, until the
-# chopper is drawn. ch and chb each feed the chopper's drivers, en the oscillator's enable
+# chopper is drawn. ch and chb each feed the chopper's drivers, en the oscillator's enable, whose
+# long leg switch gives most of its 25 fF
 set_load 0.300 [get_ports {ch chb}]
-set_load 0.010 [get_ports en]
+set_load 0.025 [get_ports en]
 
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
