@@ -1,7 +1,10 @@
 kansa-tap supply current in low-power mode with the chopper running, and the chopper's own share
 .include cir/tap_top.spice
 .include bench/fixture/pins.spice
-.param cload=10p window=8u
+.param vin=0.9 cload=10p window=4u
+* the divider's flops need tight truncation control: with the default tolerances, steps of half a
+* nanosecond or more let them toggle on the wrong clock edge
+.option trtol=1 reltol=1e-4
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -10,9 +13,9 @@ vsel1 sel1_drive 0 0
 vfast fast_drive 0 0
 vpd pd_drive 0 0
 
-* chop low for the first window, then high through steps to 0.9 and 1.3 V
+* chop low for the first window, high for the second
 vchop chop_drive 0 pwl(0 0 {window} 0 {window+2n} {vdd})
-vsrc src 0 pwl(0 0.3 {2*window} 0.3 {2*window+10n} 0.9 {3*window} 0.9 {3*window+10n} 1.3)
+vsrc src 0 {vin}
 rsrc src in0 10k
 vidle idle 0 0.9
 ridle1 idle in1 10k
@@ -28,10 +31,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let tstop = 4*v(window_node)
-save vdd chop src vdd#branch
+let tstop = 2*v(window_node)
+save vdd chop vdd#branch
 tran 1n $&tstop 0 2n
 let idd = -vdd#branch
-wrdata chop_supply.dat vdd chop src idd
+wrdata chop_supply.dat vdd chop idd
 .endc
 .end

@@ -1,35 +1,32 @@
-kansa-tap chopper clock: tap_osc on the core's oscillator bias leg, started by en
+kansa-tap chopper clock: tap_osc on the core's oscillator bias leg, started by chop through the decoder
+.include cir/tap_control.spice
 .include cir/tap_core.spice
 .include cir/tap_osc.spice
+.include bench/fixture/pins.spice
 * switching the leg on kicks vbm_n in tap_bias, and the frequency takes about 3 us at ss_cold to come
 * within 1 % of its settled value, so the figures come from 15 periods after tsettle
 .param ten=300n tsettle=3u toff=5.1u tstop=5.4u
+* the divider's flops need tight truncation control: with the default tolerances, steps of half a
+* nanosecond or more let them toggle on the wrong clock edge
+.option trtol=1 reltol=1e-4
 
-* core in unity gain at 0.9 V in low-power mode, for its oscillator bias leg
+* decoder and core in unity gain at 0.9 V in low-power mode, chop rising at ten
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
-vrun run_drive 0 {vdd}
-vboost boost_drive 0 0
-vch ch_drive 0 0
-vchb chb_drive 0 {vdd}
-xbuf_run run_drive 0 0 vddb vddb run sky130_fd_sc_hd__buf_2
-xbuf_boost boost_drive 0 0 vddb vddb boost sky130_fd_sc_hd__buf_2
-xbuf_ch ch_drive 0 0 vddb vddb ch sky130_fd_sc_hd__buf_2
-xbuf_chb chb_drive 0 0 vddb vddb chb sky130_fd_sc_hd__buf_2
+vsel0 sel0_drive 0 0
+vsel1 sel1_drive 0 0
+vfast fast_drive 0 0
+vpd pd_drive 0 0
+vchop chop_drive 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n} 0)
 vsrc src 0 0.9
 rsrc src vinp 10k
+xcontrol sel0 sel1 fast pd chop clk on0 on1 on2 on3 run boost en ch chb vdd 0 tap_control
 xcore vinp out out run boost ch chb osc_bias vdd 0 tap_core
 cout out 0 10p
 
 * oscillator on its own supply, so i_osc counts it and the bias leg current it passes
 vosc vddo 0 {vdd}
-ven en_drive 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {toff} {vdd} {toff+2n} 0)
-xbuf_en en_drive 0 0 vddb vddb en sky130_fd_sc_hd__buf_2
 xosc en osc_bias clk vddo 0 tap_osc
-
-* stand-in for tap_control's clk pin
-xff1 clk 0 vddb 0 0 vddb vddb q1 sky130_fd_sc_hd__dfrtp_1
-xff2 clk 0 vddb 0 0 vddb vddb q2 sky130_fd_sc_hd__dfrtp_1
 
 * times for the control block
 vten ten_node 0 {ten}
@@ -39,10 +36,10 @@ vtstop tstop_node 0 {tstop}
 
 .control
 set num_threads=1
-save en clk vddo vosc#branch ten_node tsettle_node toff_node tstop_node
+save en clk ch vddo vosc#branch ten_node tsettle_node toff_node tstop_node
 op
 let tstop = v(tstop_node)
-tran 50p $&tstop 0 0.5n
+tran 50p $&tstop 0 2n
 let ten = v(ten_node)[0]
 let toff = v(toff_node)[0]
 let tend = v(tstop_node)[0]
@@ -62,6 +59,9 @@ meas tran t_e1 when v(clk)=$&half rise=16 td=$&tw0
 let tw1 = ten + v(tsettle_node)[0]
 meas tran t_a when v(clk)=$&half rise=1 td=$&tw1
 meas tran t_b when v(clk)=$&half rise=16 td=$&tw1
+* the divided phase itself, over 7 of its periods
+meas tran t_c when v(ch)=$&half rise=1 td=$&tw1
+meas tran t_d when v(ch)=$&half rise=8 td=$&tw1
 meas tran t_r10 when v(clk)=$&lo rise=2 td=$&tw1
 meas tran t_r90 when v(clk)=$&hi rise=2 td=$&tw1
 meas tran t_f90 when v(clk)=$&hi fall=2 td=$&tw1
@@ -80,7 +80,7 @@ meas tran i_after avg iosc from=$&ta0 to=$&ta1
 meas tran clk_rest_before find v(clk) at=$&tb1
 meas tran clk_rest_after find v(clk) at=$&ta1
 let f_clk_mhz = 1e-6*15/(t_b - t_a)
-let f_ch_mhz = f_clk_mhz/2
+let f_ch_mhz = 1e-6*7/(t_d - t_c)
 let f_ch_early_mhz = 1e-6*15/(t_e1 - t_e0)/2
 let t_start_ns = 1e9*(t_first - t_en)
 let duty_pct = 100*(t_h - t_a)*f_clk_mhz*1e6
@@ -99,6 +99,10 @@ echo "t_en_ns = $&t_en_ns"
 echo "t_first_ns = $&t_first_ns"
 echo "t_a_ns = $&t_a_ns"
 echo "t_b_ns = $&t_b_ns"
+let t_c_ns = 1e9*t_c
+let t_d_ns = 1e9*t_d
+echo "t_c_ns = $&t_c_ns"
+echo "t_d_ns = $&t_d_ns"
 echo "f_clk_mhz = $&f_clk_mhz"
 echo "f_ch_mhz = $&f_ch_mhz"
 echo "f_ch_early_mhz = $&f_ch_early_mhz"

@@ -12,6 +12,8 @@ PHASE = "xdut.ch"
 INPUTS = ["in0", "in1", "in2", "in3"]
 POWER_UP = 20e-6
 RAIL_BAND = 0.01
+# pins driven by one source edge cross within a fraction of a nanosecond of each other
+EVENT = 10e-9
 
 
 def logic(wave):
@@ -33,9 +35,9 @@ def window_ends(wave, levels):
         # step back to where the pin left its rail, so the judged sample sees no feedthrough of it
         start = edge_start([wave[pin] for pin in moving], rails, j, floor, RAIL_BAND * wave["vdd"][j])
 
-        # a pin that left its rail before the previous change belongs to the same event, as two
-        # select pins do when their drivers differ by a fraction of a nanosecond
-        if not ends or start > floor:
+        # a pin that left its rail before the previous change, or crossed within EVENT of it, belongs
+        # to the same event, as two select pins do when their drivers differ by a fraction of a nanosecond
+        if not ends or (start > floor and wave["time"][j] - wave["time"][floor] > EVENT):
             ends.append(start)
         floor = j
     return ends + [len(wave["time"]) - 1]

@@ -36,9 +36,9 @@ def command(folder):
                           capture_output=True, text=True)
 
 
-def pin(time, vdd, starts, levels):
+def pin(time, vdd, starts, levels, edge=EDGE):
     """logic levels times vdd, with a linear edge from each window start"""
-    corners = np.ravel([starts[1:], np.array(starts[1:]) + EDGE], "F")
+    corners = np.ravel([starts[1:], np.array(starts[1:]) + edge], "F")
     return vdd * np.interp(time, np.concatenate([[0.0], corners]), np.repeat(levels, 2)[:-1])
 
 
@@ -46,18 +46,19 @@ def chop_of(row):
     return row[5] if len(row) > 5 else 0
 
 
-def bench(schedule=SCHEDULE, channel=lambda sel: sel, ripple_v=0.0):
+def bench(schedule=SCHEDULE, channel=lambda sel: sel, ripple_v=0.0, edge=EDGE, time=None):
     """pad follows the channel a few samples after every pin edge starts, off by each window's error;
     in a chopped window ch runs and the pad swings by ripple_v either way with it"""
-    time = np.round(STEP * np.arange(int(round(END / STEP)) + 1), 12)
+    if time is None:
+        time = np.round(STEP * np.arange(int(round(END / STEP)) + 1), 12)
     vdd = 1.8 * np.clip(time / 5e-6, 0, 1)
     starts = [row[0] for row in schedule]
     wave = {"time": time, "vdd": vdd}
-    wave["pd"] = pin(time, vdd, starts, [row[1] for row in schedule])
-    wave["sel0"] = pin(time, vdd, starts, [row[2] & 1 for row in schedule])
-    wave["sel1"] = pin(time, vdd, starts, [row[2] >> 1 for row in schedule])
-    wave["fast"] = pin(time, vdd, starts, [row[3] for row in schedule])
-    wave["chop"] = pin(time, vdd, starts, [chop_of(row) for row in schedule])
+    wave["pd"] = pin(time, vdd, starts, [row[1] for row in schedule], edge)
+    wave["sel0"] = pin(time, vdd, starts, [row[2] & 1 for row in schedule], edge)
+    wave["sel1"] = pin(time, vdd, starts, [row[2] >> 1 for row in schedule], edge)
+    wave["fast"] = pin(time, vdd, starts, [row[3] for row in schedule], edge)
+    wave["chop"] = pin(time, vdd, starts, [chop_of(row) for row in schedule], edge)
     phase = (time % PHASE_PERIOD) < PHASE_PERIOD / 2
     running = np.zeros_like(time, dtype=bool)
 
@@ -160,6 +161,20 @@ def test_chopped_window_without_a_running_phase_fails(tmp_path):
     write(tmp_path / "func.dat", wave)
     with pytest.raises(MeasureError, match="rising clock edges"):
         figures(tmp_path)
+
+
+def test_select_pins_with_sharp_edges_and_skew(tmp_path):
+    # edges of a few hundred ps from kit buffers, sel1 rising 2 ns after sel0 has fallen, sampled
+    # finely enough that sel1 leaves its rail after sel0 has crossed
+    schedule = [(0.0, 0, 1, 0, 0.0, 1), (25e-6, 0, 2, 1, 0.4e-3), (50e-6, 0, 1, 1, -0.3e-3)]
+    coarse = STEP * np.arange(int(round(END / STEP)) + 1)
+    time = np.unique(np.round(np.concatenate([coarse, 25e-6 + np.arange(0, 6e-9, 0.05e-9)]), 12))
+    wave = bench(schedule, edge=0.3e-9, time=time)
+    wave["sel1"] = np.interp(time - 2e-9, time, wave["sel1"])
+    write(tmp_path / "func.dat", wave)
+    result = figures(tmp_path)
+    assert result["error_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert result["worst_time_us"] == pytest.approx(50.0, abs=1e-3)
 
 
 def test_wrong_channel(tmp_path):
