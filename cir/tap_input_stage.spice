@@ -8,27 +8,63 @@ xsteer steer vref tailp tailp sky130_fd_pr__pfet_01v8_lvt w=600 l=0.5 nf=48 ad=8
 xnt_d steer steer vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1:1 tail mirror, Vdsat 0.12 V at 32 uA
 xnt_m tailn steer vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1:1 tail mirror
 
+* input chopper
+* straight, ch low: vinp onto gate_p and vinn onto gate_n. crossed, ch high: the other way round
+* the nmos carries the low half of the range and the pmos the high half
+xci_sp_n gate_p straight vinp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ with the pmos below 5 kOhm from 0.2 to 1.4 V at ss_cold
+xci_sp_p gate_p crossed vinp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ lvt, least length; conducts near 0.85 V at ss_cold where the nmos fades
+xci_sn_n gate_n straight vinn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_n
+xci_sn_p gate_n crossed vinn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_p
+xci_xp_n gate_n crossed vinp vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_n
+xci_xp_p gate_n straight vinp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_p
+xci_xn_n gate_p crossed vinn vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_n
+xci_xn_p gate_p straight vinn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 $ same as xci_sp_p
+
 * pmos pair, well on the common source
-xpp_p fbot_b vinp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54 $ gm/ID 18 at 16 uA, 23 at 2 uA
-xpp_n fbot_a vinn tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54 $ gm/ID 18 at 16 uA, 23 at 2 uA
+xpp_p fbot_b gate_p tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54 $ gm/ID 18 at 16 uA, 23 at 2 uA
+xpp_n fbot_a gate_n tailp tailp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=24 ad=43.5 as=47.125 pd=306.96 ps=332.54 $ gm/ID 18 at 16 uA, 23 at 2 uA
 
 * nmos pair
-xnp_p ftop_b vinp tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
-xnp_n ftop_a vinn tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
+xnp_p ftop_b gate_p tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
+xnp_n ftop_a gate_n tailn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ gm/ID 20 at 16 uA, four times the area of l=1 for the offset step at the handover
 
 * folding sources
 xfs_a ftop_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ten xd_fold units, long for matching at 5 uA
 xfs_b ftop_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=3 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ ten xd_fold units, long for matching at 5 uA
 
+* top folding chopper, pmos since ftop sits about 0.3 V under vdd
+* the drop comes out of xfs, so xd_pcas_switch in tap_bias lowers vbp_cas by as much
+xct_sa pcas_a crossed ftop_a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten xd_pcas_switch units, 17 to 19 mV with the fast-mode current, small for xpc_b at ff_hot
+xct_sb pcas_b crossed ftop_b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten xd_pcas_switch units
+xct_xa pcas_b straight ftop_a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten xd_pcas_switch units
+xct_xb pcas_a straight ftop_b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48 $ ten xd_pcas_switch units
+
 * cascodes
-xpc_a x1 vbp_cas ftop_a vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
-xpc_b drive vbp_cas ftop_b vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
-xnc_a x1 vbn_cas fbot_a vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ long for output resistance, drive sits well above its edge
-xnc_b drive vbn_cas fbot_b vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ long for output resistance, drive sits well above its edge
+xpc_a x1 vbp_cas pcas_a vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
+xpc_b drive vbp_cas pcas_b vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
+xnc_a x1 vbn_cas ncas_a vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ long for output resistance, drive sits well above its edge
+xnc_b drive vbn_cas ncas_b vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ long for output resistance, drive sits well above its edge
+
+* bottom folding chopper, with xd_ncas_switch in tap_bias raising vbn_cas by its drop
+xcb_sa ncas_a straight_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units, 7 to 12 mV with the fast-mode current
+xcb_sb ncas_b straight_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
+xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
+xcb_xb ncas_a crossed_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
 
 * summing mirror
 xmir_a fbot_a x1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ low Vdsat, so the pmos pair keeps its room at 0.2 V; area for matching
 xmir_b fbot_b x1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ low Vdsat, so the pmos pair keeps its room at 0.2 V; area for matching
+
+* chopper drivers
+* one inverter a phase, so that ch and chb each see one gate and both phases arrive with one delay
+xck_s_n straight ch vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.1 ns into the input and top switches
+xck_s_p straight ch vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ rise as fast as the fall
+xck_x_n crossed chb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xck_s_n
+xck_x_p crossed chb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ same as xck_s_p
+xck_sb_n straight_bottom ch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the bottom switches are a third of the load
+xck_sb_p straight_bottom ch vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise as fast as the fall
+xck_xb_n crossed_bottom chb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xck_sb_n
+xck_xb_p crossed_bottom chb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as xck_sb_p
 
 * power-down
 xoff_drive drive run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, turns the output device off
