@@ -59,13 +59,13 @@ xcp_ncas vbn_cas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.
 * devices as it was
 xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of a cascode, one of its 4 um fingers
 xd_ncas_low ncas_low vbn_cas ncas_switch vss sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, mirror drains at 0.09 V low power, 0.19 V fast
-xd_ncas_switch ncas_switch vdd vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ always on, one finger of a bottom chopper switch at a tenth of its current
+xd_ncas_switch ncas_switch run vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ on while the bias runs, one finger of a bottom chopper switch at a tenth of its current
 
 * tail and pmos cascode lines
 xcn_tail vbp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xd_sink
 xd_tail vbp_tail vbp_tail vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one eighth of the tail, two of its 10 um fingers
 xcn_pcas vbp_cas vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of xd_sink
-xd_pcas_switch pcas_switch vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, one finger of a top chopper switch at a tenth of its current
+xd_pcas_switch pcas_switch run_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while the bias runs, one finger of a top chopper switch at a tenth of its current
 xd_pcas_high pcas_high vbp_cas pcas_switch vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ triode, folding sources get 1.5 to 2.1 times their own Vdsat
 xd_pcas vbp_cas vbp_cas pcas_high vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one 16th of a cascode, one of its 10 um fingers
 

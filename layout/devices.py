@@ -101,13 +101,16 @@ def li_to_met1(cell, x0, y0, x1, y1):
 
 # taps
 
-def tap(cell, kind, x0, y0, x1, y1):
-    """contacted tap strip with li1 and met1 along it; kind 'p' ties the substrate, 'n' a well"""
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """contacted tap strip with li1 and met1 along it; kind 'p' ties the substrate, 'n' a well.
+    Without metal the strip stops at li1, so met1 may cross it."""
     implant = "psdm" if kind == "p" else "nsdm"
     box(cell, "tap", x0, y0, x1, y1)
     box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cuts(cell, "licon", x0, y0, x1, y1, 0.17, 0.17, 0.12)
     box(cell, "li", x0 + 0.04, y0 + 0.04, x1 - 0.04, y1 - 0.04)
+    if not metal:
+        return
     horizontal = (x1 - x0) >= (y1 - y0)
     if horizontal:
         cuts(cell, "mcon", x0 + 0.1, y0 + 0.04, x1 - 0.1, y1 - 0.04, 0.17, 0.19, 0.0)
@@ -169,17 +172,25 @@ class Row:
     drain. The drain and source columns are joined by met2 rails drawn over the diffusion,
     one rail per net, in the order given by rails (bottom first). Each unit's gate strap
     lies above the diffusion and is brought out on met1 at the strap's middle.
+
+    A row of fingers too narrow for its rails takes them outside instead: tracks gives each
+    net's rail height, and the columns run on met1 out to them. flip puts the gate straps
+    below the diffusion.
     """
 
     def __init__(self, cell, x, y, kind, width, length, units, source, rails=None, lvt=False,
-                 gate_y=None):
+                 gate_y=None, flip=False, tracks=None):
         self.cell, self.x, self.y = cell, snap(x), snap(y)
         self.kind, self.width, self.length = kind, width, length
         self.units, self.source, self.lvt = list(units), source, lvt
+        self.flip = flip
+        self.tracks = {net: snap(y) for net, y in tracks.items()} if tracks else None
         self.pitch = snap(COLUMN + length)
         self.columns = 2 * len(self.units) + 1
         nets = [source] + [d for _, d in self.units]
         self.rails = list(rails) if rails else list(dict.fromkeys(nets))
+        if self.tracks:
+            self.rails = list(self.tracks)
         self.draw()
 
     # column k centre
@@ -199,6 +210,8 @@ class Row:
 
     def rail_y(self, net):
         """centre of a net's met2 rail over the diffusion"""
+        if self.tracks:
+            return self.tracks[net]
         n = len(self.rails)
         span = n * RAIL + (n - 1) * RAIL_GAP
         bottom = self.y + (self.width - span) / 2
@@ -208,23 +221,26 @@ class Row:
         cell, x0, y0, w, l = self.cell, self.x, self.y, self.width, self.length
         x1, y1 = self.x1, y0 + w
         n_rails = len(self.rails)
-        if n_rails * RAIL + (n_rails - 1) * RAIL_GAP > w - 0.1:
+        if not self.tracks and n_rails * RAIL + (n_rails - 1) * RAIL_GAP > w - 0.1:
             raise ValueError(f"finger width {w} holds no {n_rails} rails")
 
         box(cell, "diff", x0, y0, x1, y1)
         implant = "nsdm" if self.kind == "n" else "psdm"
         box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         if self.lvt:
-            box(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.6)
+            if self.flip:
+                box(cell, "lvtn", x0 - 0.18, y0 - 0.6, x1 + 0.18, y1 + 0.18)
+            else:
+                box(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.6)
 
         # contacted columns with met1 and a via to the net's rail
         for k in range(self.columns):
             xc = self.column_x(k)
+            yc = self.rail_y(self.column_net(k))
             cuts(cell, "licon", xc - 0.085, y0, xc + 0.085, y1, 0.17, 0.17, 0.1)
             box(cell, "li", xc - 0.085, y0 + 0.02, xc + 0.085, y1 - 0.02)
             cuts(cell, "mcon", xc - 0.085, y0 + 0.02, xc + 0.085, y1 - 0.02, 0.17, 0.19, 0.04)
-            box(cell, "met1", xc - 0.13, y0, xc + 0.13, y1)
-            yc = self.rail_y(self.column_net(k))
+            box(cell, "met1", xc - 0.13, min(y0, yc - 0.16), xc + 0.13, max(y1, yc + 0.16))
             box(cell, "via", xc - 0.075, yc - 0.075, xc + 0.075, yc + 0.075)
 
         # met2 rails
@@ -233,14 +249,14 @@ class Row:
             box(cell, "met2", x0 - 0.1, yc - RAIL / 2, x1 + 0.1, yc + RAIL / 2)
 
         # gates and a strap per unit
-        strap_y0 = y1 + 0.2
+        strap_y0 = y0 - 0.55 if self.flip else y1 + 0.2
         strap_y1 = strap_y0 + 0.35
         self.gate_pins = []
         self.fingers = []
         for u in range(len(self.units)):
             gx = [self.column_x(2 * u) + 0.15, self.column_x(2 * u + 1) + 0.15]
             for g in gx:
-                box(cell, "poly", g, y0 - 0.13, g + l, strap_y1)
+                box(cell, "poly", g, min(y0 - 0.13, strap_y0), g + l, max(y1 + 0.13, strap_y1))
                 self.fingers.append((self.units[u], snap(g + l / 2), snap(y0 + w / 2)))
             box(cell, "poly", gx[0], strap_y0, gx[1] + l, strap_y1)
             xm = snap((gx[0] + gx[1] + l) / 2)
@@ -253,7 +269,8 @@ class Row:
             self.gate_pins.append((snap(xm), snap(ym)))
 
         if self.kind == "p":
-            box(cell, "nwell", x0 - 0.18 - 0.5, y0 - 0.18 - 0.5, x1 + 0.18 + 0.5, strap_y1 + 0.5)
+            box(cell, "nwell", x0 - 0.18 - 0.5, min(y0 - 0.18, strap_y0) - 0.5, x1 + 0.18 + 0.5,
+                max(y1 + 0.18, strap_y1) + 0.5)
 
     def gate_net(self, u):
         return self.units[u][0]

@@ -37,3 +37,12 @@ def mirror_unit(units, names):
         listed = ", ".join(f"{name} {width} x {length}" for name, (width, length) in shapes.items())
         raise ValueError(f"mirror drawn from more than one unit: {listed}")
     return shapes[names[0]]
+
+
+def mirror_offset(fingers, first, second, axis):
+    """how far two devices' finger centroids are from mirror images about the vertical line x = axis"""
+    for name in (first, second):
+        if name not in fingers:
+            raise KeyError(f"no fingers recorded for {name}")
+    (xa, ya), (xb, yb) = centroid(fingers[first]), centroid(fingers[second])
+    return abs(xa + xb - 2 * axis), abs(ya - yb)

@@ -15,6 +15,9 @@ PINS = {
     **{f"on{k}": ("INPUT", "SIGNAL") for k in range(4)},
     "run": ("INPUT", "SIGNAL"),
     "boost": ("INPUT", "SIGNAL"),
+    "ch": ("INPUT", "SIGNAL"),
+    "chb": ("INPUT", "SIGNAL"),
+    "osc_bias": ("OUTPUT", "ANALOG"),
     "pad": ("OUTPUT", "ANALOG"),
     "vdd": ("INOUT", "POWER"),
     "vss": ("INOUT", "GROUND"),
@@ -34,10 +37,11 @@ TOP_GAP = 1.0
 OUT_Y = -1.75
 FEEDBACK_X = 110.0
 
-# run and boost leave the core's bias pins sideways and rise past the bias band
-RUN_X = 131.3
-BOOST_X = 132.3
-EDGE_GAP = 1.0
+# run, boost, the chopper phases and the oscillator bias leave the core sideways and rise past
+# the bias band, one met3 riser each from the core's edge outwards
+RISERS = ["run", "boost", "ch", "chb", "osc_bias"]
+RISER_PITCH = 1.0
+EDGE_GAP = 4.0
 
 
 def pin_box(block, net, origin=(0, 0)):
@@ -96,8 +100,9 @@ def draw(lib):
     # top of the macro
     top = snap(core_y1 + TOP_GAP + VDD_BAR)
 
-    # run and boost out of the core's side, then up on met3
-    for net, x in (("run", RUN_X), ("boost", BOOST_X)):
+    # control lines out of the core's side, then up on met3
+    for k, net in enumerate(RISERS):
+        x = snap(core_x1 - 0.7 + k * RISER_PITCH)
         x0 = pin_box(core, net)[1]
         track = core.tracks[net]
         hwire(cell, "met2", track, x0, x + 0.2)

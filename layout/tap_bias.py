@@ -20,12 +20,15 @@ UNITS = {
     "V": ("xvr_u1", "vbm_n", "vr_on"),
     "X": ("xvr_u2-u8", "vbm_n", "vr_extra"),
     "N": ("xbm_n2a-d", "vbm_n", "vbm_p"),
+    "O": ("xosc_u1-u4", "vbm_n", "osc_bias"),
 }
 # seventeen units and their dummies are 164 um in one row, so they are folded into two rows
 # about a common centre: xbm_n1 in the middle of the lower row, the single references over it,
-# and each seven-unit group split four and three between the rows
+# and each seven-unit group split four and three between the rows. The oscillator leg does not
+# fit beside them and takes a third row over the same centre.
 LOWER = "DEXEXAXEXED"
 UPPER = "DXEERVXXED"
+OSC = "DOOOOD"
 BM_N2 = "DNNNND"
 
 # xbm_p1 (A) and xbm_p2 (B), w=20 l=4 as two units each
@@ -46,7 +49,8 @@ TAIL_W, TAIL_L, TAIL_UNITS = 10.0, 1.0, 1
 
 # small devices as strips: instances, finger width, length, column nets, gate, low vt
 SINK_ROW = [
-    ("xd_ncas_low", 0.7, 2.0, ["ncas_low", "vss"], "vbn_cas", False),
+    ("xd_ncas_switch", 0.45, 0.15, ["vss", "ncas_switch"], "run", False),
+    ("xd_ncas_low", 0.7, 2.0, ["ncas_switch", "ncas_low"], "vbn_cas", False),
     ("xd_ncas", 4.0, 3.0, ["vbn_cas", "ncas_low"], "vbn_cas", False),
     ("xoff_sink xoff_ncas", 0.42, 0.15, ["vbn", "vss", "vbn_cas"], "run_b", False),
     ("xcn_tail xd_sink", 6.0, 1.0, ["vbp_tail", "vss", "vbn"], "vbn", False),
@@ -68,7 +72,8 @@ PMOS_ROW = [
     ("xd_vref", 5.0, 0.5, ["vdd", "vref_top"] * 8, "vref_top", True),
     ("xvr_short", 3.0, 0.35, ["vref_tap", "vref", "vref_tap"], "boost_b", True),
     ("xd_pcas", 10.0, 1.0, ["vbp_cas", "pcas_high"], "vbp_cas", True),
-    ("xd_pcas_high", 6.0, 4.0, ["pcas_high", "vdd"], "vbp_cas", True),
+    ("xd_pcas_high", 6.0, 4.0, ["pcas_high", "pcas_switch"], "vbp_cas", True),
+    ("xd_pcas_switch", 1.0, 0.15, ["pcas_switch", "vdd"], "run_b", False),
     ("xinvb_p", 0.42, 0.15, ["boost_b", "vdd", "boost_b"], "boost", False),
     ("xoff_vref xsu_pre", 0.42, 0.15, ["vref", "vdd", "sg"], "run", False),
     ("xoff_tail xoff_pcas", 0.42, 0.15, ["vbp_tail", "vdd", "vbp_cas"], "run", False),
@@ -413,13 +418,19 @@ def draw(lib):
                 units(UPPER, "vss", UNITS), "vss", rails=["vss", "ref_on", "vr_on", "ref_extra", "vr_extra"])
     upper_bus = gate_bus(wiring, upper, "vss", left_n - 0.15)
 
-    for row, pattern in ((n2, BM_N2), (lower, LOWER), (upper, UPPER)):
+    tap_osc = snap(upper_bus + 0.5)
+    osc_width = 0.3 + 2 * len(OSC) * (0.3 + UNIT_L)
+    osc = Row(cell, snap(centre - osc_width / 2), snap(tap_osc + 0.9), "n", UNIT_W, UNIT_L, units(OSC, "vss", UNITS),
+              "vss", rails=["vss", "osc_bias"])
+    osc_bus = gate_bus(wiring, osc, "vss", left_n - 0.15)
+
+    for row, pattern in ((n2, BM_N2), (lower, LOWER), (upper, UPPER), (osc, OSC)):
         wiring.row(row)
         record_fingers(block, row, pattern, UNITS)
-    record_units(block, [BM_N2, LOWER, UPPER], UNITS, UNIT_W, UNIT_L)
+    record_units(block, [BM_N2, LOWER, UPPER, OSC], UNITS, UNIT_W, UNIT_L)
 
     # substrate ties under the copy rows, on their source columns
-    for row, y in ((lower, tap_lower), (upper, tap_upper)):
+    for row, y in ((lower, tap_lower), (upper, tap_upper), (osc, tap_osc)):
         wiring.tap("vss", "p", row.x, y, row.x1, y + 0.5)
         for k in range(0, row.columns, 2):
             xc = row.column_x(k)
@@ -449,6 +460,14 @@ def draw(lib):
                 wiring.via1(net, x, y)
         x = snap(x + 0.8)
     y = n2.rail_y("vbm_p")
+    # the oscillator leg drops to the bottom edge on met3, over everything below its row
+    x_osc = snap(osc.x1 + 0.6)
+    y_osc = osc.rail_y("osc_bias")
+    wiring.hline("osc_bias", "met2", osc.x1, x_osc + 0.2, y_osc)
+    via2(cell, x_osc, y_osc)
+    box(cell, "met3", x_osc - 0.15, 0.45, x_osc + 0.15, y_osc)
+    via2(cell, x_osc, 0.45)
+    block.pin("osc_bias", "met2", x_osc - 0.25, 0.2, x_osc + 0.25, 0.7)
     wiring.hline("vbm_p", "met2", n2.x1, x_vbmp + 0.16, y)
     wiring.via1("vbm_p", x_vbmp, y)
 
@@ -458,6 +477,14 @@ def draw(lib):
         y = row.rail_y("vss")
         wiring.hline("vss", "met2", row.x1, x_vss + 0.16, y)
         wiring.via1("vss", x_vss, y)
+
+    # the oscillator row's sources drop to the upper row's, short of the switch row's tracks
+    x_drop = snap(upper.x1 + 1.2)
+    y0, y1 = upper.rail_y("vss"), osc.rail_y("vss")
+    wiring.hline("vss", "met2", osc.x1, x_drop + 0.16, y1)
+    for y in (y0, y1):
+        wiring.via1("vss", x_drop, y)
+    wiring.vline("vss", "met1", x_drop, y0 - 0.16, y1 + 0.16)
     wiring.vline("vss", "met1", x_vss, SUPPLY - 0.1, 3.4)
 
     # right edge: run_b, sg, boost_b and vdd verticals, then the port trunks
@@ -471,7 +498,7 @@ def draw(lib):
     # small nmos beside the matched rows, the start-up capacitor between the two rows
     x_small = snap(x_vss + 0.6)
     sink_low, sink_up, _, _ = small_row(wiring, x_small, 3.4, SINK_ROW, exits, gap=0.7)
-    vr = vr_resistors(wiring, 3.0, snap(upper_bus + 0.85))
+    vr = vr_resistors(wiring, 3.0, snap(osc_bus + 0.85))
     # the switch row's lower tracks pass above the start-up capacitor's met2 taps
     cap_y = snap(max(sink_up.values()) + 0.65)
     switch_bottom = snap(max(upper.rail_y("vr_extra") + 0.5, cap_y + CAP_L))

@@ -10,7 +10,7 @@ import tap_output_stage  # noqa: E402
 from devices import Block, box, snap, via1, via2  # noqa: E402
 
 # gaps between the bands, holding the met2 tracks between blocks
-CHANNEL = 8.0
+CHANNEL = 9.0
 TRACK_PITCH = 0.8
 WIRE = 0.3
 
@@ -82,6 +82,23 @@ def draw(lib):
         y = snap(lower + 1.5 + k * TRACK_PITCH)
         route(core, [at(bias, bias_origin, net), at(stage, stage_origin, net)], y)
 
+    # chopper phases from the input stage's met3 pins, and the oscillator bias, out to the right
+    # edge above the bias lines
+    edge = snap(size(bias)[0] + 1.5)
+    result.tracks = {}
+    for k, net in enumerate(["ch", "chb", "osc_bias"], start=6):
+        y = snap(lower + 1.5 + k * TRACK_PITCH)
+        if net == "osc_bias":
+            x, ya = at(bias, bias_origin, net)
+            via2(core, x, ya)
+        else:
+            x, ya = at(stage, stage_origin, net)
+        vertical(core, x, min(ya, y), max(ya, y))
+        via2(core, x, y)
+        horizontal(core, y, x - 0.2, edge)
+        result.pin(net, "met2", edge - 0.5, y - WIRE / 2, edge, y + WIRE / 2)
+        result.tracks[net] = y
+
     # drive, and vbn and boost down the right of the input stage
     lower = output_origin[1] + size(output)[1]
     y = snap(lower + 1.5)
@@ -98,9 +115,10 @@ def draw(lib):
     box(core, "met3", VDD_SPINE[0], 0, VDD_SPINE[1], top)
     box(core, "met3", VSS_SPINE[0], 0, VSS_SPINE[1], top)
 
-    # run and boost tracks, which the macro carries on to its top edge
-    result.tracks = {"run": snap(stage_origin[1] + size(stage)[1] + 1.5 + tracks.index("run") * TRACK_PITCH),
-                     "boost": snap(lower + 1.5 + 2 * TRACK_PITCH)}
+    # run and boost tracks, which the macro carries on to its top edge with the chopper's
+    result.tracks.update({
+        "run": snap(stage_origin[1] + size(stage)[1] + 1.5 + tracks.index("run") * TRACK_PITCH),
+        "boost": snap(lower + 1.5 + 2 * TRACK_PITCH)})
 
     # core ports
     result.pin("vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)

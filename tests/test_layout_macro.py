@@ -42,7 +42,7 @@ def test_every_port_has_a_pin_on_its_edge(macro):
             assert x0 == pytest.approx(0), net
         elif net == "pad":
             assert x1 == pytest.approx(right)
-        elif net in ("run", "boost") or net.startswith("on"):
+        elif net in ("run", "boost", "ch", "chb", "osc_bias") or net.startswith("on"):
             assert y1 == pytest.approx(top), net
         elif net == "vss":
             assert y0 == pytest.approx(0)

@@ -18,7 +18,8 @@ BLOCKS = (tap_bias, tap_input_stage, tap_output_stage)
 MIRRORS = {
     "beta multiplier nmos": ("xbm_n1", {"xbm_n2a": 1, "xbm_n2b": 1, "xbm_n2c": 1, "xbm_n2d": 1,
                                         **{f"xref_u{k}": 1 for k in range(1, 9)},
-                                        **{f"xvr_u{k}": 1 for k in range(1, 9)}}),
+                                        **{f"xvr_u{k}": 1 for k in range(1, 9)},
+                                        **{f"xosc_u{k}": 1 for k in range(1, 5)}}),
     "beta multiplier pmos": ("xbm_p1", {"xbm_p2": 1}),
     "folding sources": ("xd_fold", {"xcp_sink": 1, "xcp_ncas": 1, "xfs_a": 10, "xfs_b": 10}),
     "sink": ("xd_sink", {"xcn_tail": 1, "xcn_pcas": 1, "xsink": 28}),
@@ -27,6 +28,10 @@ MIRRORS = {
     "nmos cascodes": ("xd_ncas", {"xnc_a": 10, "xnc_b": 10}),
     "summing mirror": ("xmir_a", {"xmir_b": 1}),
     "tail mirror": ("xnt_d", {"xnt_m": 1}),
+    "top chopper and its replica": ("xd_pcas_switch", {"xct_sa": 10, "xct_sb": 10, "xct_xa": 10, "xct_xb": 10}),
+    "bottom chopper and its replica": ("xd_ncas_switch", {"xcb_sa": 10, "xcb_sb": 10, "xcb_xa": 10, "xcb_xb": 10}),
+    "input chopper nmos": ("xci_sp_n", {"xci_sn_n": 1, "xci_xp_n": 1, "xci_xn_n": 1}),
+    "input chopper pmos": ("xci_sp_p", {"xci_sn_p": 1, "xci_xp_p": 1, "xci_xn_p": 1}),
 }
 
 
@@ -120,6 +125,13 @@ def test_wide_folding_source_is_seen(monkeypatch):
     monkeypatch.setitem(tap_input_stage.UNITS, "xfs", 4)
     reference, copies = MIRRORS["folding sources"]
     with pytest.raises(ValueError, match="xfs_a 15.0 x 3.0"):
+        mirror_unit(drawn_units(), [reference, *copies])
+
+
+def test_wide_top_switch_is_seen(monkeypatch):
+    monkeypatch.setitem(tap_input_stage.FINGER, "xct", (2.0, 0.15))
+    reference, copies = MIRRORS["top chopper and its replica"]
+    with pytest.raises(ValueError, match="xct_sa 2.0 x 0.15"):
         mirror_unit(drawn_units(), [reference, *copies])
 
 
