@@ -20,6 +20,7 @@ sel0     static digital in  channel select, low bit
 sel1     static digital in  channel select, high bit
 fast     static digital in  1 selects fast mode, 0 low-power mode
 pd       static digital in  1 powers everything down and opens every switch
+chop     static digital in  1 chops the input stage in low-power mode (Chopper mode)
 =======  =================  ===========================================================
 
 ====  ====  ================
@@ -60,6 +61,11 @@ pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain ban
 ==  ====  ==========  ==================  ======================  ===========================
 
 The supply currents and bandwidths come from the sign-off run on the extracted blocks. A bandwidth is the range over inputs of 0.2 to 1.4 V at 10 pF.
+
+Chopper mode
+~~~~~~~~~~~~
+
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.40 MHz at tt on the schematic ring, at least 5 and at most 20 MHz at every corner). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.53 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met. How the mode works, its budgets and what it does not yet meet (offset sigma 0.46 mV against the project's 0.1 mV, 22 nA drawn from the node against 1 nA, and 42.1 uA of supply against 40 uA) are in the document Chopper mode.
 
 Performance
 -----------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, and Y1 and Y4 from a reading of the plan for the drawn macro.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, and C1 from the chopper's runs on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -177,6 +177,51 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - The fix of X3 leaves xdrv an lvt device and moves the folding-source drop instead. drive stays at or above 0.917 V in low-power mode at ss_cold and at least 0.43 V above fbot + Vdsat(xnc) + 0.1 V in fast mode.
      - ``make headroom-op`` (Headroom), phase_margin in low-power mode
+   * - Y2
+     - Chopper-mode rows at the corners do not fit in CI: a transient resolving the ring takes about 20 points every 50 ns, and gain error under mismatch on the 13.5 ms ramp would take some 135 CPU-hours.
+     - serious
+     - One short chopper row in CI at tt: bench/chop_offset.sp, 30 samples of a 3 us transient at 0.3, 0.9 and 1.3 V with ch and chb from kit buffers at 7.5 MHz, from which offset sigma, input current and ripple are read. The fault chop_static aims at chop_function rather than at the offset row, since that row is out of reach in the built design and a fault on it would prove nothing. The records over corners and mismatch are later work.
+     - chop_offset_sigma, chop_input_current, chop_ripple (tt, in CI); the fault chop_static on chop_function
+   * - Y3
+     - The low-power supply with the chopper did not close: about 42 uA against 40.
+     - serious
+     - The ring biased from tap_bias, and a project row holding the whole buffer at 40 uA with chop high, with the chopper's own current printed beside it.
+     - chop_supply at tt, unmet: 42.1 uA at 1.3 V on the extracted blocks, the chopper's own 9.0 uA (Chopper mode, Budgets and figures)
+   * - Y5
+     - A low-power chopper cannot clear the fast-mode misses: gain_error_mismatch's worst and noise_10k are fast-mode rows.
+     - serious (scope)
+     - The chopper runs in low-power mode only (en = chop and not fast and not pd), and the fast-mode rows keep their figures; Chopper mode and the README say why.
+     - gain_error_mismatch and noise_10k in signoff/pending with their figures; the logic bench (chopping stops with fast high)
+   * - Z1
+     - The macro's LEF wrote each drawn shape as an obstruction, leaving 82 to 95 % of every layer open to a router over vin, the pair gates and drive.
+     - serious
+     - layout/lef.py obstructs the whole macro on li1, met1, met2, met3 and met4, cut back only at the pins, each of which reaches the macro's edge, and met5 over the mux and the input stage.
+     - tests/test_layout_lef.py, which reads build/lef/tap_analog.lef layer by layer; the lef check of signoff/tap_analog.toml
+   * - Z2
+     - The decoder's timing rows were computed on about half the real load, and mux_bbm timed only the NMOS switch of each channel.
+     - serious
+     - flow/tap_control.sdc takes each control net's load from ``make control-loads`` (the extracted macro, wiring and gates) with the run named beside it. mux_bbm measures the gap between the later of the old channel's two switches turning off and the earlier of the new channel's two turning on; a capacitor of about 40 fF on each channel's off line (xoffcap) lengthens the turn-on, and the budget is the least gap, 1.30 ns.
+     - flow_slack_slow, flow_slack_fast, flow_violations; ``make mux-bbm`` (Recorded runs)
+   * - Z3
+     - The input chopper sits in the feedback loop in every mode: a series 5 kOhm takes the phase margin at ss_cold, fast mode, 1.0 V, 10 pF from 77.8 to 71.0 degrees.
+     - serious
+     - CMOS lvt switches at the least length (NMOS w=5 l=0.15, PMOS w=5 l=0.35, two fingers each), below 5 kOhm over 0.2 to 1.4 V at ss_cold and at ff 1.62 V. The phase-margin rows run with chop low and the switches straight.
+     - phase_margin, phase_margin_low_supply, core_phase_margin, pad_phase_margin; chop_input_current
+   * - Z4
+     - The folding-node choppers take the headroom of the folding sources and the summing mirror, whose cascode bias legs hold no switch.
+     - serious
+     - An always-on replica of one switch unit in each cascode bias leg (xd_pcas_switch, xd_ncas_switch, on while the bias runs), the switches sized from the fast-mode current at ss_cold, and ``make headroom-op`` rerun with them in: at least 33.1 mV of Vds - Vdsat on every device that carries current at tt, ss_cold and ff_hot.
+     - loop_gain, gain_error; ``make headroom-op`` (Headroom)
+   * - Z5
+     - One xbm_n1 unit in the ring's bias leg runs the ring near 5.6 MHz, so f_ch would be about 2.8 MHz at tt.
+     - serious
+     - A leg of four xbm_n1 units (xosc_u1 to xosc_u4 in tap_bias); f_ch is 8.40 MHz at tt on the schematic ring.
+     - chop_frequency at every corner; chop_supply
+   * - C1
+     - The folding choppers move their inner nodes' capacitance between the two cascode sources twice a period, which carries 2 f_ch C between the sides; with x1 0.8 V under drive the sources differ by 12.6 mV (top) and 2.9 mV (bottom) at tt, and the residual offset was 6.23 mV at tt on the extracted blocks.
+     - serious
+     - xnc_b drawn longer than xnc_a (3.9 against 3 um), so the bottom chopper's residual cancels the top one's at every corner, and xd_ncas_low 2.1 um for the mirror's room. The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
+     - chop_function at every corner; chop_offset_sigma and chop_input_current (pending, records/chop_offset/); the mirror test's check that xnc_b is longer
 
 Recorded runs
 -------------
@@ -200,20 +245,28 @@ loop under mismatch, ss_cold   ``make loop-mismatch`` (10 samples, extracted    
 handover step, ss_cold         ``make handover-step`` (30 samples, extracted    sigma of the step 1.41 mV (low power) and 1.37 mV (fast),
                                core, both modes)                                largest 2.94 mV, against the 0.85 mV that every sample of
                                                                                 gain_error_mismatch needs at ss_cold
-mux turn-on and turn-off       ``make mux-bbm`` (bench/mux_bbm.sp at ss_cold    least turn-on delay 1.726 ns at ss_cold and 0.893 ns at
-                               and ff_hot)                                      ff_hot, largest turn-off 0.513 and 0.196 ns; 0.893 ns is the
-                                                                                decoder's budget in flow/tap_control.sdc. With the longer
-                                                                                PMOS switches of X2 the least turn-on delay is 0.943 ns at
-                                                                                ff_hot (1.839 ns at ss_cold), and the budget keeps 0.893 ns
+mux turn-on and turn-off       ``make mux-bbm`` (bench/mux_bbm.sp at ss_cold    the gap between the later of the old channel's two switches
+                               and ff_hot, extracted mux)                       turning off and the earlier of the new channel's two turning
+                                                                                on: 1.303 ns at ff_hot and 2.200 ns at ss_cold (turn-on
+                                                                                1.78 and 3.40 ns), with xoffcap lengthening the turn-on;
+                                                                                1.30 ns is the decoder's budget in flow/tap_control.sdc
 mux leakage under mismatch     ``make mux-leak-mismatch`` (30 samples, ff_hot   worst sample 0.053 nA (samples from 0.042 to 0.053 nA),
                                at 1.62 V, drawn mux in tap.toml)                against 1 nA; before X2, 9 of 30 samples were over 1 nA
 low-power settling, ss_cold    ``signoff sim signoff/tap.toml settle --corner   9.22 us before the mirror units of X1, 7.49 us after, on the
                                ss_cold --at fast=0`` (extracted core)           extracted core, against 10 us and the 8 us target
 output-branch headroom         ``make headroom-op`` (schematic, tt, ss_cold,    every output-branch device in saturation at the three
-                               ff_hot and ff at 1.62 V, 85 C)                   corners (Headroom); xdrv 68 mV into triode at ff, 1.62 V,
-                                                                                fast mode, 1.4 V input
-wiring between the blocks      ``make wire-loads`` (Magic extraction of the     vin 0.39 fF, out 19.9 fF, run 8.1 fF, boost 18.3 fF, on0 to
-                               drawn macro less each block's own)               on3 10.5 to 14.4 fF; the values in cir/tap_analog.spice
+                               ff_hot and ff at 1.62 V, 85 C, choppers at rest  corners with the choppers' switches in, at least 33.1 mV
+                               straight)                                        (Headroom); xdrv 68 mV into triode at ff, 1.62 V, fast
+                                                                                mode, 1.4 V input
+wiring between the blocks      ``make wire-loads`` (Magic extraction of the     vin 0.39 fF, out 21.6 fF, run 8.9 fF, boost 14.7 fF, on0 to
+                               drawn macro less each block's own)               on3 10.9 to 14.9 fF, ch and chb 10.5 fF, osc_bias 11.0 fF;
+                                                                                the values in cir/tap_analog.spice
+control-net loads              ``make control-loads`` (extracted tap_analog,    on0 to on3 22.9 to 31.3 fF, run 55.6 fF, boost 95.5 fF, ch
+                               each net swung from a buf_2 at tt)               38.6 fF, chb 38.3 fF; the set_load values of
+                                                                                flow/tap_control.sdc
+chopper residual at corners    ``signoff sim signoff/tap.toml chop_offset       nominal offset with chop high 0.37 to 0.53 mV at tt, -0.43
+                               --corner tt,ss_cold,ff_hot --samples 0 --at      to 0.97 mV at ss_cold and 0.34 to 0.84 mV at ff_hot
+                               vin=0.3,0.9,1.3`` (extracted)                    (Chopper mode)
 model records                  ``make model-records`` (offset on the            offset sigma of 1,000 dice 1.06 to 1.72 mV; loop gain under
                                schematic at tt, the rest on the extracted       80 dB below 0.5 V at ff_hot (67 dB at 0.2 V in fast mode);
                                core at tt, ss_cold and ff_hot)                  pad error from released charge 0.48 mV at most (Model,

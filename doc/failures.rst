@@ -121,3 +121,28 @@ Decoder bench and flow
 **A noise band below the spectrum.** The noise record integrated over 0.5 to 150 Hz, below the follower run's first point at 1 Hz, and stopped. The band is 1 to 150 Hz.
 
 **CI over its half hour.** With the model and the new faults CI took 30.4 minutes on 8 cores. The cc_slip fault reruns phase_margin, twelve loop runs of 49 operating points each, in six rounds of two. The loop bench now takes 100 mV steps below 0.7 V, where the unity-gain bandwidth changes smoothly, and keeps 25 mV steps from 0.7 V up through the handover at every corner, 34 levels in all.
+
+Chopper
+-------
+
+**Residual offset of the folding choppers.** Drawn with xnc_a and xnc_b alike, the chopped buffer kept 6.23 mV of offset at tt on the extracted blocks, 0.69 to 0.76 mV of sigma over 30 samples and up to 91 nA drawn from the node, and the chopped window of the function bench read 7.08 mV against 5 mV. Each folding chopper's inner nodes move their capacitance between the two cascode sources twice a period, which carries 2 f_ch C between the sides, and x1 lying 0.8 V under drive sets the cascode sources apart (pcas_b 12.6 mV over pcas_a). xnc_b is drawn longer than xnc_a (3.9 against 3 um), so that the bottom chopper's residual cancels the top one's at every corner, and the nominal residual is under 1 mV. The sigma left comes from the cascodes' own mismatch and stays out of reach (Chopper mode).
+
+**Loop gain lost to a shorter x1 cascode.** The first correction shortened xnc_a to 1.9 um, which lifted ncas_a, and fbot_a with it, by 29 mV at ff_hot in fast mode; the PMOS pair kept 35 mV of Vds - Vdsat at 0.2 V and loop_gain fell to 79.4 dB. The correction moved to xnc_b, on the drive side, and xd_ncas_low went from 2 to 2.1 um to give the summing mirror back its room, which gives 80.3 dB and at least 33.1 mV on every device.
+
+**Chopper supply over its budget.** With the oscillator and divider running the buffer draws 42.1 uA at tt and 1.3 V on the extracted blocks against 40, the chopper's own share 9.0 uA against the plan's 5.4. The ring's four-unit bias leg burns about 2 uA in the diodes it mirrors from, the divider and the drivers take about 2 uA more than planned, and the extracted phase lines and ch and chb add 2.7 uA. It stands in signoff/pending.
+
+**Supply window too short.** In the chop_supply bench the current with chop high was still falling 4 us after chop rose (44.7 uA in the first microsecond, 41.7 in the fourth on the extracted blocks), since the oscillator's bias leg draws on the beta multiplier when it turns on. The chopped window is now 6 us long after 2 us with chop low, so its second half starts 3 us after chop rises, where the current has settled (41.7 uA from 3 to 10 us after it on the extracted blocks at 1.3 V).
+
+**False chopper edges.** With ngspice's default tolerances and time steps of half a nanosecond or more, the divider's flops toggled on the wrong clock edges, and ch showed edges where none belonged. The func, chop_supply and osc decks set ``.option trtol=1 reltol=1e-4``.
+
+**One pin change seen as several.** With the finer steps of the chopper window, the 2 ns edges of pins that change together fell at different time points, and measure/func.py opened a window at each, some of them a few nanoseconds long. Pin changes within 10 ns count as one event, and a test holds it.
+
+**Ring stalled at its balanced point.** With the starving devices at the rails the three stages lost their gain at the balanced state and the ring could sit there. The enable switches sit at the rails and the starvers at the outputs.
+
+**Leg switch of the oscillator.** A PMOS switch in the bias leg did not conduct at ss_cold, and an lvt one leaked with the ring stopped. xb_sw is a regular-Vt NMOS, 6 um long, which leaks only nA at ff_hot and holds the sink near xbm_n1's Vds.
+
+**Crowbar current in the clock buffer.** The ring's slow edges drove the buffer through its threshold for a long time. A C-element on s1 and s3 switches each stack while s1, a third of a period ahead, holds the other off; on s1 and s2 it had no such lead. Its keeper fought the stacks until it was starved to one unit.
+
+**Frequency read too early.** The first periods after en rose, while the bias leg settled, ran faster (8.95 against 8.40 MHz at tt); bench/osc.sp reads f_ch over 15 periods once the bias has settled.
+
+**An edge lost to rounding in a test fixture.** The control-load test put an edge at 13 us as 1.3000000000000001e-05 s, while the time axis was rounded to the picosecond, so the sample at the edge fell before it and the capacitance read 6% low. The fixture rounds its edges as it rounds the axis.

@@ -35,35 +35,68 @@ Output-branch headroom
 
 Every signal-path device must stay in saturation at every corner, and drive, the gate of the output device, must stay in a window. Its floor is 0.9 V in low-power mode, where xcc2_sw (lvt, body on vdd) must still conduct from drive to switch in Cc2, and fbot_b + Vdsat(xnc_b) + 0.1 V in fast mode, so that the NMOS cascode of the output branch keeps its own margin. Its ceiling is ftop_b - Vdsat(xpc_b) - 0.05 V, which keeps the PMOS cascode in saturation. The folding sources take their drain voltage from a drop that tracks them (xd_pcas_high, lvt w=6 l=4), which gives them 1.5 to 2.1 times their own Vdsat at every corner and leaves drive where the output device puts it.
 
-The table comes from ``make headroom-op`` (bench/headroom_op.sp through records/records.toml, on the schematic, since device probes need the schematic's names), run once outside CI at tt, ss_cold, ff_hot and ff at 1.62 V and 85 C (ff_1v62). Device columns give Vds - Vdsat in mV (Vsd - Vdsat for PMOS devices). drive, fbot_b and the window's low and high bounds are in V.
+The folding nodes reach the cascodes through the straight switches of the top and bottom choppers (Chopper mode), whose drop comes out of the folding sources and the summing mirror. Each cascode bias leg holds an always-on replica of one switch unit (xd_pcas_switch beside xd_pcas_high, xd_ncas_switch beside xd_ncas_low, each on while the bias runs), so vbp_cas and vbn_cas move with the switches' drop and the folding sources and the mirror keep their drain voltage.
 
-=======  ====  ===  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  ======  ====  =====  =====  ======  =====  =====
-Corner   Mode  vin  xtail  xsteer  xnt_d  xnt_m  xpp_p  xpp_n  xnp_p  xnp_n  xfs_a  xfs_b  xpc_a  xpc_b  xnc_a  xnc_b  xmir_a  xmir_b  xdrv  xsink  drive  fbot_b  low    high
-=======  ====  ===  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  ======  ====  =====  =====  ======  =====  =====
-tt       low   0.2  1309   384     -28    195    303    306    1381   1368   86     73     1073   283    361    1159   39      42      1517  152    1.317  0.092   0.900  1.550
-tt       low   0.9  637    989     39     739    976    979    829    817    86     73     1073   298    361    1144   39      42      810   852    1.302  0.091   0.900  1.550
-tt       low   1.4  171    991     492    839    1435   1438   707    695    94     81     1079   302    345    1131   49      52      306   1352   1.292  0.099   0.900  1.543
-tt       fast  0.2  1174   482     -26    193    293    295    1280   1273   98     91     838    304    274    810    107     109     1412  120    1.147  0.192   0.437  1.401
-tt       fast  0.9  507    899     225    613    965    967    855    848    98     91     839    320    273    794    107     109     700   820    1.131  0.192   0.437  1.401
-tt       fast  1.4  110    870     575    678    1344   1346   662    654    121    114    863    322    238    781    148     150     192   1320   1.121  0.217   0.439  1.393
-ss_cold  low   0.2  923    465     129    84     543    545    1361   1355   66     60     881    523    453    815    43      44      1363  164    0.943  0.081   0.900  1.417
-ss_cold  low   0.9  244    834     437    461    1222   1223   980    974    66     60     881    539    453    799    43      44      658   864    0.928  0.081   0.900  1.416
-ss_cold  low   1.4  92     825     587    765    1360   1361   638    632    86     79     892    533    415    779    61      62      153   1364   0.917  0.096   0.900  1.400
-ss_cold  fast  0.2  814    544     134    81     554    555    1302   1300   61     59     720    562    404    563    92      93      1293  143    0.814  0.151   0.351  1.326
-ss_cold  fast  0.9  148    731     596    322    1219   1219   1036   1034   64     62     723    575    399    548    98      98      583   843    0.799  0.154   0.351  1.325
-ss_cold  fast  1.4  76     722     641    663    1275   1275   623    621    82     79     741    579    369    532    126     126     74    1343   0.787  0.172   0.355  1.316
-ff_hot   low   0.2  1665   199     -47    207    94     99     1506   1485   104    83     1255   71     282    1479   36      40      1669  142    1.665  0.102   0.900  1.686
-ff_hot   low   0.9  1005   858     -46    793    757    761    912    892    104    84     1256   85     282    1464   36      40      962   841    1.651  0.102   0.900  1.685
-ff_hot   low   1.4  522    1154    142    1105   1240   1245   595    575    104    84     1256   94     281    1455   36      40      457   1341   1.641  0.102   0.900  1.685
-ff_hot   fast  0.2  1504   315     -46    206    59     63     1363   1348   136    122    943    67     153    1033   121     125     1526  98     1.457  0.233   0.524  1.474
-ff_hot   fast  0.9  848    965     -40    789    726    730    771    757    136    123    944    85     153    1015   121     125     813   798    1.439  0.233   0.524  1.474
-ff_hot   fast  1.4  368    1036    366    940    1209   1213   612    599    137    124    944    95     152    1005   122     126     305   1298   1.429  0.234   0.524  1.474
-ff_1v62  low   0.2  1312   193     -47    205    92     95     1154   1138   95     79     909    77     282    1124   35      38      1310  142    1.306  0.099   0.900  1.333
-ff_1v62  low   0.9  652    806     0      766    754    757    584    569    95     80     909    91     281    1109   35      38      603   842    1.291  0.099   0.900  1.332
-ff_1v62  low   1.4  198    807     438    868    1199   1203   450    434    106    90     918    95     260    1093   48      51      97    1341   1.280  0.109   0.900  1.325
-ff_1v62  fast  0.2  1154   309     -46    204    62     65     1016   1006   125    115    602    77     161    689    117     119     1170  100    1.101  0.225   0.512  1.128
-ff_1v62  fast  0.9  498    701     218    617    729    732    596    587    125    116    603    94     160    671    117     120     457   800    1.084  0.225   0.512  1.128
-ff_1v62  fast  1.4  126    663     523    677    1081   1084   363    354    153    144    635    118    118    638    170     173     -68   1299   1.052  0.256   0.514  1.120
-=======  ====  ===  =====  ======  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  ======  ======  ====  =====  =====  ======  =====  =====
+The table comes from ``make headroom-op`` (bench/headroom_op.sp through records/records.toml, on the schematic with the choppers at rest in their straight position, since device probes need the schematic's names), run once outside CI at tt, ss_cold, ff_hot and ff at 1.62 V and 85 C (ff_1v62). Device columns give Vds - Vdsat in mV (Vsd - Vdsat for PMOS devices). drive, fbot_b and the window's low and high bounds are in V.
 
-Every output-branch device keeps a positive margin at tt, ss_cold and ff_hot, and xpc_b keeps at least 67 mV at ff_hot. drive stays at 0.917 V or more in low-power mode at ss_cold and at least 0.43 V above its fast-mode floor. Two entries are negative. xnt_d, the diode of the tail mirror, reads negative only where the NMOS pair carries no current. xdrv is 68 mV into triode at ff, 1.62 V, fast mode, with the input at 1.4 V, where only 0.22 V is left across it; that case is a crossing and not one of the three corners, and the loop gain there is recorded in doc/crossings.rst.
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+Corner   Mode     vin      xtail    xsteer   xnt_d    xnt_m    xpp_p    xpp_n    xnp_p    xnp_n    xfs_a    xfs_b    xpc_a    xpc_b    xnc_a    xnc_b    xmir_a   xmir_b   xdrv     xsink    drive    fbot_b   low      high
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+tt       low      0.2      1310     383      -28      194      308      304      1382     1369     85       73       1071     281      359      1158     41       37       1519     151      1.317    0.086    0.900    1.550
+tt       low      0.9      638      989      38       738      980      976      830      818      85       73       1071     296      358      1143     41       37       812      851      1.302    0.086    0.900    1.550
+tt       low      1.4      172      991      492      838      1439     1436     707      695      94       82       1077     300      342      1129     50       47       307      1351     1.292    0.094    0.900    1.543
+tt       fast     0.2      1175     481      -26      192      303      289      1285     1278     94       87       824      290      259      793      112      99       1413     118      1.147    0.182    0.444    1.405
+tt       fast     0.9      508      899      224      613      975      962      859      852      94       88       825      306      259      777      112      99       701      819      1.131    0.182    0.444    1.405
+tt       fast     1.4      110      870      575      678      1348     1338     660      653      123      115      849      308      223      765      156      146      192      1320     1.121    0.213    0.449    1.391
+ss_cold  low      0.2      923      464      129      83       546      543      1362     1356     66       60       879      522      451      814      44       41       1364     163      0.943    0.077    0.900    1.417
+ss_cold  low      0.9      245      834      437      461      1225     1222     980      975      66       60       879      537      451      798      44       41       658      863      0.928    0.077    0.900    1.416
+ss_cold  low      1.4      92       825      587      765      1362     1360     638      631      86       80       891      531      413      778      62       60       154      1364     0.917    0.093    0.900    1.399
+ss_cold  fast     0.2      814      544      134      81       560      551      1307     1305     57       55       707      549      394      551      96       87       1294     142      0.814    0.145    0.356    1.330
+ss_cold  fast     0.9      149      731      596      322      1224     1215     1039     1038     61       59       711      563      389      536      101      93       584      842      0.799    0.149    0.357    1.328
+ss_cold  fast     1.4      76       722      641      662      1276     1269     622      620      83       81       729      566      358      520      131      124      74       1342     0.787    0.170    0.362    1.315
+ff_hot   low      0.2      1667     197      -47      206      100      94       1508     1487     104      83       1253     69       278      1477     38       33       1673     139      1.665    0.095    0.900    1.686
+ff_hot   low      0.9      1006     857      -46      792      763      757      913      892      104      84       1253     83       278      1462     38       33       964      839      1.651    0.095    0.900    1.685
+ff_hot   low      1.4      523      1154     141      1105     1246     1241     595      575      104      84       1254     92       278      1453     38       33       459      1339     1.641    0.095    0.900    1.685
+ff_hot   fast     0.2      1507     313      -46      204      71       53       1369     1354     133      118      928      52       135      1011     127      111      1531     94       1.457    0.219    0.534    1.478
+ff_hot   fast     0.9      849      964      -40      788      740      722      775      761      133      119      928      69       134      993      128      111      815      796      1.439    0.219    0.534    1.477
+ff_hot   fast     1.4      369      1036     365      940      1223     1206     616      603      133      120      929      80       134      983      129      112      307      1296     1.429    0.219    0.534    1.477
+ff_1v62  low      0.2      1313     192      -47      204      97       91       1156     1140     94       78       906      74       278      1121     37       31       1314     139      1.306    0.092    0.900    1.333
+ff_1v62  low      0.9      653      806      -0       766      760      753      585      570      94       79       907      88       277      1106     37       31       605      839      1.291    0.092    0.900    1.332
+ff_1v62  low      1.4      198      807      438      868      1205     1200     450      435      106      91       916      93       256      1091     51       45       97       1340     1.280    0.103    0.900    1.325
+ff_1v62  fast     0.2      1156     307      -46      202      76       58       1026     1016     117      107      585      60       141      666      121      104      1175     96       1.102    0.210    0.521    1.136
+ff_1v62  fast     0.9      499      701      217      617      744      726      604      595      117      108      586      77       141      648      121      104      459      798      1.084    0.210    0.521    1.136
+ff_1v62  fast     1.4      125      663      523      677      1088     1075     364      355      152      143      618      101      99       616      179      166      -67      1299     1.052    0.250    0.526    1.121
+=======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+
+The second table, from the same run, gives the drop across the straight switch of each half of the top and bottom choppers and across its replica in the bias leg, in mV. In fast mode the switches carry the whole folding current and drop 4.7 to 25 mV, in low-power mode at most 2.7 mV. Each replica is one finger of a switch unit at about a tenth of the unit's current and drops 0.71 to 1.6 times what the switches drop across the table, so the cascode lines take up most of the drop and what is left over is a few mV either way, inside the margins of the first table.
+
+=======  =======  =======  =======  =======  ===========  ========  ========  ==============
+Corner   Mode     vin      top a    top b    top replica  bottom a  bottom b  bottom replica
+=======  =======  =======  =======  =======  ===========  ========  ========  ==============
+tt       low      0.2      2.0      2.0      2.0          1.1       1.1       1.1
+tt       low      0.9      2.0      2.0      2.0          1.1       1.1       1.1
+tt       low      1.4      1.7      1.6      2.0          0.9       0.9       1.1
+tt       fast     0.2      17.7     17.5     14.6         9.6       9.5       8.4
+tt       fast     0.9      17.7     17.5     14.6         9.6       9.5       8.4
+tt       fast     1.4      12.1     12.0     14.6         6.5       6.5       8.4
+ss_cold  low      0.2      1.9      1.9      1.7          0.8       0.8       0.8
+ss_cold  low      0.9      1.9      1.9      1.7          0.8       0.8       0.8
+ss_cold  low      1.4      1.2      1.2      1.7          0.5       0.5       0.8
+ss_cold  fast     0.2      16.9     16.8     13.0         7.2       7.1       6.4
+ss_cold  fast     0.9      16.0     15.9     13.0         6.8       6.7       6.4
+ss_cold  fast     1.4      11.2     11.2     13.0         4.7       4.6       6.4
+ff_hot   low      0.2      2.1      2.1      2.2          1.4       1.4       1.3
+ff_hot   low      0.9      2.1      2.1      2.2          1.4       1.4       1.3
+ff_hot   low      1.4      2.1      2.1      2.2          1.4       1.4       1.3
+ff_hot   fast     0.2      18.9     18.6     16.4         12.1      12.0      10.5
+ff_hot   fast     0.9      18.9     18.6     16.4         12.1      12.0      10.5
+ff_hot   fast     1.4      18.8     18.6     16.4         12.1      11.9      10.5
+ff_1v62  low      0.2      2.6      2.6      2.4          1.6       1.6       1.4
+ff_1v62  low      0.9      2.6      2.6      2.4          1.6       1.6       1.4
+ff_1v62  low      1.4      2.1      2.1      2.4          1.3       1.3       1.4
+ff_1v62  fast     0.2      25.4     24.9     18.1         14.9      14.6      11.5
+ff_1v62  fast     0.9      25.4     25.0     18.1         14.9      14.6      11.5
+ff_1v62  fast     1.4      17.8     17.4     18.1         10.4      10.1      11.5
+=======  =======  =======  =======  =======  ===========  ========  ========  ==============
+
+Every signal-path device that carries current keeps at least 30 mV of Vds - Vdsat at tt, ss_cold and ff_hot with the switches in: the least are xmir_b at 33.1 mV and xmir_a at 38.3 mV (ff_hot, low power, 0.2 V; 40 and 36 mV before the choppers), xpc_b at 52.0 mV (ff_hot, fast, 0.2 V; 67 mV before), xpp_n at 53.4 mV (ff_hot, fast, 0.2 V; 63 mV before) and xfs_b at 54.9 mV (ss_cold, fast, 0.2 V; 59 mV before). xnc_b is drawn longer than xnc_a to balance the choppers' residual offset (Chopper mode), which sets fbot_b under fbot_a; xd_ncas_low went from 2 to 2.1 um so that the mirror drains rise by as much and xmir_b keeps its room. drive stays at 0.917 V or more in low-power mode at ss_cold and at least 0.42 V above its fast-mode floor. Two entries are negative. xnt_d, the diode of the tail mirror, reads negative only where the NMOS pair carries no current. xdrv is 68 mV into triode at ff, 1.62 V, fast mode, with the input at 1.4 V, where only 0.22 V is left across it; that case is a crossing and not one of the three corners, and the loop gain there is recorded in doc/crossings.rst.

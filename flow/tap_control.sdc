@@ -29,20 +29,20 @@ set_clock_groups -asynchronous -group [get_clocks pins] -group [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 
 # the control nets of the macro: wiring and the gates that each drives, from the charge of a full
-# swing from a kit buffer at tt (make control-loads, extracted tap_analog), the larger of its
-# rising and falling edge. each neighbour is held still, so a channel change, where one on line
-# falls while the next rises, sees the coupling between them (7.8 to 10.2 fF) twice
-set_load 0.0220 [get_ports on0]
-set_load 0.0283 [get_ports on1]
-set_load 0.0318 [get_ports on2]
-set_load 0.0273 [get_ports on3]
-set_load 0.0487 [get_ports run]
-set_load 0.0977 [get_ports boost]
+# swing from a kit buffer at tt (make control-loads, extracted tap_analog with the choppers drawn),
+# the larger of its rising and falling edge. each neighbour is held still, so a channel change,
+# where one on line falls while the next rises, sees the coupling between them twice
+set_load 0.0229 [get_ports on0]
+set_load 0.0291 [get_ports on1]
+set_load 0.0313 [get_ports on2]
+set_load 0.0277 [get_ports on3]
+set_load 0.0556 [get_ports run]
+set_load 0.0955 [get_ports boost]
+set_load 0.0386 [get_ports ch]
+set_load 0.0383 [get_ports chb]
 
-# nets that do not reach the macro yet: estimates of the gates that they will drive, until the
-# chopper is drawn. ch and chb each feed the chopper's drivers, en the oscillator's enable, whose
-# long leg switch gives most of its 25 fF
-set_load 0.300 [get_ports {ch chb}]
+# en drives the oscillator's enable, which stays a schematic: an estimate of its gates, whose long
+# leg switch gives most of its 25 fF
 set_load 0.025 [get_ports en]
 
 set_timing_derate -late 1.05

@@ -50,7 +50,7 @@ TAIL_W, TAIL_L, TAIL_UNITS = 10.0, 1.0, 1
 # small devices as strips: instances, finger width, length, column nets, gate, low vt
 SINK_ROW = [
     ("xd_ncas_switch", 0.45, 0.15, ["vss", "ncas_switch"], "run", False),
-    ("xd_ncas_low", 0.7, 2.0, ["ncas_switch", "ncas_low"], "vbn_cas", False),
+    ("xd_ncas_low", 0.7, 2.1, ["ncas_switch", "ncas_low"], "vbn_cas", False),
     ("xd_ncas", 4.0, 3.0, ["vbn_cas", "ncas_low"], "vbn_cas", False),
     ("xoff_sink xoff_ncas", 0.42, 0.15, ["vbn", "vss", "vbn_cas"], "run_b", False),
     ("xcn_tail xd_sink", 6.0, 1.0, ["vbp_tail", "vss", "vbn"], "vbn", False),

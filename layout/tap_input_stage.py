@@ -24,6 +24,7 @@ FINGER = {
     "xfs": (6.0, 3.0),
     "xpc": (10.0, 1.0),
     "xnc": (4.0, 3.0),
+    "xnc_b": (4.0, 3.9),  # longer than xnc_a, see cir/tap_input_stage.spice
     "xmir": (10.0, 2.0),
     "xnt": (4.0, 1.0),
     "xci_n": (2.5, 0.15),
@@ -317,6 +318,7 @@ def draw(lib):
     cascode_y = snap(band + 4.8)
     ncas_a = Row(cell, CENTRE - 0.5 - span, cascode_y, "n", width, length,
                  [("vbn_cas", "x1")] * UNITS["xnc"], "ncas_a")
+    width, length = FINGER["xnc_b"]
     ncas_b = Row(cell, CENTRE + 0.5, cascode_y, "n", width, length,
                  [("vbn_cas", "drive")] * UNITS["xnc"], "ncas_b")
     vbn_bus = snap(ncas_a.top + 1.1)

@@ -7,7 +7,7 @@ from measure.data import read
 from measure.phases import crossings
 from measure.wave import window
 
-NETS = ("on0", "on1", "on2", "on3", "run", "boost")
+NETS = ("on0", "on1", "on2", "on3", "run", "boost", "ch", "chb")
 
 # window around each edge's crossing of half the supply. the buffer's edge is over within 1 ns,
 # and later current is the slow settling of the nodes behind the gates, which no longer loads it

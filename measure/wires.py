@@ -15,6 +15,9 @@ NETS = {
     "on1": [("tap_mux", "on1")],
     "on2": [("tap_mux", "on2")],
     "on3": [("tap_mux", "on3")],
+    "ch": [("tap_core", "ch")],
+    "chb": [("tap_core", "chb")],
+    "osc_bias": [("tap_core", "osc_bias")],
 }
 
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)

@@ -25,7 +25,8 @@ MIRRORS = {
     "sink": ("xd_sink", {"xcn_tail": 1, "xcn_pcas": 1, "xsink": 28}),
     "tail": ("xd_tail", {"xtail": 8}),
     "pmos cascodes": ("xd_pcas", {"xpc_a": 16, "xpc_b": 16}),
-    "nmos cascodes": ("xd_ncas", {"xnc_a": 10, "xnc_b": 10}),
+    # xnc_b, the cascode under drive, is drawn longer on purpose (test_drive_cascode_is_longer)
+    "nmos cascodes": ("xd_ncas", {"xnc_a": 10}),
     "summing mirror": ("xmir_a", {"xmir_b": 1}),
     "tail mirror": ("xnt_d", {"xnt_m": 1}),
     "top chopper and its replica": ("xd_pcas_switch", {"xct_sa": 10, "xct_sb": 10, "xct_xa": 10, "xct_xb": 10}),
@@ -85,6 +86,17 @@ def test_schematic_follows_the_drawn_units(units):
         assert finger_count(units, name) == fingers, name
         assert finger_length == pytest.approx(length), name
         assert fingers * finger_width == pytest.approx(width), name
+
+
+def test_drive_cascode_is_longer(units):
+    """xnc_b keeps xnc_a's finger width and count at a longer length, which sets its source under
+    xnc_a's by what balances the folding choppers' residual offset (cir/tap_input_stage.spice)"""
+    width_a, length_a = device_unit(units, "xnc_a")
+    width_b, length_b = device_unit(units, "xnc_b")
+    assert width_b == pytest.approx(width_a)
+    assert finger_count(units, "xnc_b") == finger_count(units, "xnc_a")
+    assert length_b == pytest.approx(tap_input_stage.FINGER["xnc_b"][1])
+    assert length_b > length_a
 
 
 def test_matching_units_pass():

@@ -92,17 +92,18 @@ def test_edge_without_a_whole_window_fails():
 
 def bench(folder, loads):
     """every net with its own rise and fall capacitances, 1 us apart as in the deck"""
-    starts = [1e-6 + 2e-6 * number for number in range(len(NETS))]
-    time = axis(starts + [start + 1e-6 for start in starts], 14e-6)
+    starts = [round(1e-6 + 2e-6 * number, 12) for number in range(len(NETS))]
+    time = axis(starts + [start + 1e-6 for start in starts], 18e-6)
     data = {"time": time, "vdd": np.full_like(time, VDD)}
     for name, start in zip(NETS, starts):
         rise, fall = loads[name]
-        _, data[name], data[f"i_{name}"] = net(rise, fall, start, start + 1e-6, 14e-6, time=time)
+        _, data[name], data[f"i_{name}"] = net(rise, fall, start, start + 1e-6, 18e-6, time=time)
     write(folder / "control_loads.dat", data)
 
 
 LOADS = {"on0": (22e-15, 21e-15), "on1": (28e-15, 29e-15), "on2": (30e-15, 32e-15),
-         "on3": (27e-15, 26e-15), "run": (46e-15, 49e-15), "boost": (98e-15, 93e-15)}
+         "on3": (27e-15, 26e-15), "run": (46e-15, 49e-15), "boost": (98e-15, 93e-15),
+         "ch": (160e-15, 150e-15), "chb": (71e-15, 78e-15)}
 
 
 def test_every_net_and_the_larger_edge(tmp_path):

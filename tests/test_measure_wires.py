@@ -5,11 +5,13 @@ from measure.wires import NETS, capacitance, wiring
 
 BLOCKS = {
     "tap_mux": "* tap_mux\nC0 vin vss 4f\nC1 vin on0 1f\nC2 on0 vss 2f\nC3 on1 vss 2f\nC4 on2 vss 2f\nC5 on3 vss 2f\n",
-    "tap_core": "* tap_core\nC0 vinp vss 6f\nC1 out vss 10f\nC2 vinn out 3f\nC3 run vss 1f\nC4 boost vss 1f\n",
+    "tap_core": ("* tap_core\nC0 vinp vss 6f\nC1 out vss 10f\nC2 vinn out 3f\nC3 run vss 1f\nC4 boost vss 1f\n"
+                 "C5 ch vss 2f\nC6 chb vss 2f\nC7 ch chb 1f\nC8 osc_bias vss 3f\n"),
     "tap_pad": "* tap_pad\nC0 out vss 8f\n",
 }
 MACRO = ("* tap_analog\nC0 vin vss 30f\nC1 vin on0 1f\nC2 out vss 2.5e-14\nC3 on0 vss 5f\nC4 on1 vss 4f\n"
-         "C5 on2 vss 4f\nC6 on3 vss 4f\nC7 run vss 0.004p\nC8 boost vss 3f\n")
+         "C5 on2 vss 4f\nC6 on3 vss 4f\nC7 run vss 0.004p\nC8 boost vss 3f\n"
+         "C9 ch vss 12f\nC10 chb vss 5f\nC11 ch chb 1f\nC12 osc_bias vss 7f\n")
 
 
 def write(tmp_path, macro=MACRO, blocks=BLOCKS):
@@ -38,6 +40,10 @@ def test_wiring_is_the_macro_less_the_blocks(tmp_path):
     assert loads["out"] == pytest.approx(1)
     assert loads["run"] == pytest.approx(3)
     assert loads["on0"] == pytest.approx(6 - 3)
+    # ch: 13 - 3 and chb: 6 - 3, unequal so that a swap of the two shows
+    assert loads["ch"] == pytest.approx(10)
+    assert loads["chb"] == pytest.approx(3)
+    assert loads["osc_bias"] == pytest.approx(7 - 3)
 
 
 def test_a_net_missing_from_either_side_fails(tmp_path):

@@ -1,0 +1,121 @@
+Chopper mode
+============
+
+With chop high in low-power mode the buffer chops its input pairs, its folding sources and its summing mirror, so that their offset, and the step between the two pairs' offsets at the handover, move up to the chopper frequency f_ch and leave the pad's mean. The pad then carries a ripple at f_ch, and the buffer is judged on the pad's mean over whole chopper periods. Fast mode is never chopped: its unity-gain bandwidth (4.2 to 7.1 MHz in the loop bench on the extracted blocks) lies at the chopper frequency that the low-power budget allows, so the fast-mode rows, the gain error under mismatch in fast mode and the noise stretch row among them, keep their figures (Design review, Y5).
+
+Figures below name their run. "Extracted" means the mux, core and pad from their layouts through signoff; tap_control and tap_osc are schematics in every run.
+
+How it works
+------------
+
+::
+
+                 chop, fast, pd                       tap_input_stage
+                      │                     ┌──────────────────────────────────────────────┐
+   tap_control ───────┤ en                  │   input chopper        pairs      top and     │
+   en = chop·!fast·!pd│                     │  vinp ─┐ ┌─► gate_p ─► xnp, xpp ─► bottom ─┐   │
+                      ▼                     │        ╳                         choppers │   │
+   tap_osc ──clk (2 f_ch)──► toggle flops ──┼─ vinn ─┘ └─► gate_n ─► xnp, xpp ─►  ╳    ─┼─► cascodes ─► drive
+   (ring on osc_bias)        ch, chb ───────┼─► drivers: straight, crossed (input, top)  │   (xpc, xnc)
+                                            │            straight_bottom, crossed_bottom │
+                                            │   xfs (top) and xmir (bottom) inside the   │
+                                            │   folding choppers                         │
+                                            └──────────────────────────────────────────────┘
+
+- tap_control (rtl/tap_control.sv) sets en = chop · !fast · !pd. Two toggle flops held reset while en is low divide the ring's clock by 2, and each phase leaves through its own inverter, so ch and chb are complementary with equal delays. With en low they rest with ch low and chb high, which is the straight position of every chopper.
+- tap_osc (cir/tap_osc.spice, a schematic) is a three-stage current-starved ring biased from a leg of four xbm_n1 units in tap_bias (osc_bias). en starts and stops it.
+- tap_input_stage (cir/tap_input_stage.spice) holds three choppers and their drivers. Each driver is one inverter from ch or chb, so ch and chb each see the same gates and both phases arrive with one delay:
+
+  - the input chopper puts vinp and vinn onto the gates of both pairs (gate_p, gate_n), straight with ch low and crossed with ch high, through CMOS lvt switches;
+  - the top chopper joins the folding nodes ftop_a and ftop_b to the sources of the PMOS cascodes (pcas_a, pcas_b), with PMOS switches, since ftop sits about 0.3 V under vdd;
+  - the bottom chopper joins fbot_a and fbot_b to the sources of the NMOS cascodes (ncas_a, ncas_b), with NMOS switches, from drivers of their own.
+
+  The pairs, the folding sources and the summing mirror lie between the input chopper and the folding choppers, so their offsets are modulated to f_ch and demodulated again only as signal. The cascodes and the output stage lie outside, where their offsets are divided by the first stage's gain.
+- In their straight position the switches carry the fast-mode folding currents and sit in the loop in every mode. The cascode bias legs in tap_bias hold an always-on replica of one unit of each folding switch (xd_pcas_switch beside xd_pcas_high, xd_ncas_switch beside xd_ncas_low), on while the bias runs, so vbp_cas and vbn_cas move with the switches' drop and the folding sources and the mirror keep their drain voltage.
+
+Phase timing
+------------
+
+The ring runs at 2 f_ch and the flops give ch and chb a duty cycle of one half. ``make divider-skew`` (cir/tap_control.spice at tt, a 15 MHz clock, 30 fF on each phase) puts the phases' edges within 20.1 ps of each other. The Icarus bench (bench/logic/) checks the phases' order and duty cycle and that they stop straight whenever en falls, by chop, fast or pd, at either phase and clock level. The flow times clk at 50 ns, below the ring's shortest period (19.64 MHz at ff_hot on the schematic, bench/osc.sp).
+
+The chopper frequency from bench/osc.sp on the schematic ring, through tap_control, is 8.40 MHz at tt (run of this document: ``signoff sim signoff/tap.toml osc --corner tt``), and 6.23 MHz at ss_cold and 9.82 MHz at ff_hot from the ring's own runs; the row chop_frequency holds it between 5 and 20 MHz at every corner.
+
+Switch sizes
+------------
+
+=================  ================================  =============================================================
+Switch             Size (each of four)               Sized for
+=================  ================================  =============================================================
+input, NMOS        nfet_01v8_lvt w=5 l=0.15 nf=2     with its PMOS, below 5 kOhm from 0.2 to 1.4 V at ss_cold and at
+                                                     ff 1.62 V, at the least length (Design review, Z3)
+input, PMOS        pfet_01v8_lvt w=5 l=0.35 nf=2     conducts near 0.85 V at ss_cold where the NMOS fades
+top                pfet_01v8 w=10 l=0.15 nf=10       ten replica units; 17 to 25 mV with the fast-mode current
+bottom             nfet_01v8 w=4.5 l=0.15 nf=10      ten replica units; 5 to 15 mV with the fast-mode current
+=================  ================================  =============================================================
+
+Phase margin with the input switches in their straight position, on the extracted blocks (``signoff sim signoff/tap.toml loop`` at each corner): least phase_margin 63.8 degrees (ff_hot, fast mode, 10 pF; 65.6 before the choppers) and least phase_margin_low_supply 59.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before). loop_gain keeps 80.3 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode). The CI run's figures are in the README.
+
+Headroom with the switches in is tabulated in doc/headroom.rst (``make headroom-op``, schematic): every signal-path device that carries current keeps at least 33.1 mV of Vds - Vdsat at tt, ss_cold and ff_hot, the least being xmir_b at ff_hot in low-power mode.
+
+The residual offset of the folding choppers
+-------------------------------------------
+
+Each inner node of a folding chopper (ftop_a, ftop_b, fbot_a, fbot_b) is joined to one cascode source for half a period and to the other for the next half. At each change its capacitance C, mostly the drains of the pairs, the folding sources and the mirror, takes the charge C (V_new - V_old), and over a whole period the charge carried from one side to the other is 2 C (V_b - V_a), where V_a and V_b are the two cascode sources' levels averaged over the two phases. That is a current of 2 f_ch C (V_b - V_a) between the sides, which the loop cancels with an offset at the input, and which grows with f_ch.
+
+The two sides are not alike: x1, the summing mirror's gate, lies about 0.8 V under drive, so the cascodes' drains differ, and their sources with them (pcas_b 12.6 mV over pcas_a, ncas_b 2.9 mV over ncas_a at tt on the schematic). With xnc_a and xnc_b alike the residual offset was 6.23 mV at tt on the extracted blocks, and the chopped window of the function bench read 7.08 mV against 5 mV. Probes on the schematic at tt, 0.9 V, gave its makings: 1 mV on xnc_a's gate moves the offset by 0.53 mV and 1 mV on xpc_a's by 0.137 mV, while 1 mV on a pair, a folding source or the mirror moves it by 0.003 to 0.036 mV; 300 fF more on ftop raised it by 3.2 mV, on fbot by 1.1 mV; at half the chopper frequency it fell from 4.23 to 2.22 mV.
+
+xnc_b, the cascode under drive, is drawn longer than xnc_a (l = 3.9 against 3 um), which sets ncas_b under ncas_a (by 6 mV at tt) so that the bottom chopper's residual cancels the top one's. Since both cascodes carry the same current and share one gate, the correction follows the corners and the input level: the nominal residual on the extracted blocks is 0.37 to 0.53 mV at tt, -0.43 to 0.97 mV at ss_cold and 0.34 to 0.84 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xd_ncas_low went from 2 to 2.1 um so that the mirror keeps the room that the longer xnc_b takes from fbot_b.
+
+What is left under mismatch comes from the cascodes' own thresholds, which no chopper removes, through the same switched capacitance. The three recorded attempts are in records/chop_offset/:
+
+=======  ===================================================  =============  ==============  ============  ============================
+Attempt  Change                                               Offset sigma   Input current   Ripple        Other
+=======  ===================================================  =============  ==============  ============  ============================
+1        choppers as first drawn, xnc_a and xnc_b alike       0.686 to       68.7 to         0.74 mV       nominal offset 6.23 mV
+                                                              0.761 mV       91.1 nA
+2        xnc_a shortened to 1.9 um                            0.485 to       21.2 to         0.40 mV       loop_gain 79.4 dB at ff_hot
+                                                              0.506 mV       24.5 nA
+3        xnc_b lengthened to 3.9 um, xd_ncas_low to 2.1 um    0.439 to       13.5 to         0.53 mV       built
+         (built)                                              0.460 mV       22.2 nA
+=======  ===================================================  =============  ==============  ============  ============================
+
+Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt`` on the extracted blocks (30 samples at 0.3, 0.9 and 1.3 V); the ranges are over the three levels, the ripple the largest sample. On the schematic at tt and 0.9 V the sigma halves with f_ch (0.446 mV at 7.5 MHz, 0.246 mV at 3.75 MHz), and four times the area of xnc and xpc brings it from 0.335 to 0.201 mV. Reaching 0.1 mV would take some sixteen times the cascodes' area, which neither the input stage's 103 um width nor the poles at pcas and ncas allow, or a fully differential first stage whose cascodes see equal drains. chop_offset_sigma and chop_input_current therefore stand in signoff/pending as out of reach, with their best figures.
+
+Input current
+-------------
+
+The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a probe of 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the cascode correction, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. Charge injection of the switches adds a few nA at most: with the offset near zero the nominal runs read 0.4 to 28 nA over the corners and levels, the largest at ff_hot and 0.3 V, where only the NMOS half of each switch conducts.
+
+Budgets and figures
+-------------------
+
+Each row below runs in CI at tt, low-power mode, chop high. The figures are from this document's runs on the extracted blocks, each named beside it; the CI run's own figures are in the README.
+
+=====================  ==================  =====================================================  ==========================================
+Row                    Limit               Figure                                                 Run
+=====================  ==================  =====================================================  ==========================================
+chop_offset_sigma      0.1 mV              0.460 mV (1.3 V); 0.439 and 0.449 at 0.3 and 0.9 V     ``signoff sim signoff/tap.toml chop_offset
+                                           (pending, out of reach)                                --corner tt``
+chop_input_current     1 nA                22.2 nA (0.3 V, sample 23) (pending, out of reach)     same runs
+chop_ripple            2 mV peak to peak   0.53 mV (1.3 V, sample 18)                             same runs
+chop_supply            40 uA               42.1 uA at 1.3 V, the chopper's own 9.0 uA (pending)   ``signoff sim signoff/tap.toml chop_supply
+                                                                                                  --corner tt``
+chop_frequency         5 to 20 MHz         8.40 MHz at tt (schematic ring)                        ``signoff sim signoff/tap.toml osc
+                                                                                                  --corner tt``
+chop_function          5 mV                1.13 mV at tt                                          ``signoff sim signoff/tap.toml func
+                                                                                                  --corner tt``
+=====================  ==================  =====================================================  ==========================================
+
+The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.6 mV on every sample, against a budget of 2 mV.
+
+Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low. On the extracted blocks at tt it reads 39.8, 41.2 and 42.1 uA at 0.3, 0.9 and 1.3 V, of which 8.8 to 9.0 uA are the chopper's. On the schematic at 1.3 V the chopper takes 6.3 uA: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held, same bench) and 2.0 uA for the drivers and the switch gates; the extraction adds 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; the leg, which the ring mirrors down by six, and the length of the phase lines are where the current can come from.
+
+Settling with chop high
+-----------------------
+
+The pad's instantaneous value carries the ripple, so with chop high the 0.1% settling band is judged on the pad's mean over whole chopper periods. The function bench (bench/func.sp) has a low-power window on in3 (1.3 V) with chop high from 62 to 66 us, and measure/func.py judges it on the mean over each chopper period (chop_error_mv); the rows function_tt and function include it, so the function rows cover the mode at every corner.
+
+Not yet done
+------------
+
+These stand in signoff/pending: chop_offset_sigma and chop_input_current (out of reach, above), chop_supply (unmet). The records of the mode over corners and mismatch (gain error of every mismatch sample at tt and ss_cold with chop high, period-mean settling within 10 us at every corner, the ripple under mismatch at the corners), its noise (ngspice has no periodic noise analysis, so only an estimate of the flicker-free floor from .noise is possible) and the model of the mode follow in later work, with the oscillator and the decoder drawn.

@@ -11,10 +11,14 @@ The buffer's first stage is a folded cascode with complementary NMOS and PMOS in
            │                tap_input_stage     clamps       │
            │                tap_output_stage                 │
            │                (vinn ◄─ out)                    │
-           └────▲──────────────▲─────────────────────────────┘
-                │ on0..on3     │ run, boost
-           tap_control (sel0, sel1, fast, pd, chop, clk; en, ch, chb for the chopper)
+           └────▲──────────────▲──────▲───────┬──────────────┘
+                │ on0..on3     │ run, │ ch,   │ osc_bias
+                │              │ boost│ chb   ▼
+           tap_control (sel0, sel1, fast, pd, chop) ──en──► tap_osc
+                ▲──────────────────── clk ◄────────────────────┘
 ```
+
+With chop high in low-power mode, tap_control starts the ring oscillator tap_osc, divides its clock by 2 into the complementary phases ch and chb, and the input stage chops its pairs, folding sources and summing mirror at f_ch, about 8.4 MHz at tt ([Chopper mode](doc/chopper.rst)). The pad then carries a ripple at f_ch and is judged on its mean over whole chopper periods. Fast mode is never chopped.
 
 ## Results
 
@@ -99,6 +103,7 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin_low_supply |
 | mux_dummy_slip | one channel's PMOS dummy gate on the switch's own phase, in layout/tap_mux.py (signoff/tap_mux.toml) | lvs |
 | nulling_short_model | the same patch | model_phase_margin |
+| chop_static | the bottom folding chopper's drivers fed from the rails instead of ch and chb, in cir/tap_input_stage.spice and layout/tap_input_stage.py, so that chopper rests straight | chop_function |
 
 With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows a phase-margin row and the model's row failing on a compensation slip. It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would.
 
@@ -112,12 +117,13 @@ With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot
 | sel0, sel1 | static digital in | channel select, in0 for 00 and in3 for 11 (sel1 is the high bit) |
 | fast | static digital in | 1 selects fast mode, 0 low-power mode |
 | pd | static digital in | 1 powers everything down and opens every switch |
+| chop | static digital in | 1 chops the input stage in low-power mode; ignored in fast mode and while pd is high, when the oscillator is stopped and every chopper switch rests straight |
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
-| cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_analog (with the wire loads between the blocks), tap_control (generated), tap_top |
+| cir/ | one SPICE subcircuit a file: tap_bias, tap_input_stage, tap_output_stage, tap_core, tap_mux, tap_pad, tap_analog (with the wire loads between the blocks), tap_control (generated), tap_osc, tap_top |
 | layout/ | the gdstk drawings: unit devices, one file a block, the tap_core and tap_analog top cells, the macro's LEF writer and LVS netlist, the centroid and mirror-unit checks and the picture script |
 | rtl/ | tap_control.sv, its Yosys script, and netlist_to_spice.py, which writes cir/tap_control.spice |
 | bench/ | the ngspice testbenches, one deck a bench, and the decoder's Icarus testbench in bench/logic/ with the decks of make divider-skew and make control-loads |
@@ -126,8 +132,8 @@ With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot
 | flow/ | run.sh, the ORFS configuration and SDC of tap_control, the per-corner slack hook and the report reader |
 | gmid/ | the gm/ID sweep deck generator and its tables, and the pair headroom check |
 | signoff/ | tap.toml, tap_core.toml, tap_mux.toml, tap_pad.toml and tap_analog.toml, their locked limits, and pending |
-| records/ | the configurations of the runs kept outside CI: crossings.toml and records.toml |
-| doc/ | the datasheet and its plots, the model, headroom, design review, design failures, noise, crossings, and the layout picture |
+| records/ | the configurations of the runs kept outside CI, crossings.toml and records.toml, and the records of the attempts behind each out_of_reach key (gain_error_mismatch/, chop_offset/) |
+| doc/ | the datasheet and its plots, the chopper mode, the model, headroom, design review, design failures, noise, crossings, and the layout picture |
 | tests/ | pytest tests of the measurements, the model, the flow's report reader, the logic runner, the netlist writer and the layouts (centroids, mirror units, the pad's and the macro's floorplans, the LEF writer), with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 ## Benches
@@ -143,7 +149,10 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | supply | transient with idle windows at 0.3, 0.9 and 1.3 V | idd_ua, the largest mean over the second half of a window |
 | leak | pd high, each node at 0.2 or 1.4 V in all 16 patterns, one operating point each | ileak_na, the largest magnitude of any node's current |
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
-| func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end |
+| func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3 (62 to 66 us, the oscillator running) and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end, and chop_error_mv, the chopped window's, on the mean over each chopper period |
+| chop_offset | tap_analog in low-power mode on in0, ch and chb from kit buffers at 7.5 MHz from 100 ns, 3 us transient | vos_mv (the pad's mean over the last six whole chopper periods minus the source), iin_na (the mean current from the source over the same periods), ripple_mv (peak to peak) and f_ch_mhz |
+| chop_supply | tap_top in low-power mode, chop low for 2 us and then high for 6 us, the oscillator and divider running | idd_ua (the mean over the second half of the chopped window, 3 us after chop rises), chop_ua (what chopping adds to the first window's second half) and unchopped_ua |
+| osc | tap_top's decoder and tap_osc on the core's bias leg, chop rising at 300 ns | f_ch_mhz, half the ring's frequency over 15 periods once the bias has settled |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
 | model | command: the block runs of doc/model.rst on the listed cells, the model, and the transistors' own fast-mode settling on the settle bench's steps | settle_error_pct, t_settle_us, transistor_t_settle_us, pm_deg, and the model's gain error, noise and charge figures |
 | logic | command: bench/logic/run.sh, the self-checking Icarus bench of rtl/tap_control.sv against a reference function, with every ordered change between input combinations, the chopper clock divided into ch and chb (order, duty cycle, stops by chop, fast and pd and restarts) and a reset test with every input but pd unknown | failures |
