@@ -50,7 +50,7 @@ load at the pad                           10            30     pF
 Modes
 -----
 
-Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled and every mux switch is open.
+Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled, every mux switch is open, and a clamp holds the buffer's inverting input near 0.7 V so that the input chopper's switches stay reverse biased.
 
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
@@ -294,7 +294,7 @@ The model's offset sigma comes from its offset record (1,000 dice from the block
 Decoder
 ~~~~~~~
 
-The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in two ways. Its self-checking Icarus testbench runs every ordered change between the 16 input combinations, pd forcing every output off, at most one channel on at any time, and a reset test that drives sel0, sel1 and fast unknown with pd high. The stock ORFS flow places and routes it at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate. Its timing budget is 0.893 ns, the mux's least turn-on delay at ff_hot before the mux's PMOS switches were lengthened (0.943 ns now), since a pin change must reach the switch drivers before the mux can close the new channel.
+The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in two ways. Its self-checking Icarus testbench runs every ordered change between the input combinations, pd forcing every output off, at most one channel on at any time, the chopper clock divided into ch and chb (their order and duty cycle, and their stop in the straight position whenever chop, fast or pd ends chopping), and a reset test that drives every input but pd unknown with pd high. The stock ORFS flow places and routes it at the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty corners with a 5 % derate. The static pins are timed against a budget of 1.30 ns, the mux's least gap between the old channel's two switches turning off and the new channel's two turning on (1.303 ns at ff_hot on the extracted mux, ``make mux-bbm``), since a pin change must settle the switch drivers before the mux closes the new channel. clk is timed at 50 ns, under the ring's shortest period (19.64 MHz at ff_hot on the schematic). Each control net carries the load that the extracted macro puts on it (``make control-loads``).
 
 ==================  ===================  ==========
 Row                 Limit                Value
@@ -313,13 +313,13 @@ Area is reported and has no limit. Each figure is the bounding box of the drawn 
 ==========  =================  ===========
 Cell        Size (um)          Area (um2)
 ==========  =================  ===========
-tap_core    140.0 x 275.8      38,618
-tap_mux     23.6 x 61.8        1,459
+tap_core    140.0 x 296.4      41,489
+tap_mux     23.6 x 61.8        1,458
 tap_pad     20.0 x 45.0        900
-tap_analog  168.6 x 281.8      47,519
+tap_analog  171.6 x 302.4      51,883
 ==========  =================  ===========
 
-The macro takes 1.16 times the area of its three blocks. It is placed as one block with its LEF abstract (build/lef/tap_analog.lef). The inputs in0 to in3 are on met2 at the left edge, on0 to on3 (met2), run and boost (met3) at the top edge, pad on wide met4 at the right edge, vss on a met3 strap along the bottom and vdd on a met4 bar along the top.
+The macro takes 1.18 times the area of its three blocks. It is placed as one block with its LEF abstract (build/lef/tap_analog.lef), which obstructs the whole macro on li1 to met4 except where a pin is reached, and met5 over the mux and the input stage. The inputs in0 to in3 are on met2 at the left edge, on0 to on3 (met2), run, boost, ch, chb and osc_bias (met3) at the top edge, pad on wide met4 at the right edge, vss on a met3 strap along the bottom and vdd on a met4 bar along the top.
 
 Figures
 -------

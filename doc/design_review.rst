@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, and C1 from the chopper's runs on the drawn core.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, and C1 and C2 from the chopper's runs on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,11 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - xnc_b drawn longer than xnc_a (3.9 against 3 um), so the bottom chopper's residual cancels the top one's at every corner, and xd_ncas_low 2.1 um for the mirror's room. The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
      - chop_function at every corner; chop_offset_sigma and chop_input_current (pending, records/chop_offset/); the mirror test's check that xnc_b is longer
+   * - C2
+     - With pd high the input chopper joins vin to vinn, which the output devices' leakage pulls to a rail, so the mux's off switches lose their reverse gate drive and the monitored nodes leak up to 15.4 nA at ff_hot.
+     - serious
+     - A power-down clamp on vinn in tap_core (xpd_sw on run, xpd_d1 and xpd_d2) holds it near 0.7 V on the leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it.
+     - leakage_pd and mux_leakage at ff_hot, 1.62 and 1.98 V
 
 Recorded runs
 -------------

@@ -7,12 +7,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import tap_bias  # noqa: E402
 import tap_input_stage  # noqa: E402
 import tap_output_stage  # noqa: E402
-from devices import Block, box, snap, via1, via2  # noqa: E402
+from devices import Block, Row, box, snap, tap, via1, via2  # noqa: E402
 
 # gaps between the bands, holding the met2 tracks between blocks
 CHANNEL = 9.0
 TRACK_PITCH = 0.8
 WIRE = 0.3
+
+# power-down clamp of vinn, right of the input stage: the pmos switch and the two nmos diodes, each
+# one unit of two fingers 1 um wide, at a height above the stage's vss rail
+CLAMP_X = 108.0
+CLAMP_RISE = 2.5
+CLAMP_GAP = 1.8
+DIODE_GAP = 0.7
 
 # supply spines on met3, left of the bands
 VDD_SPINE = (-3.5, -1.5)
@@ -52,6 +59,54 @@ def rail_to_spine(cell, rail, origin, spine):
     rows = 2 if y1 - y0 >= 0.9 else 1
     via1(cell, xm, ym, nx=4, ny=rows)
     via2(cell, xm, ym, nx=3, ny=rows)
+
+
+def draw_clamp(core, rail_y, vinn_y, run_y):
+    """xpd_sw, xpd_d1 and xpd_d2 of cir/tap_core.spice, right of the input stage, above its vss rail
+    (rail_y to rail_y + 1.5), with vinn brought down from its track at vinn_y and run from its
+    track at run_y"""
+    y = snap(rail_y + CLAMP_RISE)
+    switch = Row(core, CLAMP_X, y, "p", 1.0, 0.15, [("run", "pd_mid")], "vinn", rails=["vinn", "pd_mid"])
+    d1 = Row(core, switch.x1 + CLAMP_GAP, y, "n", 1.0, 1.0, [("pd_mid", "pd_mid")], "pd_low",
+             rails=["pd_low", "pd_mid"])
+    d2 = Row(core, d1.x1 + DIODE_GAP, y, "n", 1.0, 1.0, [("pd_low", "pd_low")], "vss",
+             rails=["pd_low", "vss"])
+
+    # rails from one row to the next
+    box(core, "met2", switch.x1, switch.rail_y("pd_mid") - 0.15, d1.x, switch.rail_y("pd_mid") + 0.15)
+    box(core, "met2", d1.x1, d1.rail_y("pd_low") - 0.15, d2.x, d1.rail_y("pd_low") + 0.15)
+
+    # each diode's drain column joined to its gate
+    for row in (d1, d2):
+        x, ym = row.gate_pins[0]
+        box(core, "met1", x - 0.115, row.top - 0.1, x + 0.115, ym)
+
+    # vss: the stage's rail carried right, a substrate tap under it, the sources down to it
+    box(core, "met1", 102.5, rail_y, d2.x1 + 0.5, rail_y + 1.5)
+    tap(core, "p", d1.x, rail_y + 0.3, d2.x1, rail_y + 0.8)
+    for k in (0, 2):
+        xc = d2.column_x(k)
+        box(core, "met1", xc - 0.13, rail_y + 1.3, xc + 0.13, y + 0.1)
+
+    # the switch's well is vinn: a tap left of it, and vinn down on met3 from its track
+    xt = snap(switch.x - 0.85)
+    tap(core, "n", xt - 0.25, y, xt + 0.25, y + 1.0)
+    box(core, "nwell", xt - 0.45, y - 0.68, switch.x, y + 1.73)
+    yv = switch.rail_y("vinn")
+    box(core, "met2", xt - 0.15, yv - 0.15, switch.x, yv + 0.15)
+    via1(core, xt, yv)
+    via2(core, xt, yv)
+    vertical(core, xt, yv, vinn_y)
+    via2(core, xt, vinn_y)
+
+    # run down on met3 from its track to the switch's gate
+    x, ym = switch.gate_pins[0]
+    stub = snap(ym + 0.8)
+    box(core, "met1", x - 0.115, ym, x + 0.115, stub + 0.1)
+    via1(core, x, stub)
+    via2(core, x, stub)
+    vertical(core, x, stub, run_y)
+    via2(core, x, run_y)
 
 
 def draw(lib):
@@ -119,6 +174,8 @@ def draw(lib):
     result.tracks.update({
         "run": snap(stage_origin[1] + size(stage)[1] + 1.5 + tracks.index("run") * TRACK_PITCH),
         "boost": snap(lower + 1.5 + 2 * TRACK_PITCH)})
+
+    draw_clamp(core, stage_origin[1], at(stage, stage_origin, "vinn")[1], result.tracks["run"])
 
     # core ports
     result.pin("vdd", "met3", VDD_SPINE[0], top - 2.0, VDD_SPINE[1], top)

@@ -137,6 +137,19 @@ def rail_out(cell, row, net, x):
     return y
 
 
+def join_chopper(cell, cascodes, halves, outer, ys, ends):
+    """a folding chopper's tracks: each cascode's source rail down to its track past the row's outer
+    end, the tracks across both halves, and the inner node's track in from each side's channel"""
+    (cascode_a, cascode_b), (net_a, net_b), (y_a, y_b, y_inner) = cascodes, outer, ys
+    x_a, x_b = snap(cascode_a.x - 0.9), snap(cascode_b.x1 + 0.9)
+    track(cell, x_a, rail_out(cell, cascode_a, net_a, x_a), y_a)
+    track(cell, x_b, rail_out(cell, cascode_b, net_b, x_b), y_b)
+    hwire(cell, y_a, x_a - 0.16, halves["b"].x1 + 0.1)
+    hwire(cell, y_b, halves["a"].x - 0.1, x_b + 0.16)
+    hwire(cell, y_inner, ends[0] - 0.16, halves["a"].x1 + 0.1)
+    hwire(cell, y_inner, halves["b"].x - 0.1, ends[1] + 0.16)
+
+
 def drop(cell, x, net, rows, *ys):
     """a channel track at x joining the net's rails of the given rows and any wires at ys"""
     track(cell, x, *[rail_out(cell, row, net, x) for row in rows], *ys)
@@ -326,13 +339,8 @@ def draw(lib):
     gate_bus(cell, ncas_b, "vbn_cas", vbn_bus)
 
     # cascode sources down to the chopper's tracks at the outer ends of their rows
-    ncas_a_x, ncas_b_x = snap(ncas_a.x - 0.9), snap(ncas_b.x1 + 0.9)
-    track(cell, ncas_a_x, rail_out(cell, ncas_a, "ncas_a", ncas_a_x), ncas_a_y)
-    track(cell, ncas_b_x, rail_out(cell, ncas_b, "ncas_b", ncas_b_x), ncas_b_y)
-    hwire(cell, ncas_a_y, ncas_a_x - 0.16, bottom["b"].x1 + 0.1)
-    hwire(cell, ncas_b_y, bottom["a"].x - 0.1, ncas_b_x + 0.16)
-    hwire(cell, fbot_y, left("fbot_a") - 0.16, bottom["a"].x1 + 0.1)
-    hwire(cell, fbot_y, bottom["b"].x - 0.1, right("fbot_b") + 0.16)
+    join_chopper(cell, (ncas_a, ncas_b), bottom, ("ncas_a", "ncas_b"), (ncas_a_y, ncas_b_y, fbot_y),
+                 (left("fbot_a"), right("fbot_b")))
 
     # pmos pair and current switch in their own well on tailp, below the nmos pair so that fbot
     # drops straight to the mirror and ftop rises straight to the folding sources
@@ -557,13 +565,8 @@ def draw(lib):
     hwire(cell, out_y, drive_down, right("drive"))
 
     # top chopper: cascode sources down from their rows, folding nodes in from the channels
-    pcas_a_x, pcas_b_x = snap(pcas_a.x - 0.9), snap(pcas_b.x1 + 0.9)
-    track(cell, pcas_a_x, rail_out(cell, pcas_a, "pcas_a", pcas_a_x), pcas_a_y)
-    track(cell, pcas_b_x, rail_out(cell, pcas_b, "pcas_b", pcas_b_x), pcas_b_y)
-    hwire(cell, pcas_a_y, pcas_a_x - 0.16, tops["b"].x1 + 0.1)
-    hwire(cell, pcas_b_y, tops["a"].x - 0.1, pcas_b_x + 0.16)
-    hwire(cell, ftop_y, left("ftop_a") - 0.16, tops["a"].x1 + 0.1)
-    hwire(cell, ftop_y, tops["b"].x - 0.1, right("ftop_b") + 0.16)
+    join_chopper(cell, (pcas_a, pcas_b), tops, ("pcas_a", "pcas_b"), (pcas_a_y, pcas_b_y, ftop_y),
+                 (left("ftop_a"), right("ftop_b")))
 
     # input chopper: its rails join the channels, the inputs arrive at the edges
     vin_x = {"a": snap(x_a - 0.6), "b": mirrored(x_a - 0.6)}

@@ -26,10 +26,10 @@ The whole analog path is drawn with gdstk. Each drawn block is signed off on its
 
 | Cell | Layout | Configuration | Row of its own | Size |
 |---|---|---|---|---|
-| tap_core (tap_bias, tap_input_stage, tap_output_stage) | layout/tap_core.py | signoff/tap_core.toml | core_phase_margin | 140.0 x 275.8 um |
+| tap_core (tap_bias, tap_input_stage with its choppers, tap_output_stage) | layout/tap_core.py | signoff/tap_core.toml | core_phase_margin | 140.0 x 296.4 um |
 | tap_mux | layout/tap_mux.py | signoff/tap_mux.toml | mux_leakage, fault mux_dummy_slip | 23.6 x 61.8 um |
 | tap_pad | layout/tap_pad.py | signoff/tap_pad.toml | pad_phase_margin | 20.0 x 45.0 um |
-| tap_analog (the three blocks and the wiring between them, with its LEF abstract) | layout/tap_analog.py | signoff/tap_analog.toml | macro_settle_fast | 168.6 x 281.8 um |
+| tap_analog (the three blocks and the wiring between them, with its LEF abstract) | layout/tap_analog.py | signoff/tap_analog.toml | macro_settle_fast | 171.6 x 302.4 um |
 
 signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
@@ -65,7 +65,7 @@ The extracted column comes from `signoff run signoff/tap.toml` in the CI run of 
 | pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.9 | 65.3 | ff_hot cload=30p fast=0 | - | met |
 | macro_settle_fast (tap_analog.toml) | at most 1 us | 0.370 | 0.553 | ss_cold | - | met |
 
-The macro takes 47,519 um2, 1.16 times the 40,977 um2 of its three blocks (budget 1.3). The wiring that vin gains between the mux and the core is 0.39 fF (budget 30 fF), from `make wire-loads`. The whole vin net carries 91 fF of wiring in the macro's extraction, most of it inside the core on the pairs' gate buses.
+The macro takes 51,883 um2, 1.18 times the 43,847 um2 of its three blocks (budget 1.3). The wiring that vin gains between the mux and the core is 0.39 fF (budget 30 fF), from `make wire-loads`. The whole vin net carries 32.7 fF of wiring in the macro's extraction (`make wire-loads`); the pairs' gate buses, 80 and 86 fF, now lie behind the input chopper's switches on gate_p and gate_n.
 
 The model rows compare the Python model, whose parameters come from block runs on the extracted blocks at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in [doc/model.rst](doc/model.rst). The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the [datasheet](doc/datasheet.rst).
 
