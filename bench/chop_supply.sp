@@ -1,7 +1,7 @@
 kansa-tap supply current in low-power mode with the chopper running, and the chopper's own share
 .include cir/tap_top.spice
 .include bench/fixture/pins.spice
-.param vin=0.9 cload=10p low=2u chopped=6u
+.param vin=0.9 cload=10p low=1u chopped=5u
 * the divider's flops need tight truncation control: with the default tolerances, steps of half a
 * nanosecond or more let them toggle on the wrong clock edge
 .option trtol=1 reltol=1e-4
@@ -15,7 +15,8 @@ vpd pd_drive 0 0
 
 * chop low for the first window, high for the second. the first window starts from the operating
 * point and is settled at once; the second is longer, since turning the oscillator's bias leg on
-* draws on the beta multiplier, and the supply current takes about 3 us to settle after chop rises
+* draws on the beta multiplier, and the supply current takes about 3 us to settle after chop rises;
+* the mean over the second half, 2.5 to 5 us after it, reads about 0.2 uA over the settled value
 vchop chop_drive 0 pwl(0 0 {low} 0 {low+2n} {vdd})
 vsrc src 0 {vin}
 rsrc src in0 10k

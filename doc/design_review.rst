@@ -180,8 +180,8 @@ The plan was reviewed before design work by working concrete cases through it at
    * - Y2
      - Chopper-mode rows at the corners do not fit in CI: a transient resolving the ring takes about 20 points every 50 ns, and gain error under mismatch on the 13.5 ms ramp would take some 135 CPU-hours.
      - serious
-     - One short chopper row in CI at tt: bench/chop_offset.sp, 30 samples of a 3 us transient at 0.3, 0.9 and 1.3 V with ch and chb from kit buffers at 7.5 MHz, from which offset sigma, input current and ripple are read. The fault chop_static aims at chop_function rather than at the offset row, since that row is out of reach in the built design and a fault on it would prove nothing. The records over corners and mismatch are later work.
-     - chop_offset_sigma, chop_input_current, chop_ripple (tt, in CI); the fault chop_static on chop_function
+     - One short chopper row in CI at tt: bench/chop_offset.sp, 30 samples of a 3 us transient at 0.3, 0.9 and 1.3 V with ch and chb from kit buffers at 7.5 MHz, from which offset sigma, input current and ripple are read. The fault chop_static aims at chop_function_tt, the chopped window at tt, rather than at the offset row, since that row is out of reach in the built design and a fault on it would prove nothing. The records over corners and mismatch are later work.
+     - chop_offset_sigma, chop_input_current, chop_ripple (tt, in CI); the fault chop_static on chop_function_tt
    * - Y3
      - The low-power supply with the chopper did not close: about 42 uA against 40.
      - serious

@@ -99,13 +99,13 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | layout_centroid | one unit of the NMOS pair with its drain strap on the other half's node, in layout/tap_input_stage.py | lvs |
 | decoder_slip | the sel0 terms of on1 and on2 swapped in rtl/tap_control.sv | logic_bench |
 | cc_slip | one of the four fast-mode Cc units left out, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin (listed miss, see below) |
-| cc_slip_model | the same patch | model_phase_margin (listed miss) |
+| cc_slip_model | the same patch | model_phase_margin |
 | nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin_low_supply |
 | mux_dummy_slip | one channel's PMOS dummy gate on the switch's own phase, in layout/tap_mux.py (signoff/tap_mux.toml) | lvs |
 | nulling_short_model | the same patch | model_phase_margin |
-| chop_static | the bottom folding chopper's drivers fed from the rails instead of ch and chb, in cir/tap_input_stage.spice and layout/tap_input_stage.py, so that chopper rests straight | chop_function |
+| chop_static | the bottom folding chopper's drivers fed from the rails instead of ch and chb, in cir/tap_input_stage.spice and layout/tap_input_stage.py, so that chopper rests straight | chop_function_tt |
 
-With its nulling resistor at twice 1/gm2 the design keeps 67.9 degrees at ff_hot with one Cc unit dropped, and the model 65.3 degrees, so neither cc_slip entry can fail. Both stay in as listed misses in signoff/pending, and nulling_short shows a phase-margin row and the model's row failing on a compensation slip. It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would.
+With its nulling resistor at twice 1/gm2 the design keeps 56.0 degrees at ff_hot (fast mode, 10 pF) on the extracted blocks with one Cc unit dropped, in the CI run of the committed design, so cc_slip cannot fail phase_margin and stays in signoff/pending as a listed miss. The model's least margin under the same slip is 54.2 degrees, so cc_slip_model is caught, and nulling_short shows a phase-margin row failing on a compensation slip (31.3 degrees). It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would. chop_static aims at chop_function_tt, the chopped window at tt (36.6 mV at ff_hot and more than 5 mV at tt in the run that aimed it at every corner), so that it reruns one function bench rather than three.
 
 ## Pins
 
@@ -151,7 +151,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3 (62 to 66 us, the oscillator running) and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end, and chop_error_mv, the chopped window's, on the mean over each chopper period |
 | chop_offset | tap_analog in low-power mode on in0, ch and chb from kit buffers at 7.5 MHz from 100 ns, 3 us transient | vos_mv (the pad's mean over the last six whole chopper periods minus the source), iin_na (the mean current from the source over the same periods), ripple_mv (peak to peak) and f_ch_mhz |
-| chop_supply | tap_top in low-power mode, chop low for 2 us and then high for 6 us, the oscillator and divider running | idd_ua (the mean over the second half of the chopped window, 3 us after chop rises), chop_ua (what chopping adds to the first window's second half) and unchopped_ua |
+| chop_supply | tap_top in low-power mode, chop low for 1 us and then high for 5 us, the oscillator and divider running | idd_ua (the mean over the second half of the chopped window, from 2.5 us after chop rises), chop_ua (what chopping adds to the first window's second half) and unchopped_ua |
 | osc | tap_top's decoder and tap_osc on the core's bias leg, chop rising at 300 ns | f_ch_mhz, half the ring's frequency over 15 periods once the bias has settled |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
 | model | command: the block runs of doc/model.rst on the listed cells, the model, and the transistors' own fast-mode settling on the settle bench's steps | settle_error_pct, t_settle_us, transistor_t_settle_us, pm_deg, and the model's gain error, noise and charge figures |
