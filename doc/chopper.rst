@@ -55,7 +55,7 @@ top                pfet_01v8 w=10 l=0.15 nf=10       ten replica units; 17 to 25
 bottom             nfet_01v8 w=4.5 l=0.15 nf=10      ten replica units; 5 to 15 mV with the fast-mode current
 =================  ================================  =============================================================
 
-Phase margin with the input switches in their straight position, on the extracted blocks (``signoff sim signoff/tap.toml loop`` at each corner): least phase_margin 63.8 degrees (ff_hot, fast mode, 10 pF; 65.6 before the choppers) and least phase_margin_low_supply 59.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before). loop_gain keeps 80.3 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode). The CI run's figures are in the README.
+Phase margin with the input switches in their straight position, in the CI run on the extracted blocks: least phase_margin 63.8 degrees (ff_hot, fast mode, 10 pF; 65.6 before the choppers), least phase_margin_low_supply 59.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 63.7 and pad_phase_margin 64.7 degrees. loop_gain keeps 80.3 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the fast-mode gain error rose from at most 0.028 % to 0.094 % at ss_cold, still under 0.1 %: in fast mode the folding switches carry the whole folding current, and their drop, which changes through the handover, reaches the folding sources' and the mirror's drains in part.
 
 Headroom with the switches in is tabulated in doc/headroom.rst (``make headroom-op``, schematic): every signal-path device that carries current keeps at least 33.1 mV of Vds - Vdsat at tt, ss_cold and ff_hot, the least being xmir_b at ff_hot in low-power mode.
 
@@ -64,7 +64,7 @@ The residual offset of the folding choppers
 
 Each inner node of a folding chopper (ftop_a, ftop_b, fbot_a, fbot_b) is joined to one cascode source for half a period and to the other for the next half. At each change its capacitance C, mostly the drains of the pairs, the folding sources and the mirror, takes the charge C (V_new - V_old), and over a whole period the charge carried from one side to the other is 2 C (V_b - V_a), where V_a and V_b are the two cascode sources' levels averaged over the two phases. That is a current of 2 f_ch C (V_b - V_a) between the sides, which the loop cancels with an offset at the input, and which grows with f_ch.
 
-The two sides are not alike: x1, the summing mirror's gate, lies about 0.8 V under drive, so the cascodes' drains differ, and their sources with them (pcas_b 12.6 mV over pcas_a, ncas_b 2.9 mV over ncas_a at tt on the schematic). With xnc_a and xnc_b alike the residual offset was 6.23 mV at tt on the extracted blocks, and the chopped window of the function bench read 7.08 mV against 5 mV. Probes on the schematic at tt, 0.9 V, gave its makings: 1 mV on xnc_a's gate moves the offset by 0.53 mV and 1 mV on xpc_a's by 0.137 mV, while 1 mV on a pair, a folding source or the mirror moves it by 0.003 to 0.036 mV; 300 fF more on ftop raised it by 3.2 mV, on fbot by 1.1 mV; at half the chopper frequency it fell from 4.23 to 2.22 mV.
+The two sides are not alike: x1, the summing mirror's gate, lies about 0.8 V under drive, so the cascodes' drains differ, and their sources with them (pcas_b 12.6 mV over pcas_a, ncas_b 2.9 mV over ncas_a at tt, from an operating point of the schematic deck in a standalone ngspice run). With xnc_a and xnc_b alike the residual offset was 6.23 mV at tt on the extracted blocks, and the chopped window of the function bench read 7.08 mV against 5 mV. Probes at tt and 0.9 V gave its makings, each a standalone ngspice run of a copy of the schematic deck that signoff had written, without signoff's own settings, so they show the proportions rather than figures to quote: 1 mV on xnc_a's gate moves the offset by 0.53 mV and 1 mV on xpc_a's by 0.137 mV, while 1 mV on a pair, a folding source or the mirror moves it by 0.003 to 0.036 mV; 300 fF more on ftop raised it by 3.2 mV, on fbot by 1.1 mV; at half the chopper frequency it fell from 4.23 to 2.22 mV.
 
 xnc_b, the cascode under drive, is drawn longer than xnc_a (l = 3.9 against 3 um), which sets ncas_b under ncas_a (by 6 mV at tt) so that the bottom chopper's residual cancels the top one's. Since both cascodes carry the same current and share one gate, the correction follows the corners and the input level: the nominal residual on the extracted blocks is 0.37 to 0.53 mV at tt, -0.43 to 0.97 mV at ss_cold and 0.34 to 0.84 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xd_ncas_low went from 2 to 2.1 um so that the mirror keeps the room that the longer xnc_b takes from fbot_b.
 
@@ -86,31 +86,31 @@ Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt
 Input current
 -------------
 
-The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a probe of 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the cascode correction, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. Charge injection of the switches adds a few nA at most: with the offset near zero the nominal runs read 0.4 to 28 nA over the corners and levels, the largest at ff_hot and 0.3 V, where only the NMOS half of each switch conducts.
+The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a standalone probe with 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the cascode correction, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. Charge injection of the switches adds a few nA at most: with the offset near zero the nominal runs read 0.4 to 28 nA over the corners and levels, the largest at ff_hot and 0.3 V, where only the NMOS half of each switch conducts.
 
 Budgets and figures
 -------------------
 
-Each row below runs in CI at tt, low-power mode, chop high. The figures are from this document's runs on the extracted blocks, each named beside it; the CI run's own figures are in the README.
+Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency and chop_function, which run at every corner. The figures are from the CI run of the committed design (``bash .ci/run``, ``signoff run signoff/tap.toml``) on the extracted mux, core and pad.
 
-=====================  ==================  =====================================================  ==========================================
-Row                    Limit               Figure                                                 Run
-=====================  ==================  =====================================================  ==========================================
-chop_offset_sigma      0.1 mV              0.460 mV (1.3 V); 0.439 and 0.449 at 0.3 and 0.9 V     ``signoff sim signoff/tap.toml chop_offset
-                                           (pending, out of reach)                                --corner tt``
-chop_input_current     1 nA                22.2 nA (0.3 V, sample 23) (pending, out of reach)     same runs
-chop_ripple            2 mV peak to peak   0.53 mV (1.3 V, sample 18)                             same runs
-chop_supply            40 uA               42.1 uA at 1.3 V, the chopper's own 9.0 uA (pending)   ``signoff sim signoff/tap.toml chop_supply
-                                                                                                  --corner tt``
-chop_frequency         5 to 20 MHz         8.40 MHz at tt (schematic ring)                        ``signoff sim signoff/tap.toml osc
-                                                                                                  --corner tt``
-chop_function          5 mV                1.13 mV at tt                                          ``signoff sim signoff/tap.toml func
-                                                                                                  --corner tt``
-=====================  ==================  =====================================================  ==========================================
+=====================  ==================  ===================================================  ============================
+Row                    Limit               Figure                                               Status
+=====================  ==================  ===================================================  ============================
+chop_offset_sigma      0.1 mV              0.498 mV at 1.3 V; 0.486 and 0.479 at 0.3 and 0.9 V  pending, out of reach
+chop_input_current     1 nA                19.4 nA (0.3 V, sample 29); 80 of 90 over            pending, out of reach
+chop_ripple            2 mV peak to peak   0.457 mV (1.3 V, sample 27)                          met
+chop_supply            40 uA               42.2 uA at 1.3 V (40.0, 41.3 at 0.3, 0.9 V);         pending, unmet
+                                           the chopper's own 9.0 to 9.2 uA
+chop_frequency         5 to 20 MHz         8.39 MHz at tt, 6.25 at ss_cold, 9.76 at ff_hot      met
+chop_function_tt       5 mV                1.16 mV at tt                                        met
+chop_function          5 mV                1.32 mV at ss_cold, 1.23 at ff_hot                   met
+=====================  ==================  ===================================================  ============================
 
-The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.6 mV on every sample, against a budget of 2 mV.
+The fault chop_static, the bottom chopper's drivers fed from the rails, reads 18.7 mV on chop_function_tt in the same run, and is caught.
 
-Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low. On the extracted blocks at tt it reads 39.8, 41.2 and 42.1 uA at 0.3, 0.9 and 1.3 V, of which 8.8 to 9.0 uA are the chopper's. On the schematic at 1.3 V the chopper takes 6.3 uA: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held, same bench) and 2.0 uA for the drivers and the switch gates; the extraction adds 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; the leg, which the ring mirrors down by six, and the length of the phase lines are where the current can come from.
+The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.46 mV on every sample, against a budget of 2 mV.
+
+Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In the CI run it reads 40.0, 41.3 and 42.2 uA at 0.3, 0.9 and 1.3 V, of which 9.0 to 9.2 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
 
 Settling with chop high
 -----------------------

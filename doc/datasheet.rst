@@ -55,8 +55,8 @@ Fast mode multiplies by 8 the reference current that the bias block hands to its
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
 ==  ====  ==========  ==================  ======================  ===========================
-0   1     fast        6 pF                247 uA                  5.4 to 6.6 MHz
-0   0     low power   12 pF               33.1 uA                 0.60 to 0.75 MHz
+0   1     fast        6 pF                247 uA                  5.3 to 6.4 MHz
+0   0     low power   12 pF               33.1 uA                 0.59 to 0.74 MHz
 1   x     power-down  none                leakage only            none
 ==  ====  ==========  ==================  ======================  ===========================
 
@@ -65,50 +65,63 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.40 MHz at tt on the schematic ring, at least 5 and at most 20 MHz at every corner). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.53 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met. How the mode works, its budgets and what it does not yet meet (offset sigma 0.46 mV against the project's 0.1 mV, 22 nA drawn from the node against 1 nA, and 42.1 uA of supply against 40 uA) are in the document Chopper mode.
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.457 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met. .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
+
+   ==================  ==================  ===========================================
+   Row                 Limit               Extracted
+   ==================  ==================  ===========================================
+   chop_offset_sigma   at most 0.1 mV      0.498 mV (1.3 V), 0.486 and 0.479 at 0.3, 0.9 V
+   chop_input_current  at most 1 nA        19.4 nA (0.3 V, sample 29)
+   chop_ripple         at most 2 mV        0.457 mV (1.3 V, sample 27)
+   chop_supply         at most 40 uA       42.2 uA (1.3 V), of which the chopper 9.2 uA
+   chop_frequency      5 to 20 MHz         8.39 MHz (6.25 at ss_cold, 9.76 at ff_hot)
+   chop_function       at most 5 mV        1.16 mV (1.32 at ss_cold, 1.23 at ff_hot)
+   ==================  ==================  ===========================================
+
+How the mode works, its budgets and what it does not yet meet (offset sigma 0.498 mV against the project's 0.1 mV, 19.4 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
 
 Performance
 -----------
 
 Each table gives a sign-off row at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The title of each table gives the specification's limit, or the project's own where it says project row. A corner's value is the worst over the cases that the row runs there, and the case is named in parentheses. The pad carries 10 pF unless a table says otherwise.
 
-The extracted column comes from the sign-off run, where the mux, the core (tap_bias, tap_input_stage and tap_output_stage) and the pad are each extracted from their layouts, joined by the wire loads taken from the extraction of the whole drawn macro, and the decoder is simulated from its netlist of kit cells. The schematic column comes from the schematic run, which kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model column comes from the command bench model in the same sign-off run, whose parameters are measured by block runs on the extracted blocks at that corner (Model in doc/model.rst). A dash marks a value that no run gives. Every run is listed under Runs.
+The extracted column comes from the sign-off run, where the mux, the core (tap_bias, tap_input_stage and tap_output_stage) and the pad are each extracted from their layouts, joined by the wire loads taken from the extraction of the whole drawn macro, and the decoder is simulated from its netlist of kit cells. The schematic column comes from the schematic run of the drawn-macro stage, before the choppers and the power-down clamp were added, and was not rerun with them; it kept only the worst value over the corners, so that column is filled on the worst line and on rows that run at a single corner. The model column comes from the command bench model in the same sign-off run, whose parameters are measured by block runs on the extracted blocks at that corner (Model in doc/model.rst). A dash marks a value that no run gives. Every run is listed under Runs.
 
 Settling
 ~~~~~~~~
 
 .. table:: Settling to 0.1 % at the pad in fast mode, worst of the eight steps, us (at most 1 us)
 
-   =======  =========  ===============  =======
-   Corner   Schematic  Extracted        Model
-   =======  =========  ===============  =======
-   tt       –          0.370            0.392
-   ss_cold  –          0.553            0.557
-   ff_hot   –          0.317            0.299
-   worst    0.537      0.553 (ss_cold)  0.557 (ss_cold)
-   =======  =========  ===============  =======
+   =======  =========  =====================  ===============
+   Corner   Schematic  Extracted              Model
+   =======  =========  =====================  ===============
+   tt       –          0.368 (fast)           0.390
+   ss_cold  –          0.572 (fast)           0.561
+   ff_hot   –          0.335 (fast)           0.298
+   worst    0.537      0.572 (ss_cold, fast)  0.561 (ss_cold)
+   =======  =========  =====================  ===============
 
 .. table:: Settling to 0.1 % at the pad in low-power mode, worst of the eight steps, us (at most 10 us)
 
-   =======  =========  ===============  =======
-   Corner   Schematic  Extracted        Model
-   =======  =========  ===============  =======
-   tt       –          4.95             –
-   ss_cold  –          7.49             –
-   ff_hot   –          3.42             –
-   worst    7.19       7.49 (ss_cold)   –
-   =======  =========  ===============  =======
+   =======  =========  =========================  =====
+   Corner   Schematic  Extracted                  Model
+   =======  =========  =========================  =====
+   tt       –          5.14 (low power)           –
+   ss_cold  –          7.63 (low power)           –
+   ff_hot   –          3.58 (low power)           –
+   worst    7.19       7.63 (ss_cold, low power)  –
+   =======  =========  =========================  =====
 
 .. table:: Settling of the whole drawn macro to 0.1 % at the pad in fast mode, worst of the eight steps, us (at most 1 us, macro sign-off run)
 
-   =======  =========  ===============  =======
-   Corner   Schematic  Extracted        Model
-   =======  =========  ===============  =======
-   tt       –          0.370            –
-   ss_cold  –          0.553            –
-   ff_hot   –          0.317            –
-   worst    –          0.553 (ss_cold)  –
-   =======  =========  ===============  =======
+   =======  =========  =====================  =====
+   Corner   Schematic  Extracted              Model
+   =======  =========  =====================  =====
+   tt       –          0.368 (fast)           –
+   ss_cold  –          0.572 (fast)           –
+   ff_hot   –          0.335 (fast)           –
+   worst    –          0.572 (ss_cold, fast)  –
+   =======  =========  =====================  =====
 
 The eight steps are 0.3 to 1.3 V and back, then 0.3 V up through 0.7, 1.0 and 1.3 V and back down through 1.0 and 0.7 to 0.3 V, each from a 10 kOhm source with a 10 ns edge. Each step has a window of 3 us in fast mode and 30 us in low-power mode. Settling is timed from the start of the source's edge to the pad's last entry into a band of 0.1 % of the step around its settled value.
 
@@ -117,113 +130,113 @@ Accuracy
 
 .. table:: Gain error, 100 abs(slope - 1) of the best-fit line of pad against source over 0.2 to 1.4 V, % (at most 0.1 %)
 
-   =======  =========  ===========================  =======
-   Corner   Schematic  Extracted                    Model
-   =======  =========  ===========================  =======
-   tt       –          0.0189 (low power)           0.0254
-   ss_cold  –          0.0265 (low power)           0.0252
-   ff_hot   –          0.0283 (low power)           0.0360
-   worst    0.0282     0.0283 (ff_hot, low power)   0.0360
-   =======  =========  ===========================  =======
+   =======  =========  ======================  ==============
+   Corner   Schematic  Extracted               Model
+   =======  =========  ======================  ==============
+   tt       –          0.0765 (fast)           0.0904
+   ss_cold  –          0.0944 (fast)           0.0840
+   ff_hot   –          0.0906 (fast)           0.144
+   worst    0.0282     0.0944 (ss_cold, fast)  0.144 (ff_hot)
+   =======  =========  ======================  ==============
 
 .. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)
 
-   =============  =========  ===========================  =======
-   Corner         Schematic  Extracted                    Model
-   =============  =========  ===========================  =======
-   tt, fast       –          1.68 (0.3 V)                 1.68 (0.3 V)
-   tt, low power  –          1.75 (0.3 V)                 1.75 (0.3 V)
-   worst          1.73       1.75 (low power, 0.3 V)      1.75 (low power, 0.3 V)
-   =============  =========  ===========================  =======
+   =============  =========  =======================  =======================
+   Corner         Schematic  Extracted                Model
+   =============  =========  =======================  =======================
+   tt, fast       –          1.42 (0.3 V)             1.68 (0.3 V)
+   tt, low power  –          1.48 (0.3 V)             1.75 (0.3 V)
+   worst          1.73       1.48 (low power, 0.3 V)  1.75 (low power, 0.3 V)
+   =============  =========  =======================  =======================
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
 
-   =======  =========  ========================================  =====
-   Corner   Schematic  Extracted                                 Model
-   =======  =========  ========================================  =====
-   tt       –          0.105 (fast, sample 14), 1 of 60 over     – 
-   ss_cold  –          0.408 (fast, sample 29), 31 of 60 over    – 
-   worst    0.331      0.408 (ss_cold, fast, sample 29)          – 
-   =======  =========  ========================================  =====
+   =======  =========  =====================================  =====
+   Corner   Schematic  Extracted                              Model
+   =======  =========  =====================================  =====
+   tt       –          0.126 (fast, sample 1), 6 of 60 over   –
+   ss_cold  –          0.269 (fast, sample 1), 27 of 60 over  –
+   worst    0.331      0.269 (ss_cold, fast, sample 1)        –
+   =======  =========  =====================================  =====
 
 .. table:: Function, worst pad error against the selected node at a window's end, every channel and both modes, mV (at most 5 mV)
 
-   =======  =========  ===============  =====
-   Corner   Schematic  Extracted        Model
-   =======  =========  ===============  =====
-   tt       0.858      0.810            – 
-   ss_cold  –          0.326            – 
-   ff_hot   –          1.28             – 
-   worst    1.29       1.28 (ff_hot)    – 
-   =======  =========  ===============  =====
+   =======  =========  =============  =====
+   Corner   Schematic  Extracted      Model
+   =======  =========  =============  =====
+   tt       0.858      1.31           –
+   ss_cold  –          1.32           –
+   ff_hot   –          2.06           –
+   worst    1.29       2.06 (ff_hot)  –
+   =======  =========  =============  =====
 
-The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode and back, a power-down and a return to another channel.
+The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3, back to fast mode, a power-down and a return to another channel. The chopped window is judged on the pad's mean over each chopper period: 1.16 mV at tt, 1.32 mV at ss_cold and 1.23 mV at ff_hot (chop_function).
 
 Stability
 ~~~~~~~~~
 
 .. table:: Highest over lowest unity-gain bandwidth over 0.2 to 1.4 V (at most 1.5)
 
-   =======  =========  ========================  =====
-   Corner   Schematic  Extracted                 Model
-   =======  =========  ========================  =====
-   tt       –          1.24 (low power)          – 
-   ss_cold  –          1.26 (low power)          – 
-   ff_hot   –          1.12 (fast)               – 
-   worst    1.24       1.26 (ss_cold, low power) – 
-   =======  =========  ========================  =====
-
-.. table:: Least phase margin over 0.2 to 1.4 V, both modes, 10 and 30 pF, degrees (at least 55)
-
-   =======  =========  ===================================  =======
-   Corner   Schematic  Extracted                            Model
-   =======  =========  ===================================  =======
-   tt       –          67.6 (low power, 30 pF)              63.8
-   ss_cold  –          70.3 (low power, 30 pF)              69.1
-   ff_hot   –          65.6 (low power, 30 pF)              62.0
-   worst    65.3       65.6 (ff_hot, low power, 30 pF)      62.0 (ff_hot)
-   =======  =========  ===================================  =======
-
-.. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
-
-   ================  =========  ========================  =====
-   Corner            Schematic  Extracted                 Model
-   ================  =========  ========================  =====
-   ff, 1.62 V, 85 C  64.3       64.4 (fast, 10 pF)        – 
-   ================  =========  ========================  =====
-
-.. table:: Least low-frequency loop gain over 0.2 to 1.4 V at 0.1 Hz, 10 pF, dB (at least 80, project row)
-
    =======  =========  ===========================  =====
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =====
-   tt       –          88.2 (low power)             – 
-   ss_cold  –          87.6 (low power)             – 
-   ff_hot   –          81.6 (low power)             – 
-   worst    81.6       81.6 (ff_hot, low power)     – 
+   tt       –          1.25 (low power, 10 pF)      –
+   ss_cold  –          1.23 (low power, 10 pF)      –
+   ff_hot   –          1.12 (fast, 10 pF)           –
+   worst    1.24       1.25 (tt, low power, 10 pF)  –
    =======  =========  ===========================  =====
+
+.. table:: Least phase margin over 0.2 to 1.4 V, both modes, 10 and 30 pF, degrees (at least 55)
+
+   =======  =========  ==========================  =============
+   Corner   Schematic  Extracted                   Model
+   =======  =========  ==========================  =============
+   tt       –          67.0 (low power, 30 pF)     63.1
+   ss_cold  –          68.4 (fast, 10 pF)          68.8
+   ff_hot   –          63.8 (fast, 10 pF)          61.7
+   worst    65.3       63.8 (ff_hot, fast, 10 pF)  61.7 (ff_hot)
+   =======  =========  ==========================  =============
+
+.. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
+
+   ================  =========  ==================  =====
+   Corner            Schematic  Extracted           Model
+   ================  =========  ==================  =====
+   ff, 1.62 V, 85 C  64.3       59.1 (fast, 10 pF)  –
+   ================  =========  ==================  =====
+
+.. table:: Least low-frequency loop gain over 0.2 to 1.4 V at 0.1 Hz, 10 pF, dB (at least 80, project row)
+
+   =======  =========  ==========================  =====
+   Corner   Schematic  Extracted                   Model
+   =======  =========  ==========================  =====
+   tt       –          88.3 (low power, 10 pF)     –
+   ss_cold  –          87.8 (low power, 10 pF)     –
+   ff_hot   –          80.3 (fast, 10 pF)          –
+   worst    81.6       80.3 (ff_hot, fast, 10 pF)  –
+   =======  =========  ==========================  =====
 
 .. table:: Least phase margin of the core alone into the pad cell, both modes, 10 and 30 pF, degrees (at least 55, core sign-off run)
 
-   =======  =========  ===================================  =====
-   Corner   Schematic  Extracted                            Model
-   =======  =========  ===================================  =====
-   tt       –          67.8 (low power, 30 pF)              – 
-   ss_cold  –          70.9 (low power, 30 pF)              – 
-   ff_hot   –          65.1 (low power, 30 pF)              – 
-   worst    –          65.1 (ff_hot, low power, 30 pF)      – 
-   =======  =========  ===================================  =====
+   =======  =========  ==========================  =====
+   Corner   Schematic  Extracted                   Model
+   =======  =========  ==========================  =====
+   tt       –          67.0 (low power, 30 pF)     –
+   ss_cold  –          70.4 (low power, 30 pF)     –
+   ff_hot   –          63.7 (fast, 10 pF)          –
+   worst    –          63.7 (ff_hot, fast, 10 pF)  –
+   =======  =========  ==========================  =====
 
 .. table:: Least phase margin with the drawn pad cell between out and the load, both modes, 10 and 30 pF, degrees (at least 55, pad sign-off run)
 
-   =======  =========  ===================================  =====
-   Corner   Schematic  Extracted                            Model
-   =======  =========  ===================================  =====
-   tt       –          67.9 (low power, 30 pF)              – 
-   ss_cold  –          71.4 (low power, 30 pF)              – 
-   ff_hot   –          65.3 (low power, 30 pF)              – 
-   worst    –          65.3 (ff_hot, low power, 30 pF)      – 
-   =======  =========  ===================================  =====
+   =======  =========  ==========================  =====
+   Corner   Schematic  Extracted                   Model
+   =======  =========  ==========================  =====
+   tt       –          67.2 (low power, 30 pF)     –
+   ss_cold  –          70.8 (fast, 10 pF)          –
+   ff_hot   –          64.7 (fast, 10 pF)          –
+   worst    –          64.7 (ff_hot, fast, 10 pF)  –
+   =======  =========  ==========================  =====
 
 The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V, from 0.1 Hz, below the dominant pole. The core's own loop bench takes 49 levels in 25 mV steps. The pad's bench is the loop bench with the drawn pad cell and the other blocks from their schematics.
 
@@ -241,39 +254,39 @@ Supply, leakage and start-up
 
 .. table:: Leakage drawn from any monitored node with pd high, nodes at 0.2 or 1.4 V in all 16 patterns, nA (at most 1 nA)
 
-   ===============  =========  =========  =====
-   Corner           Schematic  Extracted  Model
-   ===============  =========  =========  =====
-   ff_hot, 1.62 V   0.0467     0.0464     – 
-   ff_hot, 1.98 V   0.00136    0.00277    – 
-   ===============  =========  =========  =====
+   ==============  =========  =========  =====
+   Corner          Schematic  Extracted  Model
+   ==============  =========  =========  =====
+   ff_hot, 1.62 V  0.0467     0.0592     –
+   ff_hot, 1.98 V  0.00136    0.00277    –
+   ==============  =========  =========  =====
 
-The mux's own sign-off run gives the same figures on the drawn mux alone (mux_leakage, 0.0464 nA at 1.62 V), and 30 mismatch samples at ff, 1.62 V, 85 C read 0.053 nA at most (``make mux-leak-mismatch``).
+The mux's own sign-off run gives the same figures on the drawn mux alone (mux_leakage, 0.0589 nA at 1.62 V), and 30 mismatch samples at ff, 1.62 V, 85 C read 0.053 nA at most (``make mux-leak-mismatch``).
 
 .. table:: Start-up, the longer of the times from the end of a 100 us supply ramp and from pd falling to the pad's last entry into 10 mV of the input, us (at most 20 us)
 
-   =======  =========  ===========================  =====
-   Corner   Schematic  Extracted                    Model
-   =======  =========  ===========================  =====
-   tt       –          4.46 (low power)             – 
-   ss_cold  –          10.0 (low power)             – 
-   ff_hot   –          1.86 (low power)             – 
-   worst    9.29       10.0 (ss_cold, low power)    – 
-   =======  =========  ===========================  =====
+   =======  =========  =========================  =====
+   Corner   Schematic  Extracted                  Model
+   =======  =========  =========================  =====
+   tt       –          4.08 (low power)           –
+   ss_cold  –          9.42 (low power)           –
+   ff_hot   –          1.58 (low power)           –
+   worst    9.29       9.42 (ss_cold, low power)  –
+   =======  =========  =========================  =====
 
 Noise
 ~~~~~
 
 .. table:: Input-referred noise at 10 kHz in fast mode, largest of the three input levels, nV/rtHz (stretch goal, at most 40)
 
-   =======  =========  ===============  =======
-   Corner   Schematic  Extracted        Model
-   =======  =========  ===============  =======
-   tt       –          99.0             97.6 (0.9 V)
-   ss_cold  –          105              89.6 (0.9 V)
-   ff_hot   –          95.8             95.8 (0.9 V)
-   worst    105        105 (ss_cold)    97.6 (tt)
-   =======  =========  ===============  =======
+   =======  =========  ===================  ============
+   Corner   Schematic  Extracted            Model
+   =======  =========  ===================  ============
+   tt       –          98.9 (fast)          97.5 (0.9 V)
+   ss_cold  –          105 (fast)           89.9 (0.9 V)
+   ff_hot   –          95.7 (fast)          95.7 (0.9 V)
+   worst    105        105 (ss_cold, fast)  97.5 (tt)
+   =======  =========  ===================  ============
 
 The source resistor is noiseless in the noise bench, so the figure is the IP's own. The model's figure is its follower run's density at 0.9 V, interpolated at 10 kHz.
 
@@ -285,8 +298,8 @@ The Python model must match the transistors' fast-mode settling time within 15 %
 ==================  ======================  =================  =======  =======  =======
 Row                 Figure                  Limit              tt       ss_cold  ff_hot
 ==================  ======================  =================  =======  =======  =======
-model_settle        model.settle_error_pct  at most 15 %       5.96     0.80     5.45
-model_phase_margin  model.pm_deg            at least 55 deg    63.8     69.1     62.0
+model_settle        model.settle_error_pct  at most 15 %       6.19     1.92     11.0
+model_phase_margin  model.pm_deg            at least 55 deg    63.1     68.8     61.7
 ==================  ======================  =================  =======  =======  =======
 
 The model's offset sigma comes from its offset record (1,000 dice from the block sigmas, on the schematic core at tt), and the other model figures come from the sign-off run. The transistors' settling time that model_settle compares with is simulated by the model bench itself on the settle bench's fast-mode steps.
@@ -299,9 +312,9 @@ The decoder tap_control is synthesised to sky130_fd_sc_hd cells and checked in t
 ==================  ===================  ==========
 Row                 Limit                Value
 ==================  ===================  ==========
-logic_bench         0 failed checks      0 of 4,567
-flow_slack_slow     at least 0 ns        0.037 ns
-flow_slack_fast     at least 0 ns        0.619 ns
+logic_bench         0 failed checks      0 of 23,223
+flow_slack_slow     at least 0 ns        0.207 ns
+flow_slack_fast     at least 0 ns        0.946 ns
 flow_violations     0                    0
 ==================  ===================  ==========
 

@@ -186,7 +186,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The low-power supply with the chopper did not close: about 42 uA against 40.
      - serious
      - The ring biased from tap_bias, and a project row holding the whole buffer at 40 uA with chop high, with the chopper's own current printed beside it.
-     - chop_supply at tt, unmet: 42.1 uA at 1.3 V on the extracted blocks, the chopper's own 9.0 uA (Chopper mode, Budgets and figures)
+     - chop_supply at tt, unmet: 42.2 uA at 1.3 V on the extracted blocks in the CI run, the chopper's own 9.2 uA (Chopper mode, Budgets and figures)
    * - Y5
      - A low-power chopper cannot clear the fast-mode misses: gain_error_mismatch's worst and noise_10k are fast-mode rows.
      - serious (scope)

@@ -139,6 +139,8 @@ Chopper
 
 **One pin change seen as several.** With the finer steps of the chopper window, the 2 ns edges of pins that change together fell at different time points, and measure/func.py opened a window at each, some of them a few nanoseconds long. Pin changes within 10 ns count as one event, and a test holds it.
 
+**CI over its half hour again.** With the chopper, CI takes 2,359 s on 8 cores, even with the chopper rows listed first so that their long runs start first, chop_static rerunning one function bench instead of three, and the supply bench's windows shortened. The offset rows' 90 transients on the extracted blocks, the supply and oscillator benches and the function bench's tight truncation control through its chopped window add about 4,300 CPU-seconds, and the larger extracted core slows every other bench. A shorter offset transient or a coarser time step moved the ripple and the input current by up to three times, so neither was taken. The item stands in signoff/pending.
+
 **Ring stalled at its balanced point.** With the starving devices at the rails the three stages lost their gain at the balanced state and the ring could sit there. The enable switches sit at the rails and the starvers at the outputs.
 
 **Leg switch of the oscillator.** A PMOS switch in the bias leg did not conduct at ss_cold, and an lvt one leaked with the ring stopped. xb_sw is a regular-Vt NMOS, 6 um long, which leaks only nA at ff_hot and holds the sink near xbm_n1's Vds.
