@@ -33,7 +33,7 @@ How it works
   The pairs, the folding sources and the summing mirror lie between the input chopper and the folding choppers, so their offsets are modulated to f_ch and demodulated again only as signal. The cascodes and the output stage lie outside, where their offsets are divided by the first stage's gain.
 - In their straight position the switches carry the fast-mode folding currents and sit in the loop in every mode. The cascode bias legs in tap_bias hold an always-on replica of one unit of each folding switch (xd_pcas_switch beside xd_pcas_high, xd_ncas_switch beside xd_ncas_low), on while the bias runs, so vbp_cas and vbn_cas move with the switches' drop and the folding sources and the mirror keep their drain voltage.
 
-- With pd high the chopper rests straight, and its switches would join vin to vinn, which the output devices' leakage pulls to a rail while the buffer is off; the mux's off switches would then lose their reverse gate drive (15.4 nA from a node at ff_hot). A clamp on vinn in tap_core, a PMOS switch on run and two diode-connected NMOS, holds vinn near 0.7 V on that leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it (0.059 nA at ff_hot and 1.62 V, ``signoff sim signoff/tap.toml leak --corner ff_hot``).
+- With pd high the chopper rests straight, and its switches would join vin to vinn, which the output devices' leakage pulls to a rail while the buffer is off; the mux's off switches would then lose their reverse gate drive (15.4 nA from a node at ff_hot). A clamp on vinn in tap_core, a PMOS switch on run and two diode-connected NMOS, holds vinn at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) on that leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it (0.059 nA at ff_hot and 1.62 V, ``signoff sim signoff/tap.toml leak --corner ff_hot``).
 
 Phase timing
 ------------

@@ -50,7 +50,7 @@ load at the pad                           10            30     pF
 Modes
 -----
 
-Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled, every mux switch is open, and a clamp holds the buffer's inverting input near 0.7 V so that the input chopper's switches stay reverse biased.
+Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled, every mux switch is open, and a clamp holds the buffer's inverting input at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) so that the input chopper's switches stay reverse biased.
 
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt

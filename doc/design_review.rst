@@ -225,7 +225,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - C2
      - With pd high the input chopper joins vin to vinn, which the output devices' leakage pulls to a rail, so the mux's off switches lose their reverse gate drive and the monitored nodes leak up to 15.4 nA at ff_hot.
      - serious
-     - A power-down clamp on vinn in tap_core (xpd_sw on run, xpd_d1 and xpd_d2) holds it near 0.7 V on the leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it.
+     - A power-down clamp on vinn in tap_core (xpd_sw on run, xpd_d1 and xpd_d2) holds it at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) on the leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it.
      - leakage_pd and mux_leakage at ff_hot, 1.62 and 1.98 V
 
 Recorded runs

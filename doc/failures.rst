@@ -131,7 +131,7 @@ Chopper
 
 **Chopper supply over its budget.** With the oscillator and divider running the buffer draws 42.1 uA at tt and 1.3 V on the extracted blocks against 40, the chopper's own share 9.0 uA against the plan's 5.4. The ring's four-unit bias leg burns about 2 uA in the diodes it mirrors from, the divider and the drivers take about 2 uA more than planned, and the extracted phase lines and ch and chb add 2.7 uA. It stands in signoff/pending.
 
-**Leakage through the input chopper when powered down.** With the chopper drawn, mux_leakage read 15.4 nA at ff_hot and 1.62 V against 1 nA, and the nodes leaked 4 to 15 nA in every pattern. With pd high the output devices' leakage pulls out, and vinn with it, to a rail, and the input chopper's lvt switches, on in their straight position or off but at zero gate drive, carry that level on to vin; the mux's off switches then lose the reverse gate drive that kept their leakage at 0.05 nA. A clamp on vinn in the core, a PMOS switch on run and two diode-connected NMOS, holds vinn near 0.7 V on the leakage alone while powered down, which reverse biases every chopper switch, and the rows read 0.059 nA.
+**Leakage through the input chopper when powered down.** With the chopper drawn, mux_leakage read 15.4 nA at ff_hot and 1.62 V against 1 nA, and the nodes leaked 4 to 15 nA in every pattern. With pd high the output devices' leakage pulls out, and vinn with it, to a rail, and the input chopper's lvt switches, on in their straight position or off but at zero gate drive, carry that level on to vin; the mux's off switches then lose the reverse gate drive that kept their leakage at 0.05 nA. A clamp on vinn in the core, a PMOS switch on run and two diode-connected NMOS, holds vinn at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) on the leakage alone while powered down, which reverse biases every chopper switch, and the rows read 0.059 nA.
 
 **Supply window too short.** In the chop_supply bench the current with chop high was still falling 4 us after chop rose (44.7 uA in the first microsecond, 41.7 in the fourth on the extracted blocks), since the oscillator's bias leg draws on the beta multiplier when it turns on. The chopped window is now 5 us long after 1 us with chop low, so its second half starts 2.5 us after chop rises; a run with 10 us windows settles at 41.7 uA from 3 us after the edge on the extracted blocks at 1.3 V, and the shorter window reads about 0.2 uA over that.
 
