@@ -135,7 +135,8 @@ offset-300: netlists
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300
 
 # recorded outside CI, doc/crossings.rst
-CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives_low ff_passives_high
+CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives_low ff_passives_high \
+	tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_high_cold ss_high_hot ff_low_cold
 
 # every crossing runs even after a miss, and the target fails at the end if any did
 crossings: netlists

@@ -58,7 +58,7 @@ xcp_ncas vbn_cas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 nf=2 ad=1.74 as=3.
 * the switch replicas sit at the rail ends of the legs, where they leave the gate drive of the triode
 * devices as it was
 xd_ncas vbn_cas vbn_cas ncas_low vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tenth of a cascode, one of its 4 um fingers
-xd_ncas_low ncas_low vbn_cas ncas_switch vss sky130_fd_pr__nfet_01v8 w=0.7 l=2.1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, mirror drains at 0.09 V low power, 0.19 V fast; 2.1 long, since the longer xnc_b sets fbot_b lower
+xd_ncas_low ncas_low vbn_cas ncas_switch vss sky130_fd_pr__nfet_01v8 w=0.7 l=2.1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ triode, mirror drains at 0.09 V low power, 0.19 V fast; 2.1 long for the summing mirror's room in fast mode at the low supply
 xd_ncas_switch ncas_switch run vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ on while the bias runs, one finger of a bottom chopper switch at a tenth of its current
 
 * tail and pmos cascode lines

@@ -43,17 +43,22 @@ xct_xb pcas_a straight ftop_b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=10 ad=1
 xpc_a x1 vbp_cas pcas_a vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
 xpc_b drive vbp_cas pcas_b vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ Vdsat 0.14 V at ff_hot in fast mode, inside the room that drive leaves
 xnc_a x1 vbn_cas ncas_a vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ long for output resistance, drive sits well above its edge
-xnc_b drive vbn_cas ncas_b vss sky130_fd_pr__nfet_01v8 w=40 l=3.9 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ longer than xnc_a: ncas_b sits under ncas_a, so the bottom chopper's residual cancels the top one's
+xnc_b drive vbn_cas ncas_b vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ same as xnc_a, so the summing mirror's halves sit at one drain voltage
 
 * bottom folding chopper, with xd_ncas_switch in tap_bias raising vbn_cas by its drop. each inner
-* node (fbot) is switched between ncas_a and ncas_b at f_ch, which moves 2*f_ch*C*(ncas_b - ncas_a)
-* from one side to the other: a residual offset unless the two cascode sources sit level
-* (Chopper mode, in doc/). the top chopper sees the same between pcas_a and pcas_b, where x1 lying
-* 0.8 V under drive sets pcas_b 13 mV over pcas_a at tt
+* node (fbot) is switched between ncas_a and ncas_b at f_ch and carries charge between them, each
+* period C*(2*(ncas_b - ncas_a) - (drop of xcb_xa - drop of xcb_xb)) from the drive side to the x1
+* side: a residual offset unless it cancels (Chopper mode, in doc/). x1 lying 0.8 V under drive sets
+* ncas_b 3 mV over ncas_a and pcas_b 13 mV over pcas_a at tt, and the top chopper carries charge
+* the same way. xcb_xa is drawn weak, so that fbot_a lies further under ncas_b in its crossed phase
+* and this chopper carries charge back. the straight switches are alike, so the mirror's drains sit
+* level whenever the chopper rests, as it does in fast mode
 xcb_sa ncas_a straight_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units, 7 to 12 mV with the fast-mode current
 xcb_sb ncas_b straight_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
-xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
+xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96 $ one unit at l=0.7, 23 times xcb_xb's length over width: its drop in the crossed phase balances the residual
+xcb_xa_off ncas_b ncas_b fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ the crossed units of fbot_a's row, held off (gate on drain), so both rows are drawn alike
 xcb_xb ncas_a crossed_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
+xcb_xb_off ncas_a ncas_a fbot_b vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96 $ twin of xcb_xa, held off, so fbot_b and ncas_a carry its diffusion too
 
 * summing mirror
 xmir_a fbot_a x1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ low Vdsat, so the pmos pair keeps its room at 0.2 V; area for matching

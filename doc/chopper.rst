@@ -1,7 +1,7 @@
 Chopper mode
 ============
 
-With chop high in low-power mode the buffer chops its input pairs, its folding sources and its summing mirror, so that their offset, and the step between the two pairs' offsets at the handover, move up to the chopper frequency f_ch and leave the pad's mean. The pad then carries a ripple at f_ch, and the buffer is judged on the pad's mean over whole chopper periods. Fast mode is never chopped: its unity-gain bandwidth (4.2 to 7.1 MHz in the loop bench on the extracted blocks) lies at the chopper frequency that the low-power budget allows, so the fast-mode rows, the gain error under mismatch in fast mode and the noise stretch row among them, keep their figures (Design review, Y5).
+With chop high in low-power mode the buffer chops its input pairs, its folding sources and its summing mirror, so that their offset, and the step between the two pairs' offsets at the handover, move up to the chopper frequency f_ch and leave the pad's mean. The pad then carries a ripple at f_ch, and the buffer is judged on the pad's mean over whole chopper periods. Fast mode is never chopped: its unity-gain bandwidth (4.1 to 7.1 MHz at 10 pF in the loop bench on the extracted blocks) lies at the chopper frequency that the low-power budget allows, so the fast-mode rows, the gain error under mismatch in fast mode and the noise stretch row among them, keep their figures (Design review, Y5).
 
 Figures below name their run. "Extracted" means the mux, core and pad from their layouts through signoff; tap_control and tap_osc are schematics in every run.
 
@@ -46,71 +46,76 @@ Switch sizes
 ------------
 
 =================  ================================  =============================================================
-Switch             Size (each of four)               Sized for
+Switch             Size                              Sized for
 =================  ================================  =============================================================
 input, NMOS        nfet_01v8_lvt w=5 l=0.15 nf=2     with its PMOS, below 5 kOhm from 0.2 to 1.4 V at ss_cold and at
                                                      ff 1.62 V, at the least length (Design review, Z3)
 input, PMOS        pfet_01v8_lvt w=5 l=0.35 nf=2     conducts near 0.85 V at ss_cold where the NMOS fades
 top                pfet_01v8 w=10 l=0.15 nf=10       ten replica units; 17 to 25 mV with the fast-mode current
-bottom             nfet_01v8 w=4.5 l=0.15 nf=10      ten replica units; 5 to 15 mV with the fast-mode current
+bottom             nfet_01v8 w=4.5 l=0.15 nf=10      xcb_sa, xcb_sb and xcb_xb: ten replica units; 5 to 15 mV with
+                                                     the fast-mode current
+bottom, xcb_xa     nfet_01v8 w=0.9 l=0.7 nf=2        fbot_a's crossed switch: its drop in the crossed phase balances
+                                                     the residual offset (below)
 =================  ================================  =============================================================
 
-Phase margin with the input switches in their straight position, in the CI run on the extracted blocks: least phase_margin 63.8 degrees (ff_hot, fast mode, 10 pF; 65.6 before the choppers), least phase_margin_low_supply 59.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 63.7 and pad_phase_margin 64.7 degrees. loop_gain keeps 80.3 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the fast-mode gain error rose from at most 0.028 % to 0.094 % at ss_cold, still under 0.1 %: in fast mode the folding switches carry the whole folding current, and their drop, which changes through the handover, reaches the folding sources' and the mirror's drains in part.
+Phase margin with the input switches in their straight position, on the extracted blocks (``signoff run signoff/tap.toml --only spec`` and the same for tap_core.toml and tap_pad.toml): least phase_margin 65.4 degrees (ff_hot, low power, 30 pF; 65.6 before the choppers, fast mode, 10 pF), least phase_margin_low_supply 61.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 65.4 and pad_phase_margin 65.3 degrees. loop_gain keeps 80.2 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the gain error is at most 0.0285 % at the three corners (ff_hot, low power) and 0.0342 % at 1.62 V and 85 C (gain_error_low_supply).
 
-Headroom with the switches in is tabulated in doc/headroom.rst (``make headroom-op``, schematic): every signal-path device that carries current keeps at least 33.1 mV of Vds - Vdsat at tt, ss_cold and ff_hot, the least being xmir_b at ff_hot in low-power mode.
+Headroom with the switches in is tabulated in doc/headroom.rst (``make headroom-op``, schematic): every signal-path device that carries current keeps at least 38.4 mV of Vds - Vdsat at tt, ss_cold and ff_hot, the least being xmir_a at ff_hot in low-power mode.
 
 The residual offset of the folding choppers
 -------------------------------------------
 
-Each inner node of a folding chopper (ftop_a, ftop_b, fbot_a, fbot_b) is joined to one cascode source for half a period and to the other for the next half. At each change its capacitance C, mostly the drains of the pairs, the folding sources and the mirror, takes the charge C (V_new - V_old), and over a whole period the charge carried from one side to the other is 2 C (V_b - V_a), where V_a and V_b are the two cascode sources' levels averaged over the two phases. That is a current of 2 f_ch C (V_b - V_a) between the sides, which the loop cancels with an offset at the input, and which grows with f_ch.
+Each inner node of a folding chopper (ftop_a, ftop_b, fbot_a, fbot_b) is joined to one cascode source for half a period and to the other for the next half. At each change its capacitance C, mostly the drains of the pairs, the folding sources and the mirror, takes the charge C (V_new - V_old), where each level is the cascode source that the node is joined to, less the drop of the switch that joins them while the folding current flows through it. Over a whole period the two inner nodes of the bottom chopper carry C (2 (V_b - V_a) - (d_xa - d_xb) + (d_sa - d_sb)) from the drive side to the x1 side, where V_a and V_b are the sources of xnc_a and xnc_b, d_sa and d_sb the drops of the straight switches and d_xa and d_xb those of the crossed switches of fbot_a and fbot_b; the top chopper carries charge in the same way. That is a current of f_ch times the charge between the sides, which the loop cancels with an offset at the input, and which grows with f_ch.
 
 The two sides are not alike: x1, the summing mirror's gate, lies about 0.8 V under drive, so the cascodes' drains differ, and their sources with them (pcas_b 12.6 mV over pcas_a, ncas_b 2.9 mV over ncas_a at tt, from an operating point of the schematic deck in a standalone ngspice run). With xnc_a and xnc_b alike the residual offset was 6.23 mV at tt on the extracted blocks, and the chopped window of the function bench read 7.08 mV against 5 mV. Probes at tt and 0.9 V gave its makings, each a standalone ngspice run of a copy of the schematic deck that signoff had written, without signoff's own settings, so they show the proportions rather than figures to quote: 1 mV on xnc_a's gate moves the offset by 0.53 mV and 1 mV on xpc_a's by 0.137 mV, while 1 mV on a pair, a folding source or the mirror moves it by 0.003 to 0.036 mV; 300 fF more on ftop raised it by 3.2 mV, on fbot by 1.1 mV; at half the chopper frequency it fell from 4.23 to 2.22 mV.
 
-xnc_b, the cascode under drive, is drawn longer than xnc_a (l = 3.9 against 3 um), which sets ncas_b under ncas_a (by 6 mV at tt) so that the bottom chopper's residual cancels the top one's. Since both cascodes carry the same current and share one gate, the correction follows the corners and the input level: the nominal residual on the extracted blocks is 0.37 to 0.53 mV at tt, -0.43 to 0.97 mV at ss_cold and 0.34 to 0.84 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xd_ncas_low went from 2 to 2.1 um so that the mirror keeps the room that the longer xnc_b takes from fbot_b.
+xnc_a and xnc_b are alike, and so are the straight switches, so the summing mirror's two drains sit level whenever the chopper rests, as it does in fast mode, and the gain error holds at the low supply and the hot end (gain_error_low_supply). The residual is balanced in the bottom chopper's crossed phase alone: xcb_xa, the switch from fbot_a to ncas_b, is one unit of the switch finger at l = 0.7 um (w = 0.9 um, two fingers), 23 times xcb_xb's length over width, so fbot_a lies further under ncas_b in its crossed phase: 12.0 mV at ss_cold, 17.8 mV at tt and 23.9 mV at ff_hot at 0.9 V, against 0.8 to 1.4 mV across the other switches (operating points of the schematic chop_offset deck with each phase held, standalone ngspice runs). That moves both the charge that fbot_a carries across and xmir_a's current in that phase against the residual. The crossed units of fbot_a's row are drawn and held off (gate on drain), and a held-off twin of xcb_xa lies beside fbot_b's row, so both halves are drawn alike and carry the same diffusion. Since the drop follows the folding current, the balance follows the corners and the input level: the nominal residual on the extracted blocks is -0.57 to -0.83 mV at tt, -1.96 to 1.50 mV at ss_cold and -0.67 to -0.73 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xmir_a stays in saturation in that phase: fbot_a falls 10 to 18 mV under its straight level, inside the 38 mV or more of Vds - Vdsat that the mirror keeps in low-power mode (Headroom), and the PMOS pair's drain gains as much room.
 
-What is left under mismatch comes from the cascodes' own thresholds, which no chopper removes, through the same switched capacitance. The three recorded attempts are in records/chop_offset/:
+What is left under mismatch comes from the cascodes' own thresholds, which no chopper removes, through the same switched capacitance. The four recorded attempts are in records/chop_offset/:
 
-=======  ===================================================  =============  ==============  ============  ============================
+=======  ===================================================  =============  ==============  ============  ===============================
 Attempt  Change                                               Offset sigma   Input current   Ripple        Other
-=======  ===================================================  =============  ==============  ============  ============================
+=======  ===================================================  =============  ==============  ============  ===============================
 1        choppers as first drawn, xnc_a and xnc_b alike       0.686 to       68.7 to         0.74 mV       nominal offset 6.23 mV
                                                               0.761 mV       91.1 nA
 2        xnc_a shortened to 1.9 um                            0.485 to       21.2 to         0.40 mV       loop_gain 79.4 dB at ff_hot
                                                               0.506 mV       24.5 nA
-3        xnc_b lengthened to 3.9 um, xd_ncas_low to 2.1 um    0.439 to       13.5 to         0.53 mV       built
-         (built)                                              0.460 mV       22.2 nA
-=======  ===================================================  =============  ==============  ============  ============================
+3        xnc_b lengthened to 3.9 um, xd_ncas_low to 2.1 um    0.439 to       13.5 to         0.53 mV       gain error 0.155 % at ff,
+                                                              0.460 mV       22.2 nA                       1.62 V, 85 C, fast mode
+4        xnc_a and xnc_b alike, xcb_xa one unit at l = 0.7    0.606 to       25.0 to         0.51 mV       built; new mismatch draws
+         um, xd_ncas_low 2.1 um (built)                       0.637 mV       29.7 nA
+=======  ===================================================  =============  ==============  ============  ===============================
 
 Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt`` on the extracted blocks (30 samples at 0.3, 0.9 and 1.3 V); the ranges are over the three levels, the ripple the largest sample. On the schematic at tt and 0.9 V the sigma halves with f_ch (0.446 mV at 7.5 MHz, 0.246 mV at 3.75 MHz), and four times the area of xnc and xpc brings it from 0.335 to 0.201 mV. Reaching 0.1 mV would take some sixteen times the cascodes' area, which neither the input stage's 103 um width nor the poles at pcas and ncas allow, or a fully differential first stage whose cascodes see equal drains. chop_offset_sigma and chop_input_current therefore stand in signoff/pending as out of reach, with their best figures.
 
 Input current
 -------------
 
-The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a standalone probe with 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the cascode correction, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. Charge injection of the switches adds a few nA at most: with the offset near zero the nominal runs read 0.4 to 28 nA over the corners and levels, the largest at ff_hot and 0.3 V, where only the NMOS half of each switch conducts.
+The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a standalone probe with 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the residual was balanced, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. The nominal runs of the balanced residual above, whose offsets lie within 2 mV, draw 10 to 33 nA over the corners and levels, the largest at ss_cold and 0.3 V.
 
 Budgets and figures
 -------------------
 
-Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency and chop_function, which run at every corner. The figures are from the CI run of the committed design (``bash .ci/run``, ``signoff run signoff/tap.toml``) on the extracted mux, core and pad.
+Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency and chop_function, which run at every corner. The figures are from ``signoff run signoff/tap.toml --only spec`` on the committed design, the spec check of CI, on the extracted mux, core and pad.
 
 =====================  ==================  ===================================================  ============================
 Row                    Limit               Figure                                               Status
 =====================  ==================  ===================================================  ============================
-chop_offset_sigma      0.1 mV              0.498 mV at 1.3 V; 0.486 and 0.479 at 0.3 and 0.9 V  pending, out of reach
-chop_input_current     1 nA                19.4 nA (0.3 V, sample 29); 80 of 90 over            pending, out of reach
-chop_ripple            2 mV peak to peak   0.457 mV (1.3 V, sample 27)                          met
-chop_supply            40 uA               42.2 uA at 1.3 V (40.0, 41.3 at 0.3, 0.9 V);         pending, unmet
-                                           the chopper's own 9.0 to 9.2 uA
-chop_frequency         5 to 20 MHz         8.39 MHz at tt, 6.25 at ss_cold, 9.76 at ff_hot      met
-chop_function_tt       5 mV                1.16 mV at tt                                        met
-chop_function          5 mV                1.32 mV at ss_cold, 1.23 at ff_hot                   met
+chop_offset_sigma      0.1 mV              0.637 mV at 0.3 V; 0.606 and 0.628 at 0.9 and 1.3 V  pending, out of reach
+chop_input_current     1 nA                29.7 nA (0.3 V, sample 17); 88 of 90 over            pending, out of reach
+chop_ripple            2 mV peak to peak   0.507 mV (1.3 V, sample 10)                          met
+chop_supply            40 uA               42.2 uA at 1.3 V (39.9, 41.2 at 0.3, 0.9 V);         pending, unmet
+                                           the chopper's own 8.9 to 9.1 uA
+chop_frequency         5 to 20 MHz         8.41 MHz at tt, 6.23 at ss_cold, 9.76 at ff_hot      met
+chop_function_tt       5 mV                0.393 mV at tt                                       met
+chop_function          5 mV                1.70 mV at ss_cold, 0.499 at ff_hot                  met
 =====================  ==================  ===================================================  ============================
 
-The fault chop_static, the bottom chopper's drivers fed from the rails, reads 18.7 mV on chop_function_tt in the same run, and is caught.
+The fault chop_static, the bottom chopper's drivers fed from the rails, reads 28.9 mV on chop_function_tt in the faults check (``signoff run signoff/tap.toml --only faults``), and is caught.
 
-The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.46 mV on every sample, against a budget of 2 mV.
+The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.51 mV on every sample, against a budget of 2 mV.
 
-Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In the CI run it reads 40.0, 41.3 and 42.2 uA at 0.3, 0.9 and 1.3 V, of which 9.0 to 9.2 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
+Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In that run it reads 39.9, 41.2 and 42.2 uA at 0.3, 0.9 and 1.3 V, of which 8.9 to 9.1 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
 
 Settling with chop high
 -----------------------

@@ -55,8 +55,8 @@ Fast mode multiplies by 8 the reference current that the bias block hands to its
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
 ==  ====  ==========  ==================  ======================  ===========================
-0   1     fast        6 pF                247 uA                  5.3 to 6.4 MHz
-0   0     low power   12 pF               33.1 uA                 0.59 to 0.74 MHz
+0   1     fast        6 pF                247 uA                  5.4 to 6.4 MHz
+0   0     low power   12 pF               33.1 uA                 0.61 to 0.75 MHz
 1   x     power-down  none                leakage only            none
 ==  ====  ==========  ==================  ======================  ===========================
 
@@ -65,20 +65,22 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.457 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met. .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.41 MHz at tt on the schematic ring, 6.23 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.507 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
+
+.. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
 
    ==================  ==================  ===========================================
    Row                 Limit               Extracted
    ==================  ==================  ===========================================
-   chop_offset_sigma   at most 0.1 mV      0.498 mV (1.3 V), 0.486 and 0.479 at 0.3, 0.9 V
-   chop_input_current  at most 1 nA        19.4 nA (0.3 V, sample 29)
-   chop_ripple         at most 2 mV        0.457 mV (1.3 V, sample 27)
-   chop_supply         at most 40 uA       42.2 uA (1.3 V), of which the chopper 9.2 uA
-   chop_frequency      5 to 20 MHz         8.39 MHz (6.25 at ss_cold, 9.76 at ff_hot)
-   chop_function       at most 5 mV        1.16 mV (1.32 at ss_cold, 1.23 at ff_hot)
+   chop_offset_sigma   at most 0.1 mV      0.637 mV (0.3 V), 0.606 and 0.628 at 0.9, 1.3 V
+   chop_input_current  at most 1 nA        29.7 nA (0.3 V, sample 17)
+   chop_ripple         at most 2 mV        0.507 mV (1.3 V, sample 10)
+   chop_supply         at most 40 uA       42.2 uA (1.3 V), of which the chopper 9.1 uA
+   chop_frequency      5 to 20 MHz         8.41 MHz (6.23 at ss_cold, 9.76 at ff_hot)
+   chop_function       at most 5 mV        0.393 mV (1.70 at ss_cold, 0.499 at ff_hot)
    ==================  ==================  ===========================================
 
-How the mode works, its budgets and what it does not yet meet (offset sigma 0.498 mV against the project's 0.1 mV, 19.4 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
+How the mode works, its budgets and what it does not yet meet (offset sigma 0.637 mV against the project's 0.1 mV, 29.7 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
 
 Performance
 -----------
@@ -95,10 +97,10 @@ Settling
    =======  =========  =====================  ===============
    Corner   Schematic  Extracted              Model
    =======  =========  =====================  ===============
-   tt       –          0.368 (fast)           0.390
-   ss_cold  –          0.572 (fast)           0.561
-   ff_hot   –          0.335 (fast)           0.298
-   worst    0.537      0.572 (ss_cold, fast)  0.561 (ss_cold)
+   tt       –          0.372 (fast)           0.392
+   ss_cold  –          0.564 (fast)           0.559
+   ff_hot   –          0.324 (fast)           0.303
+   worst    0.537      0.564 (ss_cold, fast)  0.559 (ss_cold)
    =======  =========  =====================  ===============
 
 .. table:: Settling to 0.1 % at the pad in low-power mode, worst of the eight steps, us (at most 10 us)
@@ -106,10 +108,10 @@ Settling
    =======  =========  =========================  =====
    Corner   Schematic  Extracted                  Model
    =======  =========  =========================  =====
-   tt       –          5.14 (low power)           –
-   ss_cold  –          7.63 (low power)           –
-   ff_hot   –          3.58 (low power)           –
-   worst    7.19       7.63 (ss_cold, low power)  –
+   tt       –          4.94 (low power)           –
+   ss_cold  –          7.48 (low power)           –
+   ff_hot   –          3.41 (low power)           –
+   worst    7.19       7.48 (ss_cold, low power)  –
    =======  =========  =========================  =====
 
 .. table:: Settling of the whole drawn macro to 0.1 % at the pad in fast mode, worst of the eight steps, us (at most 1 us, macro sign-off run)
@@ -117,10 +119,10 @@ Settling
    =======  =========  =====================  =====
    Corner   Schematic  Extracted              Model
    =======  =========  =====================  =====
-   tt       –          0.368 (fast)           –
-   ss_cold  –          0.572 (fast)           –
-   ff_hot   –          0.335 (fast)           –
-   worst    –          0.572 (ss_cold, fast)  –
+   tt       –          0.372 (fast)           –
+   ss_cold  –          0.564 (fast)           –
+   ff_hot   –          0.324 (fast)           –
+   worst    –          0.564 (ss_cold, fast)  –
    =======  =========  =====================  =====
 
 The eight steps are 0.3 to 1.3 V and back, then 0.3 V up through 0.7, 1.0 and 1.3 V and back down through 1.0 and 0.7 to 0.3 V, each from a 10 kOhm source with a 10 ns edge. Each step has a window of 3 us in fast mode and 30 us in low-power mode. Settling is timed from the start of the source's edge to the pad's last entry into a band of 0.1 % of the step around its settled value.
@@ -130,47 +132,47 @@ Accuracy
 
 .. table:: Gain error, 100 abs(slope - 1) of the best-fit line of pad against source over 0.2 to 1.4 V, % (at most 0.1 %)
 
-   =======  =========  ======================  ==============
-   Corner   Schematic  Extracted               Model
-   =======  =========  ======================  ==============
-   tt       –          0.0765 (fast)           0.0904
-   ss_cold  –          0.0944 (fast)           0.0840
-   ff_hot   –          0.0906 (fast)           0.144
-   worst    0.0282     0.0944 (ss_cold, fast)  0.144 (ff_hot)
-   =======  =========  ======================  ==============
+   =======  =========  ==========================  ===============
+   Corner   Schematic  Extracted                   Model
+   =======  =========  ==========================  ===============
+   tt       –          0.0185 (low power)          0.0248
+   ss_cold  –          0.0263 (low power)          0.0250
+   ff_hot   –          0.0285 (low power)          0.0386
+   worst    0.0282     0.0285 (ff_hot, low power)  0.0386 (ff_hot)
+   =======  =========  ==========================  ===============
 
 .. table:: Input offset sigma of 30 mismatch samples, untrimmed, at 0.3, 0.9 and 1.3 V, mV (at most 4 mV)
 
    =============  =========  =======================  =======================
    Corner         Schematic  Extracted                Model
    =============  =========  =======================  =======================
-   tt, fast       –          1.42 (0.3 V)             1.68 (0.3 V)
-   tt, low power  –          1.48 (0.3 V)             1.75 (0.3 V)
-   worst          1.73       1.48 (low power, 0.3 V)  1.75 (low power, 0.3 V)
+   tt, fast       –          1.77 (0.3 V)             1.68 (0.3 V)
+   tt, low power  –          1.77 (0.3 V)             1.75 (0.3 V)
+   worst          1.73       1.77 (low power, 0.3 V)  1.75 (low power, 0.3 V)
    =============  =========  =======================  =======================
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
 
-   =======  =========  =====================================  =====
-   Corner   Schematic  Extracted                              Model
-   =======  =========  =====================================  =====
-   tt       –          0.126 (fast, sample 1), 6 of 60 over   –
-   ss_cold  –          0.269 (fast, sample 1), 27 of 60 over  –
-   worst    0.331      0.269 (ss_cold, fast, sample 1)        –
-   =======  =========  =====================================  =====
+   =======  =========  ======================================  =====
+   Corner   Schematic  Extracted                               Model
+   =======  =========  ======================================  =====
+   tt       –          0.102 (fast, sample 14), 1 of 60 over   –
+   ss_cold  –          0.347 (fast, sample 20), 40 of 60 over  –
+   worst    0.331      0.347 (ss_cold, fast, sample 20)        –
+   =======  =========  ======================================  =====
 
 .. table:: Function, worst pad error against the selected node at a window's end, every channel and both modes, mV (at most 5 mV)
 
-   =======  =========  =============  =====
-   Corner   Schematic  Extracted      Model
-   =======  =========  =============  =====
-   tt       0.858      1.31           –
-   ss_cold  –          1.32           –
-   ff_hot   –          2.06           –
-   worst    1.29       2.06 (ff_hot)  –
-   =======  =========  =============  =====
+   =======  =========  ==============  =====
+   Corner   Schematic  Extracted       Model
+   =======  =========  ==============  =====
+   tt       0.858      0.786           –
+   ss_cold  –          1.70            –
+   ff_hot   –          1.22            –
+   worst    1.29       1.70 (ss_cold)  –
+   =======  =========  ==============  =====
 
-The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3, back to fast mode, a power-down and a return to another channel. The chopped window is judged on the pad's mean over each chopper period: 1.16 mV at tt, 1.32 mV at ss_cold and 1.23 mV at ff_hot (chop_function).
+The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3, back to fast mode, a power-down and a return to another channel. The chopped window is judged on the pad's mean over each chopper period: 0.393 mV at tt, 1.70 mV at ss_cold and 0.499 mV at ff_hot (chop_function).
 
 Stability
 ~~~~~~~~~
@@ -180,29 +182,29 @@ Stability
    =======  =========  ===========================  =====
    Corner   Schematic  Extracted                    Model
    =======  =========  ===========================  =====
-   tt       –          1.25 (low power, 10 pF)      –
-   ss_cold  –          1.23 (low power, 10 pF)      –
-   ff_hot   –          1.12 (fast, 10 pF)           –
-   worst    1.24       1.25 (tt, low power, 10 pF)  –
+   tt       –          1.24 (low power, 10 pF)      –
+   ss_cold  –          1.21 (low power, 10 pF)      –
+   ff_hot   –          1.13 (fast, 10 pF)           –
+   worst    1.24       1.24 (tt, low power, 10 pF)  –
    =======  =========  ===========================  =====
 
 .. table:: Least phase margin over 0.2 to 1.4 V, both modes, 10 and 30 pF, degrees (at least 55)
 
-   =======  =========  ==========================  =============
-   Corner   Schematic  Extracted                   Model
-   =======  =========  ==========================  =============
-   tt       –          67.0 (low power, 30 pF)     63.1
-   ss_cold  –          68.4 (fast, 10 pF)          68.8
-   ff_hot   –          63.8 (fast, 10 pF)          61.7
-   worst    65.3       63.8 (ff_hot, fast, 10 pF)  61.7 (ff_hot)
-   =======  =========  ==========================  =============
+   =======  =========  ===============================  =============
+   Corner   Schematic  Extracted                        Model
+   =======  =========  ===============================  =============
+   tt       –          67.4 (low power, 30 pF)          63.4
+   ss_cold  –          69.9 (fast, 10 pF)               69.0
+   ff_hot   –          65.4 (low power, 30 pF)          61.8
+   worst    65.3       65.4 (ff_hot, low power, 30 pF)  61.8 (ff_hot)
+   =======  =========  ===============================  =============
 
 .. table:: Least phase margin with ff devices at 1.62 V and 85 C, both modes, 10 and 30 pF, degrees (at least 55, project row)
 
    ================  =========  ==================  =====
    Corner            Schematic  Extracted           Model
    ================  =========  ==================  =====
-   ff, 1.62 V, 85 C  64.3       59.1 (fast, 10 pF)  –
+   ff, 1.62 V, 85 C  64.3       61.1 (fast, 10 pF)  –
    ================  =========  ==================  =====
 
 .. table:: Least low-frequency loop gain over 0.2 to 1.4 V at 0.1 Hz, 10 pF, dB (at least 80, project row)
@@ -210,33 +212,33 @@ Stability
    =======  =========  ==========================  =====
    Corner   Schematic  Extracted                   Model
    =======  =========  ==========================  =====
-   tt       –          88.3 (low power, 10 pF)     –
-   ss_cold  –          87.8 (low power, 10 pF)     –
-   ff_hot   –          80.3 (fast, 10 pF)          –
-   worst    81.6       80.3 (ff_hot, fast, 10 pF)  –
+   tt       –          88.4 (low power, 10 pF)     –
+   ss_cold  –          87.7 (low power, 10 pF)     –
+   ff_hot   –          80.2 (fast, 10 pF)          –
+   worst    81.6       80.2 (ff_hot, fast, 10 pF)  –
    =======  =========  ==========================  =====
 
 .. table:: Least phase margin of the core alone into the pad cell, both modes, 10 and 30 pF, degrees (at least 55, core sign-off run)
 
-   =======  =========  ==========================  =====
-   Corner   Schematic  Extracted                   Model
-   =======  =========  ==========================  =====
-   tt       –          67.0 (low power, 30 pF)     –
-   ss_cold  –          70.4 (low power, 30 pF)     –
-   ff_hot   –          63.7 (fast, 10 pF)          –
-   worst    –          63.7 (ff_hot, fast, 10 pF)  –
-   =======  =========  ==========================  =====
+   =======  =========  ===============================  =====
+   Corner   Schematic  Extracted                        Model
+   =======  =========  ===============================  =====
+   tt       –          67.4 (low power, 30 pF)          –
+   ss_cold  –          70.8 (low power, 30 pF)          –
+   ff_hot   –          65.4 (low power, 30 pF)          –
+   worst    –          65.4 (ff_hot, low power, 30 pF)  –
+   =======  =========  ===============================  =====
 
 .. table:: Least phase margin with the drawn pad cell between out and the load, both modes, 10 and 30 pF, degrees (at least 55, pad sign-off run)
 
-   =======  =========  ==========================  =====
-   Corner   Schematic  Extracted                   Model
-   =======  =========  ==========================  =====
-   tt       –          67.2 (low power, 30 pF)     –
-   ss_cold  –          70.8 (fast, 10 pF)          –
-   ff_hot   –          64.7 (fast, 10 pF)          –
-   worst    –          64.7 (ff_hot, fast, 10 pF)  –
-   =======  =========  ==========================  =====
+   =======  =========  ===============================  =====
+   Corner   Schematic  Extracted                        Model
+   =======  =========  ===============================  =====
+   tt       –          67.7 (low power, 30 pF)          –
+   ss_cold  –          71.4 (low power, 30 pF)          –
+   ff_hot   –          65.3 (low power, 30 pF)          –
+   worst    –          65.3 (ff_hot, low power, 30 pF)  –
+   =======  =========  ===============================  =====
 
 The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V, from 0.1 Hz, below the dominant pole. The core's own loop bench takes 49 levels in 25 mV steps. The pad's bench is the loop bench with the drawn pad cell and the other blocks from their schematics.
 
@@ -268,10 +270,10 @@ The mux's own sign-off run gives the same figures on the drawn mux alone (mux_le
    =======  =========  =========================  =====
    Corner   Schematic  Extracted                  Model
    =======  =========  =========================  =====
-   tt       –          4.08 (low power)           –
-   ss_cold  –          9.42 (low power)           –
-   ff_hot   –          1.58 (low power)           –
-   worst    9.29       9.42 (ss_cold, low power)  –
+   tt       –          3.81 (low power)           –
+   ss_cold  –          9.19 (low power)           –
+   ff_hot   –          1.51 (low power)           –
+   worst    9.29       9.19 (ss_cold, low power)  –
    =======  =========  =========================  =====
 
 Noise
@@ -282,10 +284,10 @@ Noise
    =======  =========  ===================  ============
    Corner   Schematic  Extracted            Model
    =======  =========  ===================  ============
-   tt       –          98.9 (fast)          97.5 (0.9 V)
-   ss_cold  –          105 (fast)           89.9 (0.9 V)
-   ff_hot   –          95.7 (fast)          95.7 (0.9 V)
-   worst    105        105 (ss_cold, fast)  97.5 (tt)
+   tt       –          99.2 (fast)          97.8 (0.9 V)
+   ss_cold  –          105 (fast)           90.2 (0.9 V)
+   ff_hot   –          96.0 (fast)          96.0 (0.9 V)
+   worst    105        105 (ss_cold, fast)  97.8 (tt)
    =======  =========  ===================  ============
 
 The source resistor is noiseless in the noise bench, so the figure is the IP's own. The model's figure is its follower run's density at 0.9 V, interpolated at 10 kHz.
@@ -298,8 +300,8 @@ The Python model must match the transistors' fast-mode settling time within 15 %
 ==================  ======================  =================  =======  =======  =======
 Row                 Figure                  Limit              tt       ss_cold  ff_hot
 ==================  ======================  =================  =======  =======  =======
-model_settle        model.settle_error_pct  at most 15 %       6.19     1.92     11.0
-model_phase_margin  model.pm_deg            at least 55 deg    63.1     68.8     61.7
+model_settle        model.settle_error_pct  at most 15 %       5.34     0.816    6.37
+model_phase_margin  model.pm_deg            at least 55 deg    63.4     69.0     61.8
 ==================  ======================  =================  =======  =======  =======
 
 The model's offset sigma comes from its offset record (1,000 dice from the block sigmas, on the schematic core at tt), and the other model figures come from the sign-off run. The transistors' settling time that model_settle compares with is simulated by the model bench itself on the settle bench's fast-mode steps.
@@ -364,23 +366,28 @@ Figures
 Unmet and open rows
 -------------------
 
-Two rows are not met. Both are printed by every sign-off run with their values, and both stand in the pending list (signoff/pending).
+Five rows are not met. Each is printed by every sign-off run with its value, and each stands in the pending list (signoff/pending).
 
-===================  ============================  ================================================  ========================================
-Row                  Limit                         Value on the extracted blocks                     Status
-===================  ============================  ================================================  ========================================
-gain_error_mismatch  at most 0.1 %, every sample   0.408 % at ss_cold in fast mode, 31 of 60         unmet, out of reach after three recorded
-                                                   samples over 0.1 % at ss_cold, worst 0.105 %      attempts (project row)
-                                                   and 1 of 60 over at tt
-noise_10k            at most 40 nV/rtHz            105 nV/rtHz at ss_cold and 99.0 at tt,            unmet, stretch row that gates nothing
-                                                   fast mode
-===================  ============================  ================================================  ========================================
+====================  ============================  ================================================  ========================================
+Row                   Limit                         Value on the extracted blocks                     Status
+====================  ============================  ================================================  ========================================
+gain_error_mismatch   at most 0.1 %, every sample   0.347 % at ss_cold in fast mode, 40 of 60         unmet, out of reach after three recorded
+                                                    samples over 0.1 % at ss_cold, worst 0.102 %      attempts (project row)
+                                                    and 1 of 60 over at tt
+noise_10k             at most 40 nV/rtHz            105 nV/rtHz at ss_cold and 99.2 at tt,            unmet, stretch row that gates nothing
+                                                    fast mode
+chop_offset_sigma     at most 0.1 mV                0.637 mV at tt, 0.3 V, chop high                  unmet, out of reach after four recorded
+                                                                                                      attempts (project row)
+chop_input_current    at most 1 nA                  29.7 nA at tt, 0.3 V, chop high                   unmet, out of reach after the same four
+                                                                                                      attempts (project row)
+chop_supply           at most 40 uA                 42.2 uA at tt, 1.3 V, chop high                   unmet (project row)
+====================  ============================  ================================================  ========================================
 
-The gain error under mismatch comes from the step in offset where the tail moves from one pair to the other. The two pairs' random offsets differ, so the offset steps at the handover by about 1.3 mV sigma, and closing the row needs about a quarter of that. The attempts and the reason the row is out of reach are given in Design review, Gain error under mismatch.
+The gain error under mismatch comes from the step in offset where the tail moves from one pair to the other. Its samples, like every mismatch row's, are drawn per device, and they were drawn anew when the input stage gained two held-off switches. The two pairs' random offsets differ, so the offset steps at the handover by about 1.3 mV sigma, and closing the row needs about a quarter of that. The attempts and the reason the row is out of reach are given in Design review, Gain error under mismatch.
 
 Most of the noise at 10 kHz is the flicker noise of the summing mirror. It rose from 79 to 99 nV/rtHz at tt when the mirror went from W/L 20 to 80, which the output at 0.2 V needs for its loop gain (Design review, X3).
 
-Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 61.4 degrees at ff_hot with the unit missing, and the model 58.6, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses. The project's loop-gain target of 80 dB is missed at three crossings with the low supply in fast mode, down to 73.4 dB at ff, 1.62 V, 85 C, while the gain error there holds (Crossings).
+Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 59.2 degrees at ff_hot with the unit missing, and the model 57.7, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses. The project's loop-gain target of 80 dB is missed at four crossings with the low supply in fast mode, down to 72.5 dB at ff, 1.62 V, 85 C, while the gain error there holds (Crossings). The least phase margin of any crossing is 56.7 degrees, at ss, 1.62 V, -40 C with low passives in fast mode (Crossings).
 
 Runs
 ----
@@ -390,14 +397,19 @@ Every measured value and every plot in this datasheet comes from one of the runs
 ==============  ==================================================  ======================================================  ====================================
 Run             Netlist                                             Command                                                 Gives
 ==============  ==================================================  ======================================================  ====================================
-sign-off        mux, core and pad extracted by Magic, joined by     ``signoff run signoff/tap.toml`` in CI (``make test``)  the extracted column and every plot
-                the macro's wire loads, decoder from its netlist    then ``make datasheet-plots``
-core sign-off   core extracted by Magic, alone with the pad cell    ``signoff run signoff/tap_core.toml`` in CI             the core's phase margin
-mux sign-off    mux extracted by Magic, core from its schematic     ``signoff run signoff/tap_mux.toml`` in CI              the drawn mux's leakage
-pad sign-off    pad extracted by Magic, the other blocks from       ``signoff run signoff/tap_pad.toml`` in CI              the drawn pad's phase margin
-                their schematics
-macro sign-off  the whole macro extracted by Magic, decoder from    ``signoff run signoff/tap_analog.toml`` in CI           the macro's settling
-                its netlist
+sign-off        mux, core and pad extracted by Magic, joined by     ``signoff run signoff/tap.toml --only spec``, the       the extracted column and every plot
+                the macro's wire loads, decoder from its netlist    spec check of CI (``make test``), then
+                                                                    ``make datasheet-plots``
+core sign-off   core extracted by Magic, alone with the pad cell    ``signoff run signoff/tap_core.toml --only spec``,      the core's phase margin
+                                                                    the spec check of CI
+mux sign-off    mux extracted by Magic, core from its schematic     ``signoff run signoff/tap_mux.toml --only spec``,       the drawn mux's leakage
+                                                                    the spec check of CI
+pad sign-off    pad extracted by Magic, the other blocks from       ``signoff run signoff/tap_pad.toml --only spec``,       the drawn pad's phase margin
+                their schematics                                    the spec check of CI
+macro sign-off  the whole macro extracted by Magic, decoder from    ``signoff run signoff/tap_analog.toml --only spec``,    the macro's settling
+                its netlist                                         the spec check of CI
+faults          as the sign-off run, with each fault's patch        ``signoff run signoff/tap.toml --only faults``,         the figures under the planted faults
+                applied to a copy of the project                    the faults check of CI
 schematic       every cell from its schematic                       ``signoff sim signoff/tap.toml BENCH --schematic``      the schematic column
                                                                     for each bench
 layout picture  build/gds/tap_analog.gds from layout/tap_analog.py  ``make layout-png``                                     the picture of the drawn macro

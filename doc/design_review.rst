@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, and C1 and C2 from the chopper's runs on the drawn core.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, C1 and C2 from the chopper's runs on the drawn core, and C3 from the gain bench at the low supply and the hot end.
 
 .. list-table::
    :header-rows: 1
@@ -220,13 +220,18 @@ The plan was reviewed before design work by working concrete cases through it at
    * - C1
      - The folding choppers move their inner nodes' capacitance between the two cascode sources twice a period, which carries 2 f_ch C between the sides; with x1 0.8 V under drive the sources differ by 12.6 mV (top) and 2.9 mV (bottom) at tt, and the residual offset was 6.23 mV at tt on the extracted blocks.
      - serious
-     - xnc_b drawn longer than xnc_a (3.9 against 3 um), so the bottom chopper's residual cancels the top one's at every corner, and xd_ncas_low 2.1 um for the mirror's room. The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
-     - chop_function at every corner; chop_offset_sigma and chop_input_current (pending, records/chop_offset/); the mirror test's check that xnc_b is longer
+     - xcb_xa, fbot_a's crossed switch, drawn as one unit at l = 0.7 um, so that its drop in the crossed phase carries the residual back at every corner. The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
+     - chop_function at every corner; chop_offset_sigma and chop_input_current (pending, records/chop_offset/); the mirror test's check that xcb_xa is long
    * - C2
      - With pd high the input chopper joins vin to vinn, which the output devices' leakage pulls to a rail, so the mux's off switches lose their reverse gate drive and the monitored nodes leak up to 15.4 nA at ff_hot.
      - serious
      - A power-down clamp on vinn in tap_core (xpd_sw on run, xpd_d1 and xpd_d2) holds it at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) on the leakage alone, so every chopper switch is reverse biased and vin floats as the mux sets it.
      - leakage_pd and mux_leakage at ff_hot, 1.62 and 1.98 V
+   * - C3
+     - xnc_b drawn longer than xnc_a left the summing mirror's halves at unequal drains: fast-mode gain error 0.155 % at ff, 1.62 V, 85 C.
+     - serious
+     - xnc_a and xnc_b alike; xcb_xa balances the residual.
+     - gain_error_low_supply; make crossings
 
 Recorded runs
 -------------
@@ -260,7 +265,7 @@ mux leakage under mismatch     ``make mux-leak-mismatch`` (30 samples, ff_hot   
 low-power settling, ss_cold    ``signoff sim signoff/tap.toml settle --corner   9.22 us before the mirror units of X1, 7.49 us after, on the
                                ss_cold --at fast=0`` (extracted core)           extracted core, against 10 us and the 8 us target
 output-branch headroom         ``make headroom-op`` (schematic, tt, ss_cold,    every output-branch device in saturation at the three
-                               ff_hot and ff at 1.62 V, 85 C, choppers at rest  corners with the choppers' switches in, at least 33.1 mV
+                               ff_hot and ff at 1.62 V, 85 C, choppers at rest  corners with the choppers' switches in, at least 38.4 mV
                                straight)                                        (Headroom); xdrv 68 mV into triode at ff, 1.62 V, fast
                                                                                 mode, 1.4 V input
 wiring between the blocks      ``make wire-loads`` (Magic extraction of the     vin 0.39 fF, out 21.6 fF, run 8.9 fF, boost 14.7 fF, on0 to
@@ -269,9 +274,9 @@ wiring between the blocks      ``make wire-loads`` (Magic extraction of the     
 control-net loads              ``make control-loads`` (extracted tap_analog,    on0 to on3 22.9 to 31.3 fF, run 55.6 fF, boost 95.5 fF, ch
                                each net swung from a buf_2 at tt)               38.6 fF, chb 38.3 fF; the set_load values of
                                                                                 flow/tap_control.sdc
-chopper residual at corners    ``signoff sim signoff/tap.toml chop_offset       nominal offset with chop high 0.37 to 0.53 mV at tt, -0.43
-                               --corner tt,ss_cold,ff_hot --samples 0 --at      to 0.97 mV at ss_cold and 0.34 to 0.84 mV at ff_hot
-                               vin=0.3,0.9,1.3`` (extracted)                    (Chopper mode)
+chopper residual at corners    ``signoff sim signoff/tap.toml chop_offset       nominal offset with chop high -0.57 to -0.83 mV at tt,
+                               --corner tt,ss_cold,ff_hot --samples 0 --at      -1.96 to 1.50 mV at ss_cold and -0.67 to -0.73 mV at
+                               vin=0.3,0.9,1.3`` (extracted)                    ff_hot (Chopper mode)
 model records                  ``make model-records`` (offset on the            offset sigma of 1,000 dice 1.06 to 1.72 mV; loop gain under
                                schematic at tt, the rest on the extracted       80 dB below 0.5 V at ff_hot (67 dB at 0.2 V in fast mode);
                                core at tt, ss_cold and ff_hot)                  pad error from released charge 0.48 mV at most (Model,

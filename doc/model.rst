@@ -64,26 +64,26 @@ Noise (model/noise.py). The input-referred density of the follower run is interp
 Agreement with the transistors
 ------------------------------
 
-The table comes from the CI run of ``signoff run signoff/tap.toml`` on the extracted mux, core and pad (see the datasheet's Runs). model_settle holds settle_error_pct to 15% at every corner, and model_phase_margin holds pm_deg to 55 degrees.
+The table comes from ``signoff run signoff/tap.toml --only spec``, the spec check of CI, on the extracted mux, core and pad (see the datasheet's Runs). model_settle holds settle_error_pct to 15% at every corner, and model_phase_margin holds pm_deg to 55 degrees.
 
 ======================================  ==========  ==========  ==========
 Figure                                  tt          ss_cold     ff_hot
 ======================================  ==========  ==========  ==========
-settling time, model (us)               0.392       0.557       0.299
-settling time, transistors (us)         0.370       0.553       0.317
-settle_error_pct (at most 15)           5.96        0.80        5.45
-pm_deg, model (at least 55)             63.8        69.1        62.0
-least phase margin, loop bench (deg)    67.6        70.3        65.6
-gain error, model (%)                   0.0254      0.0252      0.0360
-noise at 10 kHz and 0.9 V (nV/rtHz)     97.6        89.6        95.8
-noise, 10 Hz to 1 MHz (uV rms)          46.1        43.6        45.4
-released charge, step on vin (mV)       4.54        1.99        6.40
-released charge, pad peak (mV)          0.64        0.33        0.95
+settling time, model (us)               0.392       0.559       0.303
+settling time, transistors (us)         0.372       0.564       0.324
+settle_error_pct (at most 15)           5.34        0.82        6.37
+pm_deg, model (at least 55)             63.4        69.0        61.8
+least phase margin, loop bench (deg)    67.4        69.9        65.4
+gain error, model (%)                   0.0248      0.0250      0.0386
+noise at 10 kHz and 0.9 V (nV/rtHz)     97.8        90.2        96.0
+noise, 10 Hz to 1 MHz (uV rms)          46.1        44.1        45.4
+released charge, step on vin (mV)       4.34        2.14        4.74
+released charge, pad peak (mV)          0.73        0.39        0.74
 ======================================  ==========  ==========  ==========
 
-The model's least phase margin lies 1.2 to 3.8 degrees below the loop bench's at each corner, and both fall in low-power mode at 30 pF. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher than the bench at ff_hot. The step that the released charge leaves on vin is larger on the drawn mux than on its schematic (4.5 against 1.3 mV at tt, from the model bench on each), and the pad's peak stays under 1 mV at every corner.
+The model's least phase margin lies 0.9 to 4.0 degrees below the loop bench's at each corner, and both fall in low-power mode at 30 pF, except the loop bench's at ss_cold, which falls in fast mode at 10 pF. The model's gain error rests on seven operating points, where the gain bench fits a slow ramp, so it reads higher than the bench at ff_hot. The step that the released charge leaves on vin is larger on the drawn mux than on its schematic (4.5 against 1.3 mV at tt, from the model bench on each), and the pad's peak stays under 1 mV at every corner.
 
-Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 39.2 degrees at ff_hot, and the transistors' to 36.1 degrees at ff_hot and 1.62 V (phase_margin_low_supply). With one fast-mode Cc unit left out (cc_slip) the model keeps 58.6 degrees at ff_hot and the transistors 61.4 degrees, so neither row can catch that slip.
+Under the planted faults the model moves with the transistors. With a strap across the fast-mode nulling resistor (nulling_short) its phase margin falls to 37.2 degrees at ff_hot, and the transistors' to 33.1 degrees at ff_hot and 1.62 V (phase_margin_low_supply). With one fast-mode Cc unit left out (cc_slip) the model keeps 57.7 degrees at ff_hot and the transistors 59.2 degrees, so neither row can catch that slip (runs of the patched copies with ``signoff sim signoff/tap.toml loop model``).
 
 Records
 -------
@@ -104,7 +104,7 @@ charge injection                                                                
 Offset
 ~~~~~~
 
-1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.06 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases on the core before its mirror units were made equal, and the 30-sample offset_sigma row of the CI run gives 1.28 to 1.75 mV now.
+1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.06 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases on the core before its mirror units were made equal, and the 30-sample offset_sigma row of the sign-off run (``signoff run signoff/tap.toml --only spec``) gives 1.25 to 1.77 mV now.
 
 =====  ===========  ===============  ===============  ==========  ==========  ===============
 Level  Mode         Systematic (mV)  Input stage      Sigma (mV)  Worst of    Dice beyond

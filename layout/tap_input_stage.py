@@ -1,6 +1,7 @@
 import os
 import sys
 from functools import partial
+from types import SimpleNamespace
 
 import gdstk
 
@@ -24,13 +25,13 @@ FINGER = {
     "xfs": (6.0, 3.0),
     "xpc": (10.0, 1.0),
     "xnc": (4.0, 3.0),
-    "xnc_b": (4.0, 3.9),  # longer than xnc_a, see cir/tap_input_stage.spice
     "xmir": (10.0, 2.0),
     "xnt": (4.0, 1.0),
     "xci_n": (2.5, 0.15),
     "xci_p": (2.5, 0.35),
     "xct": (1.0, 0.15),
     "xcb": (0.45, 0.15),
+    "xcb_long": (0.45, 0.7),  # xcb_xa and its held-off twin, see cir/tap_input_stage.spice
 }
 
 # two-finger units of each device outside the pairs (xsteer shares the pmos pair's row and fingers)
@@ -72,8 +73,11 @@ INPUT_P = {"a": [("crossed", "gate_p"), ("straight", "gate_n")],
            "b": [("straight", "gate_p"), ("crossed", "gate_n")]}
 TOP = {"a": [("crossed", "pcas_a"), ("straight", "pcas_b")] * UNITS["xct"],
        "b": [("straight", "pcas_a"), ("crossed", "pcas_b")] * UNITS["xct"]}
-BOTTOM = {"a": [("straight_bottom", "ncas_a"), ("crossed_bottom", "ncas_b")] * UNITS["xcb"],
+# fbot_a's row holds its crossed units off (gate on drain) and crosses through one long unit beside
+# it, whose twin beside fbot_b's row is held off in turn
+BOTTOM = {"a": [("straight_bottom", "ncas_a"), ("ncas_b", "ncas_b")] * UNITS["xcb"],
           "b": [("crossed_bottom", "ncas_a"), ("straight_bottom", "ncas_b")] * UNITS["xcb"]}
+BOTTOM_LONG = {"a": [("crossed_bottom", "ncas_b")], "b": [("ncas_a", "ncas_a")]}
 
 # switch device of each unit, by half
 SWITCHES = {
@@ -83,8 +87,10 @@ SWITCHES = {
                 "b": {("straight", "gate_p"): "xci_xn_p", ("crossed", "gate_n"): "xci_sn_p"}},
     "top": {"a": {("crossed", "pcas_a"): "xct_sa", ("straight", "pcas_b"): "xct_xa"},
             "b": {("straight", "pcas_a"): "xct_xb", ("crossed", "pcas_b"): "xct_sb"}},
-    "bottom": {"a": {("straight_bottom", "ncas_a"): "xcb_sa", ("crossed_bottom", "ncas_b"): "xcb_xa"},
+    "bottom": {"a": {("straight_bottom", "ncas_a"): "xcb_sa", ("ncas_b", "ncas_b"): "xcb_xa_off"},
                "b": {("crossed_bottom", "ncas_a"): "xcb_xb", ("straight_bottom", "ncas_b"): "xcb_sb"}},
+    "bottom_long": {"a": {("crossed_bottom", "ncas_b"): "xcb_xa"},
+                    "b": {("ncas_a", "ncas_a"): "xcb_xb_off"}},
 }
 
 # channel tracks, counted inwards from each side's edge. A track named twice carries one net
@@ -182,10 +188,12 @@ def phase_bus(cell, rows, net, y, span=()):
     hwire(cell, y, min(xs) - 0.16, max(xs) + 0.16)
 
 
-def tie_dummies(cell, row):
-    """dummy gates strapped to their own drain column, which is on the row's source"""
+def tie_dummies(cell, row, held_off=False):
+    """dummy gates strapped to their own drain column, which is on the row's source; with held_off
+    also the units whose gate is their drain on another net"""
     for u, (x, ym) in enumerate(row.gate_pins):
-        if row.units[u] == (row.source, row.source):
+        gate, drain = row.units[u]
+        if (gate, drain) == (row.source, row.source) or (held_off and gate == drain):
             box(cell, "met1", x - 0.115, row.top - 0.1, x + 0.115, ym)
 
 
@@ -320,9 +328,19 @@ def draw(lib):
         "b": Row(cell, CENTRE + 1.0, band + 2.1, "n", width, length, BOTTOM["b"], "fbot_b",
                  tracks={"fbot_b": fbot_y, "ncas_a": ncas_a_y, "ncas_b": ncas_b_y}),
     }
+    width, length = FINGER["xcb_long"]
+    span_long = row_width(BOTTOM_LONG["a"], length)
+    bottom_long = {
+        "a": Row(cell, bottom["a"].x - 1.0 - span_long, band + 2.1, "n", width, length, BOTTOM_LONG["a"],
+                 "fbot_a", tracks={"fbot_a": fbot_y, "ncas_a": ncas_a_y, "ncas_b": ncas_b_y}),
+        "b": Row(cell, bottom["b"].x1 + 1.0, band + 2.1, "n", width, length, BOTTOM_LONG["b"],
+                 "fbot_b", tracks={"fbot_b": fbot_y, "ncas_a": ncas_a_y, "ncas_b": ncas_b_y}),
+    }
+    for row in (bottom["a"], bottom_long["b"]):
+        tie_dummies(cell, row, held_off=True)
     straight_bottom_y, crossed_bottom_y = snap(band + 3.5), snap(band + 4.0)
     for net, y in (("straight_bottom", straight_bottom_y), ("crossed_bottom", crossed_bottom_y)):
-        phase_bus(cell, bottom.values(), net, y)
+        phase_bus(cell, [*bottom.values(), *bottom_long.values()], net, y)
         via2(cell, CENTRE + (-0.35 if net == "straight_bottom" else 0.35), y)
 
     # nmos cascodes, side by side about the centre line
@@ -331,7 +349,6 @@ def draw(lib):
     cascode_y = snap(band + 4.8)
     ncas_a = Row(cell, CENTRE - 0.5 - span, cascode_y, "n", width, length,
                  [("vbn_cas", "x1")] * UNITS["xnc"], "ncas_a")
-    width, length = FINGER["xnc_b"]
     ncas_b = Row(cell, CENTRE + 0.5, cascode_y, "n", width, length,
                  [("vbn_cas", "drive")] * UNITS["xnc"], "ncas_b")
     vbn_bus = snap(ncas_a.top + 1.1)
@@ -339,7 +356,9 @@ def draw(lib):
     gate_bus(cell, ncas_b, "vbn_cas", vbn_bus)
 
     # cascode sources down to the chopper's tracks at the outer ends of their rows
-    join_chopper(cell, (ncas_a, ncas_b), bottom, ("ncas_a", "ncas_b"), (ncas_a_y, ncas_b_y, fbot_y),
+    spans = {"a": SimpleNamespace(x=bottom_long["a"].x, x1=bottom["a"].x1),
+             "b": SimpleNamespace(x=bottom["b"].x, x1=bottom_long["b"].x1)}
+    join_chopper(cell, (ncas_a, ncas_b), spans, ("ncas_a", "ncas_b"), (ncas_a_y, ncas_b_y, fbot_y),
                  (left("fbot_a"), right("fbot_b")))
 
     # pmos pair and current switch in their own well on tailp, below the nmos pair so that fbot
@@ -651,6 +670,7 @@ def draw(lib):
         record(block, inputs[half][1], SWITCHES["input_p"][half], centres=True)
         record(block, tops[half], SWITCHES["top"][half], centres=True)
         record(block, bottom[half], SWITCHES["bottom"][half], centres=True)
+        record(block, bottom_long[half], SWITCHES["bottom_long"][half], centres=True)
     for device in drivers:
         wn, wp = DRIVERS[device.replace("_x", "_s")]
         block.unit(device + "_n", wn, 0.15, 1)

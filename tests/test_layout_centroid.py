@@ -70,7 +70,7 @@ def test_a_swapped_nmos_pair_is_seen(monkeypatch):
 # each switch of a chopper half and its mirror image in the other half
 SWITCH_PAIRS = [("xci_sp_n", "xci_sn_n"), ("xci_xp_n", "xci_xn_n"), ("xci_sp_p", "xci_sn_p"),
                 ("xci_xp_p", "xci_xn_p"), ("xct_sa", "xct_sb"), ("xct_xa", "xct_xb"),
-                ("xcb_sa", "xcb_sb"), ("xcb_xa", "xcb_xb")]
+                ("xcb_sa", "xcb_sb"), ("xcb_xa_off", "xcb_xb"), ("xcb_xa", "xcb_xb_off")]
 
 
 def test_mirror_images_about_their_axis():

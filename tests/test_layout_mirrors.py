@@ -25,12 +25,12 @@ MIRRORS = {
     "sink": ("xd_sink", {"xcn_tail": 1, "xcn_pcas": 1, "xsink": 28}),
     "tail": ("xd_tail", {"xtail": 8}),
     "pmos cascodes": ("xd_pcas", {"xpc_a": 16, "xpc_b": 16}),
-    # xnc_b, the cascode under drive, is drawn longer on purpose (test_drive_cascode_is_longer)
-    "nmos cascodes": ("xd_ncas", {"xnc_a": 10}),
+    "nmos cascodes": ("xd_ncas", {"xnc_a": 10, "xnc_b": 10}),
     "summing mirror": ("xmir_a", {"xmir_b": 1}),
     "tail mirror": ("xnt_d", {"xnt_m": 1}),
     "top chopper and its replica": ("xd_pcas_switch", {"xct_sa": 10, "xct_sb": 10, "xct_xa": 10, "xct_xb": 10}),
-    "bottom chopper and its replica": ("xd_ncas_switch", {"xcb_sa": 10, "xcb_sb": 10, "xcb_xa": 10, "xcb_xb": 10}),
+    # xcb_xa, fbot_a's crossed switch, is drawn longer on purpose (test_crossed_switch_of_fbot_a_is_long)
+    "bottom chopper and its replica": ("xd_ncas_switch", {"xcb_sa": 10, "xcb_sb": 10, "xcb_xb": 10, "xcb_xa_off": 10}),
     "input chopper nmos": ("xci_sp_n", {"xci_sn_n": 1, "xci_xp_n": 1, "xci_xn_n": 1}),
     "input chopper pmos": ("xci_sp_p", {"xci_sn_p": 1, "xci_xp_p": 1, "xci_xn_p": 1}),
 }
@@ -88,15 +88,18 @@ def test_schematic_follows_the_drawn_units(units):
         assert fingers * finger_width == pytest.approx(width), name
 
 
-def test_drive_cascode_is_longer(units):
-    """xnc_b keeps xnc_a's finger width and count at a longer length, which sets its source under
-    xnc_a's by what balances the folding choppers' residual offset (cir/tap_input_stage.spice)"""
-    width_a, length_a = device_unit(units, "xnc_a")
-    width_b, length_b = device_unit(units, "xnc_b")
-    assert width_b == pytest.approx(width_a)
-    assert finger_count(units, "xnc_b") == finger_count(units, "xnc_a")
-    assert length_b == pytest.approx(tap_input_stage.FINGER["xnc_b"][1])
-    assert length_b > length_a
+def test_crossed_switch_of_fbot_a_is_long(units):
+    """xcb_xa is one unit of the switch finger at a longer length, whose drop in the crossed phase
+    balances the folding choppers' residual offset, and its held-off twin beside fbot_b's row is the
+    same unit (cir/tap_input_stage.spice)"""
+    width, length = device_unit(units, "xd_ncas_switch")
+    width_long, length_long = device_unit(units, "xcb_xa")
+    assert width_long == pytest.approx(width)
+    assert length_long == pytest.approx(tap_input_stage.FINGER["xcb_long"][1])
+    assert length_long > 4 * length
+    assert finger_count(units, "xcb_xa") == 2
+    assert device_unit(units, "xcb_xb_off") == (width_long, length_long)
+    assert finger_count(units, "xcb_xb_off") == 2
 
 
 def test_matching_units_pass():

@@ -33,52 +33,53 @@ The whole analog path is drawn with gdstk. Each drawn block is signed off on its
 
 signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
-The extracted column comes from `signoff run signoff/tap.toml` in the CI run of the committed design (`make test`), where the mux, core and pad are extracted. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
+The extracted column comes from `signoff run signoff/tap.toml --only spec` on the committed design, the spec check of the CI run (`make test`), where the mux, core and pad are extracted, and the rows of the other configurations from `signoff run signoff/CELL.toml --only spec` for tap_core, tap_mux, tap_pad and tap_analog; the decoder's rows (logic_bench and the flow) come from the same tap.toml run. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
 
 | Row | Limit | tt, extracted | Worst, extracted | Worst at | Worst, schematic (before the choppers) | Status |
 |---|---|---|---|---|---|---|
-| settle_fast | at most 1 us | 0.368 | 0.572 | ss_cold fast=1 | 0.537 | met |
-| settle_lp | at most 10 us | 5.14 | 7.63 | ss_cold fast=0 | 7.19 | met |
-| gain_error | at most 0.1 % | 0.0765 | 0.0944 | ss_cold fast=1 | 0.0282 | met |
-| ugb_ratio | at most 1.5 | 1.25 | 1.25 | tt cload=10p fast=0 | 1.24 | met |
-| phase_margin | at least 55 deg | 67.0 | 63.8 | ff_hot cload=10p fast=1 | 65.3 | met |
-| phase_margin_low_supply (project) | at least 55 deg | - | 59.1 | ff 1.62 V 85 C cload=10p fast=1 | 64.3 | met |
-| loop_gain (project) | at least 80 dB | 88.3 | 80.3 | ff_hot cload=10p fast=1 | 81.6 | met |
-| offset_sigma | at most 4 mV | 1.48 | 1.48 | tt fast=0 vin=0.3 | 1.73 | met |
+| settle_fast | at most 1 us | 0.372 | 0.564 | ss_cold fast=1 | 0.537 | met |
+| settle_lp | at most 10 us | 4.94 | 7.48 | ss_cold fast=0 | 7.19 | met |
+| gain_error | at most 0.1 % | 0.0185 | 0.0285 | ff_hot fast=0 | 0.0282 | met |
+| gain_error_low_supply (project) | at most 0.1 % | 0.0330 | 0.0342 | ss 1.62 V 85 C fast=0 | - | met |
+| ugb_ratio | at most 1.5 | 1.24 | 1.24 | tt cload=10p fast=0 | 1.24 | met |
+| phase_margin | at least 55 deg | 67.4 | 65.4 | ff_hot cload=30p fast=0 | 65.3 | met |
+| phase_margin_low_supply (project) | at least 55 deg | - | 61.1 | ff 1.62 V 85 C cload=10p fast=1 | 64.3 | met |
+| loop_gain (project) | at least 80 dB | 88.4 | 80.2 | ff_hot cload=10p fast=1 | 81.6 | met |
+| offset_sigma | at most 4 mV | 1.77 | 1.77 | tt fast=0 vin=0.3 | 1.73 | met |
 | supply_fast | at most 350 uA | 247 | 247 | tt fast=1 | 247 | met |
 | supply_lp | at most 40 uA | 33.1 | 33.1 | tt fast=0 | 33.1 | met |
 | leakage_pd | at most 1 nA | - | 0.0592 | ff_hot vdd=1.62 | 0.0467 | met |
-| noise_10k (stretch) | at most 40 nV/rtHz | 98.9 | 105 | ss_cold fast=1 | 105 | unmet, stretch |
+| noise_10k (stretch) | at most 40 nV/rtHz | 99.2 | 105 | ss_cold fast=1 | 105 | unmet, stretch |
 | core_area | reported only | - | 41,489 um2 | drawn core | - | reported |
-| function_tt | at most 5 mV | 1.31 | 1.31 | tt | 0.858 | met |
-| function | at most 5 mV | 1.31 | 2.06 | ff_hot | 1.29 | met |
-| startup | at most 20 us | 4.08 | 9.42 | ss_cold fast=0 | 9.29 | met |
-| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.126 | 0.269 | ss_cold fast=1 sample 1 | 0.331 | unmet, out of reach after three attempts |
-| model_settle | at most 15 % | 6.19 | 11.0 | ff_hot | - | met |
-| model_phase_margin (project) | at least 55 deg | 63.1 | 61.7 | ff_hot | - | met |
+| function_tt | at most 5 mV | 0.786 | 0.786 | tt | 0.858 | met |
+| function | at most 5 mV | 0.786 | 1.70 | ss_cold | 1.29 | met |
+| startup | at most 20 us | 3.81 | 9.19 | ss_cold fast=0 | 9.29 | met |
+| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.102 | 0.347 | ss_cold fast=1 sample 20 | 0.331 | unmet, out of reach after three attempts |
+| model_settle | at most 15 % | 5.34 | 6.37 | ff_hot | - | met |
+| model_phase_margin (project) | at least 55 deg | 63.4 | 61.8 | ff_hot | - | met |
 | logic_bench | 0 failed checks | - | 0 | Icarus, 23,223 checks | - | met |
 | flow_slack_slow | at least 0 ns | - | 0.207 | ss_n40C_1v60 Liberty, budget 1.30 ns, clk 50 ns, loads from the macro's extraction | - | met |
 | flow_slack_fast | at least 0 ns | - | 0.946 | ff_100C_1v95 Liberty | - | met |
 | flow_violations | 0 | - | 0 | routed decoder | - | met |
-| chop_supply (project) | at most 40 uA | 42.2 | 42.2 | tt vin=1.3, chopper's own 9.2 uA | - | unmet, pending |
-| chop_frequency (project) | 5 to 20 MHz | 8.39 | 6.25 | ss_cold (9.76 at ff_hot) | - | met |
-| chop_offset_sigma (project) | at most 0.1 mV | 0.498 | 0.498 | tt vin=1.3 | - | unmet, out of reach after three attempts |
-| chop_input_current (project) | at most 1 nA | 19.4 | 19.4 | tt vin=0.3 sample 29 | - | unmet, out of reach after three attempts |
-| chop_ripple (project) | at most 2 mV | 0.457 | 0.457 | tt vin=1.3 sample 27 | - | met |
-| chop_function_tt (project) | at most 5 mV | 1.16 | 1.16 | tt | - | met |
-| chop_function (project) | at most 5 mV | 1.16 | 1.32 | ss_cold | - | met |
-| core_phase_margin (tap_core.toml) | at least 55 deg | 67.0 | 63.7 | ff_hot cload=10p fast=1 | - | met |
+| chop_supply (project) | at most 40 uA | 42.2 | 42.2 | tt vin=1.3, chopper's own 9.1 uA | - | unmet, pending |
+| chop_frequency (project) | 5 to 20 MHz | 8.41 | 6.23 | ss_cold (9.76 at ff_hot) | - | met |
+| chop_offset_sigma (project) | at most 0.1 mV | 0.637 | 0.637 | tt vin=0.3 | - | unmet, out of reach after four attempts |
+| chop_input_current (project) | at most 1 nA | 29.7 | 29.7 | tt vin=0.3 sample 17 | - | unmet, out of reach after four attempts |
+| chop_ripple (project) | at most 2 mV | 0.507 | 0.507 | tt vin=1.3 sample 10 | - | met |
+| chop_function_tt (project) | at most 5 mV | 0.393 | 0.393 | tt | - | met |
+| chop_function (project) | at most 5 mV | 0.393 | 1.70 | ss_cold | - | met |
+| core_phase_margin (tap_core.toml) | at least 55 deg | 67.4 | 65.4 | ff_hot cload=30p fast=0 | - | met |
 | mux_leakage (tap_mux.toml) | at most 1 nA | - | 0.0589 | ff_hot vdd=1.62 | - | met |
-| pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.2 | 64.7 | ff_hot cload=10p fast=1 | - | met |
-| macro_settle_fast (tap_analog.toml) | at most 1 us | 0.368 | 0.572 | ss_cold | - | met |
+| pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.7 | 65.3 | ff_hot cload=30p fast=0 | - | met |
+| macro_settle_fast (tap_analog.toml) | at most 1 us | 0.372 | 0.564 | ss_cold | - | met |
 
 The macro takes 51,883 um2, 1.18 times the 43,847 um2 of its three blocks (budget 1.3). The wiring that vin gains between the mux and the core is 0.39 fF (budget 30 fF), from `make wire-loads`. The whole vin net carries 32.7 fF of wiring in the macro's extraction (`make wire-loads`); the pairs' gate buses, 80 and 86 fF, now lie behind the input chopper's switches on gate_p and gate_n.
 
 The model rows compare the Python model, whose parameters come from block runs on the extracted blocks at each corner, with the transistors in the same run: model_settle is the difference between the model's fast-mode settling time and the transistors' as a percentage of the latter, and model_phase_margin is the model's least phase margin over 0.2 to 1.4 V, both modes and 10 and 30 pF. The model and its records are described in [doc/model.rst](doc/model.rst). The logic bench and the flow judge the decoder, and their rows run once, since no analog corner applies to them. The full tables over corners, with schematic, extracted and model columns and the main curves, are in the [datasheet](doc/datasheet.rst).
 
-offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 33 of 120 samples (27 of them at ss_cold), because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch), and the row's out_of_reach key names their records in records/gain_error_mismatch/. The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
+offset_sigma is the sigma of 30 fixed-seed mismatch samples at tt, in both modes at 0.3, 0.9 and 1.3 V. gain_error_mismatch runs the gain bench under the same 30-sample mismatch at tt and ss_cold, and every sample must hold 0.1%. It misses in 41 of 120 samples (40 of them at ss_cold), because the two pairs' random offsets differ and the offset steps at the handover. Three sizings and the reason the row is out of reach are in doc/design_review.rst (Gain error under mismatch), and the row's out_of_reach key names their records in records/gain_error_mismatch/. The samples are drawn per device, so a netlist that gains devices draws new ones: the two held-off bottom switches of the input stage did so, and on the schematic at tt, 0.3 V and low power the offset sigma reads 1.75 mV with the device list before them and 1.37 mV with it after, where the two circuits are alike with the choppers at rest (`signoff sim signoff/tap.toml offset --schematic --corner tt --at fast=0 --at vin=0.3`). The noise contributors are in doc/noise.rst and the crossings in doc/crossings.rst.
 
-With the folding choppers' switches in their straight position, the fast-mode gain error rose from 0.028 % to 0.094 % at ss_cold and loop_gain's least from 81.6 to 80.3 dB (ff_hot, fast mode, 0.2 V), both still met: in fast mode the switches carry the whole folding current, and their drop, which changes through the handover, reaches the folding sources' and the mirror's drains in part. The chopper rows, their three recorded attempts and why two of them are out of reach are in [Chopper mode](doc/chopper.rst). CI took 2,359 s on 8 cores in the run behind these figures, against the 30 minutes set for it: the chopper's runs add about 4,300 CPU-seconds (90 extracted transients for the offset rows, the supply and oscillator benches, and the function bench's tight truncation control through its chopped window), and the item stands in signoff/pending.
+The summing mirror's two halves sit at one drain voltage while the choppers rest, since the NMOS cascodes xnc_a and xnc_b are alike and so are the straight switches, and the gain error holds 0.1 % with the low supply at the hot end, a pairing that none of the three corners makes (gain_error_low_supply, at most 0.0342 % at tt, ss and ff at 1.62 V and 85 C). The folding choppers' residual is balanced in the bottom chopper's crossed phase, through a weak switch from fbot_a to ncas_b (Chopper mode). The chopper rows, their four recorded attempts and why two of them are out of reach are in [Chopper mode](doc/chopper.rst). CI takes longer than the 30 minutes set for it: its spec check alone took 1,582 s on 7 cores in the run behind these figures, and whole runs of CI on 8 cores took 2,257 to 2,431 s before the row gain_error_low_supply was added. The chopper's runs add about 4,300 CPU-seconds (90 extracted transients for the offset rows, the supply and oscillator benches, and the function bench's tight truncation control through its chopped window), and the item stands in signoff/pending.
 
 ![drawn macro](doc/layout/tap_analog.png)
 
@@ -108,13 +109,13 @@ Planted faults are [[fault]] entries that signoff applies to a copy of the proje
 | layout_centroid | one unit of the NMOS pair with its drain strap on the other half's node, in layout/tap_input_stage.py | lvs |
 | decoder_slip | the sel0 terms of on1 and on2 swapped in rtl/tap_control.sv | logic_bench |
 | cc_slip | one of the four fast-mode Cc units left out, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin (listed miss, see below) |
-| cc_slip_model | the same patch | model_phase_margin |
+| cc_slip_model | the same patch | model_phase_margin (listed miss, see below) |
 | nulling_short | a strap across the fast-mode nulling resistor, in cir/tap_output_stage.spice and layout/tap_output_stage.py | phase_margin_low_supply |
 | mux_dummy_slip | one channel's PMOS dummy gate on the switch's own phase, in layout/tap_mux.py (signoff/tap_mux.toml) | lvs |
 | nulling_short_model | the same patch | model_phase_margin |
 | chop_static | the bottom folding chopper's drivers fed from the rails instead of ch and chb, in cir/tap_input_stage.spice and layout/tap_input_stage.py, so that chopper rests straight | chop_function_tt |
 
-With its nulling resistor at twice 1/gm2 the design keeps 56.0 degrees at ff_hot (fast mode, 10 pF) on the extracted blocks with one Cc unit dropped, in the CI run of the committed design, so cc_slip cannot fail phase_margin and stays in signoff/pending as a listed miss. The model's least margin under the same slip is 54.2 degrees, so cc_slip_model is caught, and nulling_short shows a phase-margin row failing on a compensation slip (31.3 degrees). It aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would. chop_static aims at chop_function_tt, the chopped window at tt (18.7 mV in the CI run against 5 mV), so that it reruns one function bench rather than three.
+With its nulling resistor at twice 1/gm2 the design keeps 59.2 degrees at ff_hot (fast mode, 10 pF) on the extracted blocks with one Cc unit dropped, and the model 57.7 degrees, so neither cc_slip nor cc_slip_model can fail its phase-margin row, and both stay in signoff/pending as listed misses; under the same slip phase_margin_low_supply reads 53.1 degrees. nulling_short shows a phase-margin row failing on a compensation slip (33.1 degrees), and nulling_short_model the model's (37.2 degrees). These figures come from the patched copies run with ``signoff sim signoff/tap.toml loop model``. nulling_short aims at phase_margin_low_supply, whose four runs at ff_hot cost CI a third of the time that phase_margin's twelve would. chop_static aims at chop_function_tt, the chopped window at tt (28.9 mV in the faults check against 5 mV), so that it reruns one function bench rather than three.
 
 ## Pins
 
