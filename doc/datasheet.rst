@@ -19,7 +19,7 @@ pad      analog out         bond pad
 sel0     static digital in  channel select, low bit
 sel1     static digital in  channel select, high bit
 fast     static digital in  1 selects fast mode, 0 low-power mode
-pd       static digital in  1 powers everything down and opens every switch
+pd       static digital in  1 powers everything down and opens every mux switch
 chop     static digital in  1 chops the input stage in low-power mode (Chopper mode)
 =======  =================  ===========================================================
 
@@ -50,7 +50,7 @@ load at the pad                           10            30     pF
 Modes
 -----
 
-Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled, every mux switch is open, and a clamp holds the buffer's inverting input at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) so that the input chopper's switches stay reverse biased.
+Fast mode multiplies by 8 the reference current that the bias block hands to its bias lines. Low-power mode keeps the low current and switches a second 6 pF Miller capacitor in beside the first. No current source in the signal path is split or gated, and the beta multiplier runs the same in both modes, so the mode can be changed while the buffer runs. With pd high every bias line goes to its off rail, the start-up is disabled, every mux switch is open, and with the pad floating a clamp holds the buffer's inverting input at 0.62 to 0.93 V (tt, ss_cold and ff_hot, 1.62 and 1.98 V, leak bench) so that the input chopper's switches stay reverse biased.
 
 ==  ====  ==========  ==================  ======================  ===========================
 pd  fast  Mode        Miller capacitance  Supply current at tt    Unity-gain bandwidth at tt
@@ -254,7 +254,7 @@ Supply, leakage and start-up
    low power      33.1       33.1       – 
    =============  =========  =========  =====
 
-.. table:: Leakage drawn from any monitored node with pd high, nodes at 0.2 or 1.4 V in all 16 patterns, nA (at most 1 nA)
+.. table:: Leakage drawn from any monitored node with pd high and the pad floating (10 pF), nodes at 0.2 or 1.4 V in all 16 patterns, nA (at most 1 nA)
 
    ==============  =========  =========  =====
    Corner          Schematic  Extracted  Model
@@ -262,6 +262,8 @@ Supply, leakage and start-up
    ff_hot, 1.62 V  0.0467     0.0592     –
    ff_hot, 1.98 V  0.00136    0.00277    –
    ==============  =========  =========  =====
+
+The figure holds with the pad floating or held low. With the pad held near vdd while pd is high, a node at 0.2 V sources more than 1 nA, because vinn then follows the pad onto vin.
 
 The mux's own sign-off run gives the same figures on the drawn mux alone (mux_leakage, 0.0589 nA at 1.62 V), and 30 mismatch samples at ff, 1.62 V, 85 C read 0.053 nA at most (``make mux-leak-mismatch``).
 

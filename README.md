@@ -126,7 +126,7 @@ With its nulling resistor at twice 1/gm2 the design keeps 59.2 degrees at ff_hot
 | pad | analog out | bond pad, 10 to 30 pF outside |
 | sel0, sel1 | static digital in | channel select, in0 for 00 and in3 for 11 (sel1 is the high bit) |
 | fast | static digital in | 1 selects fast mode, 0 low-power mode |
-| pd | static digital in | 1 powers everything down and opens every switch |
+| pd | static digital in | 1 powers everything down and opens every mux switch |
 | chop | static digital in | 1 chops the input stage in low-power mode; ignored in fast mode and while pd is high, when the oscillator is stopped and every chopper switch rests straight |
 
 ## Contents
@@ -157,7 +157,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | loop | loop opened at vinn (1 GH to out, 1 F to the ac source), 34 input levels from 0.2 to 1.4 V, 100 mV steps up to 0.7 V and 25 mV steps through the handover above it, swept from 0.1 Hz | ugb_ratio, pm_deg (least), ugb_min_mhz, ugb_max_mhz, gain_db (least loop gain at 0.1 Hz, below the dominant pole) |
 | offset | one operating point at vin | vos_mv, pad minus source |
 | supply | transient with idle windows at 0.3, 0.9 and 1.3 V | idd_ua, the largest mean over the second half of a window |
-| leak | pd high, each node at 0.2 or 1.4 V in all 16 patterns, one operating point each | ileak_na, the largest magnitude of any node's current |
+| leak | pd high, pad floating, 10 pF, each node at 0.2 or 1.4 V in all 16 patterns, one operating point each | ileak_na, the largest magnitude of any node's current |
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3 (62 to 66 us, the oscillator running) and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end, and chop_error_mv, the chopped window's, on the mean over each chopper period |
 | chop_offset | tap_analog in low-power mode on in0, ch and chb from kit buffers at 7.5 MHz from 100 ns, 3 us transient | vos_mv (the pad's mean over the last six whole chopper periods minus the source), iin_na (the mean current from the source over the same periods), ripple_mv (peak to peak) and f_ch_mhz |
