@@ -7,7 +7,7 @@ TABLES := $(foreach d,$(DEVICES),$(foreach c,$(CORNERS),gmid/tables/$(d)_$(c).cs
 GENERATED := $(TABLES) cir/tap_control.spice
 LAYOUT := $(wildcard layout/*.py)
 
-.PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings \
+.PHONY: all setup build netlists layout tables headroom check-generated pytest signoff sim offset-300 crossings chop-gain-crossings \
 	noise-parts loop-mismatch handover-step headroom-op model-records mux-bbm mux-leak-mismatch wire-loads layout-png \
 	datasheet-plots logic flow divider-skew control-loads test pending clean
 
@@ -137,6 +137,16 @@ offset-300: netlists
 # recorded outside CI, doc/crossings.rst
 CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives_low ff_passives_high \
 	tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_high_cold ss_high_hot ff_low_cold
+
+# recorded outside CI, doc/crossings.rst: the gain error with chop high, the ring running, at the
+# crossings of the low supply with tt, ss and ff devices. On the schematic, since a crossing's
+# thirteen levels take about an hour on the extracted blocks against about 20 minutes here
+CHOP_CROSSINGS := tt_low_cold,tt_low_hot,ss_hot,ff_low_hot,ff_low_cold
+
+chop-gain-crossings: netlists
+	mkdir -p build/records
+	$(SIGNOFF) sim records/crossings.toml chop_gain --schematic --corner $(CHOP_CROSSINGS) \
+		> build/records/chop_gain_crossings.txt 2>&1; status=$$?; cat build/records/chop_gain_crossings.txt; exit $$status
 
 # every crossing runs even after a miss, and the target fails at the end if any did
 crossings: netlists

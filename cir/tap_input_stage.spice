@@ -50,15 +50,17 @@ xnc_b drive vbn_cas ncas_b vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=
 * period C*(2*(ncas_b - ncas_a) - (drop of xcb_xa - drop of xcb_xb)) from the drive side to the x1
 * side: a residual offset unless it cancels (Chopper mode, in doc/). x1 lying 0.8 V under drive sets
 * ncas_b 3 mV over ncas_a and pcas_b 13 mV over pcas_a at tt, and the top chopper carries charge
-* the same way. xcb_xa is drawn weak, so that fbot_a lies further under ncas_b in its crossed phase
-* and this chopper carries charge back. the straight switches are alike, so the mirror's drains sit
-* level whenever the chopper rests, as it does in fast mode
+* the same way. xcb_xa carries charge back: its gate moves a charge at each edge that does not
+* follow the folding current, and its drop in the crossed phase, which does, lowers fbot_a. the
+* drop's part is kept small, since its effect on the pad's period mean falls where the tail hands
+* over to the nmos pair and would tilt the slope with chop high. the straight switches are alike,
+* so the mirror's drains sit level whenever the chopper rests, as it does in fast mode
 xcb_sa ncas_a straight_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units, 7 to 12 mV with the fast-mode current
 xcb_sb ncas_b straight_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
-xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96 $ one unit at l=0.7, 23 times xcb_xb's length over width: its drop in the crossed phase balances the residual
+xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.9 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4 $ four units at l=0.9, 7.5 times xcb_xb's length over width: its gate charge and its drop in the crossed phase balance the residual alike on both sides of the handover
 xcb_xa_off ncas_b ncas_b fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ the crossed units of fbot_a's row, held off (gate on drain), so both rows are drawn alike
 xcb_xb ncas_a crossed_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
-xcb_xb_off ncas_a ncas_a fbot_b vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.7 nf=2 ad=0.1305 as=0.261 pd=1.48 ps=2.96 $ twin of xcb_xa, held off, so fbot_b and ncas_a carry its diffusion too
+xcb_xb_off ncas_a ncas_a fbot_b vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.9 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4 $ twin of xcb_xa, held off, so fbot_b and ncas_a carry its diffusion too
 
 * summing mirror
 xmir_a fbot_a x1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 $ low Vdsat, so the pmos pair keeps its room at 0.2 V; area for matching

@@ -54,8 +54,8 @@ input, PMOS        pfet_01v8_lvt w=5 l=0.35 nf=2     conducts near 0.85 V at ss_
 top                pfet_01v8 w=10 l=0.15 nf=10       ten replica units; 17 to 25 mV with the fast-mode current
 bottom             nfet_01v8 w=4.5 l=0.15 nf=10      xcb_sa, xcb_sb and xcb_xb: ten replica units; 5 to 15 mV with
                                                      the fast-mode current
-bottom, xcb_xa     nfet_01v8 w=0.9 l=0.7 nf=2        fbot_a's crossed switch: its drop in the crossed phase balances
-                                                     the residual offset (below)
+bottom, xcb_xa     nfet_01v8 w=3.6 l=0.9 nf=8        fbot_a's crossed switch: its gate charge and its drop in the
+                                                     crossed phase balance the residual offset (below)
 =================  ================================  =============================================================
 
 Phase margin with the input switches in their straight position, on the extracted blocks (``signoff run signoff/tap.toml --only spec`` and the same for tap_core.toml and tap_pad.toml): least phase_margin 65.4 degrees (ff_hot, low power, 30 pF; 65.6 before the choppers, fast mode, 10 pF), least phase_margin_low_supply 61.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 65.4 and pad_phase_margin 65.3 degrees. loop_gain keeps 80.2 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the gain error is at most 0.0285 % at the three corners (ff_hot, low power) and 0.0342 % at 1.62 V and 85 C (gain_error_low_supply).
@@ -69,9 +69,9 @@ Each inner node of a folding chopper (ftop_a, ftop_b, fbot_a, fbot_b) is joined 
 
 The two sides are not alike: x1, the summing mirror's gate, lies about 0.8 V under drive, so the cascodes' drains differ, and their sources with them (pcas_b 12.6 mV over pcas_a, ncas_b 2.9 mV over ncas_a at tt, from an operating point of the schematic deck in a standalone ngspice run). With xnc_a and xnc_b alike the residual offset was 6.23 mV at tt on the extracted blocks, and the chopped window of the function bench read 7.08 mV against 5 mV. Probes at tt and 0.9 V gave its makings, each a standalone ngspice run of a copy of the schematic deck that signoff had written, without signoff's own settings, so they show the proportions rather than figures to quote: 1 mV on xnc_a's gate moves the offset by 0.53 mV and 1 mV on xpc_a's by 0.137 mV, while 1 mV on a pair, a folding source or the mirror moves it by 0.003 to 0.036 mV; 300 fF more on ftop raised it by 3.2 mV, on fbot by 1.1 mV; at half the chopper frequency it fell from 4.23 to 2.22 mV.
 
-xnc_a and xnc_b are alike, and so are the straight switches, so the summing mirror's two drains sit level whenever the chopper rests, as it does in fast mode, and the gain error holds at the low supply and the hot end (gain_error_low_supply). The residual is balanced in the bottom chopper's crossed phase alone: xcb_xa, the switch from fbot_a to ncas_b, is one unit of the switch finger at l = 0.7 um (w = 0.9 um, two fingers), 23 times xcb_xb's length over width, so fbot_a lies further under ncas_b in its crossed phase: 12.0 mV at ss_cold, 17.8 mV at tt and 23.9 mV at ff_hot at 0.9 V, against 0.8 to 1.4 mV across the other switches (operating points of the schematic chop_offset deck with each phase held, standalone ngspice runs). That moves both the charge that fbot_a carries across and xmir_a's current in that phase against the residual. The crossed units of fbot_a's row are drawn and held off (gate on drain), and a held-off twin of xcb_xa lies beside fbot_b's row, so both halves are drawn alike and carry the same diffusion. Since the drop follows the folding current, the balance follows the corners and the input level: the nominal residual on the extracted blocks is -0.57 to -0.83 mV at tt, -1.96 to 1.50 mV at ss_cold and -0.67 to -0.73 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xmir_a stays in saturation in that phase: fbot_a falls 10 to 18 mV under its straight level, inside the 38 mV or more of Vds - Vdsat that the mirror keeps in low-power mode (Headroom), and the PMOS pair's drain gains as much room.
+xnc_a and xnc_b are alike, and so are the straight switches, so the summing mirror's two drains sit level whenever the chopper rests, as it does in fast mode, and the gain error holds at the low supply and the hot end (gain_error_low_supply). The residual is balanced in the bottom chopper's crossed phase alone, through xcb_xa, the switch from fbot_a to ncas_b: four units of the switch finger at l = 0.9 um (w = 3.6 um, eight fingers), 7.5 times xcb_xb's length over width. It works in two ways. The charge that its gate moves at each edge of the phases does not follow the folding current: a unit of four times the gate area at the same on-resistance moved the pad's period mean by a further -2.2 mV at ff_hot, -2.8 to -3.2 mV at tt and -3.7 to -4.8 mV at ss_cold, the same below and above the handover within 0.4 mV at tt and ff_hot and 1.1 mV at ss_cold (chop_offset bench at 13 levels on the schematic). Its drop in the crossed phase does follow it: fbot_a lies under ncas_b by 3.8 mV at ss_cold, 5.6 mV at tt and 7.6 mV at ff_hot at 0.9 V, against 0.8 to 1.4 mV across the other switches (operating points of the schematic chop_offset deck with each phase held, standalone ngspice runs), and the effect of such a drop on the period mean falls by about four fifths where the tail hands over to the NMOS pair (at ss_cold, for one unit at l = 0.7 um, from -3.5 mV below the handover to -0.6 mV above it), more than the branch current, which falls from 3.35 to 2.06 uA there (operating points at 0.5 and 1.3 V). The drop tracks the residual over the corners and the gradual change of fbot's capacitance with the input level, the gate charge keeps the balance the same on both sides of the handover, and the four units at l = 0.9 um set the two against each other (Gain error with chop high, below). The crossed units of fbot_a's row are drawn and held off (gate on drain), and a held-off twin of xcb_xa lies beside fbot_b's row, so both halves are drawn alike and carry the same diffusion. The nominal residual on the extracted blocks is 0.02 to -0.37 mV at tt, -1.93 to -2.71 mV at ss_cold and 0.95 to 1.59 mV at ff_hot over 0.3, 0.9 and 1.3 V (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``). xmir_a stays in saturation in that phase: fbot_a falls 1.5 to 2.0 mV under its straight level, inside the 38 mV or more of Vds - Vdsat that the mirror keeps in low-power mode (Headroom).
 
-What is left under mismatch comes from the cascodes' own thresholds, which no chopper removes, through the same switched capacitance. The four recorded attempts are in records/chop_offset/:
+What is left under mismatch comes from the cascodes' own thresholds, which no chopper removes, through the same switched capacitance. The five recorded attempts are in records/chop_offset/:
 
 =======  ===================================================  =============  ==============  ============  ===============================
 Attempt  Change                                               Offset sigma   Input current   Ripple        Other
@@ -82,16 +82,27 @@ Attempt  Change                                               Offset sigma   Inp
                                                               0.506 mV       24.5 nA
 3        xnc_b lengthened to 3.9 um, xd_ncas_low to 2.1 um    0.439 to       13.5 to         0.53 mV       gain error 0.155 % at ff,
                                                               0.460 mV       22.2 nA                       1.62 V, 85 C, fast mode
-4        xnc_a and xnc_b alike, xcb_xa one unit at l = 0.7    0.606 to       25.0 to         0.51 mV       built; new mismatch draws
-         um, xd_ncas_low 2.1 um (built)                       0.637 mV       29.7 nA
+4        xnc_a and xnc_b alike, xcb_xa one unit at l = 0.7    0.606 to       25.0 to         0.51 mV       new mismatch draws; gain
+         um, xd_ncas_low 2.1 um                               0.637 mV       29.7 nA                       error with chop high CMF
+5        xcb_xa four units at l = 0.9 um (built)              0.664 to       14.3 to         0.85 mV       gain error with chop high
+                                                              0.791 mV       24.2 nA                       ATT5OTHER
 =======  ===================================================  =============  ==============  ============  ===============================
 
 Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt`` on the extracted blocks (30 samples at 0.3, 0.9 and 1.3 V); the ranges are over the three levels, the ripple the largest sample. On the schematic at tt and 0.9 V the sigma halves with f_ch (0.446 mV at 7.5 MHz, 0.246 mV at 3.75 MHz), and four times the area of xnc and xpc brings it from 0.335 to 0.201 mV. Reaching 0.1 mV would take some sixteen times the cascodes' area, which neither the input stage's 103 um width nor the poles at pcas and ncas allow, or a fully differential first stage whose cascodes see equal drains. chop_offset_sigma and chop_input_current therefore stand in signoff/pending as out of reach, with their best figures.
 
+Gain error with chop high
+-------------------------
+
+The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running: bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at 13 levels from 0.2 to 1.4 V, 0.1 V apart, each a transient from its operating point with chop rising at 50 ns, and measure/chop_gain.py fits the least-squares slope of the pad's mean over the last six whole chopper periods before 3 us against the source. Turning the oscillator's bias leg on draws on the beta multiplier, so the period mean still drifts after 3 us, by 0.82 to 0.94 mV at ss_cold and 0.66 to 0.84 mV at tt over the levels up to 10 us, and by under 0.03 mV after 8 us. The drift is nearly the same at every level, and the slope taken at 3 us is within 0.0003 % of that taken at 10 us (-0.0088 against -0.0091 % at ss_cold and -0.0193 against -0.0195 % at tt, on the schematic with xcb_xa of three units at l = 0.7 um, ``signoff sim`` of a single-level copy of the deck run to 10 us at each level), so each level stops at 3 us, which keeps a corner's 13 levels under an hour on the extracted blocks.
+
+CHOPGAINFIGURES
+
+Where the tail hands over from one pair to the other, the balance of the folding choppers' residual changes, since the drop of xcb_xa follows the branch current (The residual offset of the folding choppers, above). With xcb_xa as one unit at l = 0.7 um the period mean stepped by 2.3 mV at ss_cold (schematic, chop_offset bench at 7.5 MHz) and the row read COMMITTEDFIGURE there. Four units at l = 0.9 um give the balance mostly through the switch's gate charge, which does not change at the handover, and keep a smaller drop, which follows the gradual change of the residual with the input level; the step that is left and the rise of the period mean at the low end of the input range at the high supply and the cold end pull the slope opposite ways.
+
 Input current
 -------------
 
-The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a standalone probe with 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the residual was balanced, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. The nominal runs of the balanced residual above, whose offsets lie within 2 mV, draw 10 to 33 nA over the corners and levels, the largest at ss_cold and 0.3 V.
+The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate node, from a standalone probe with 300 fF more on both gates) between vinp and vinn twice a period, which draws 2 f_ch C_g (vinp - vinn) from the monitored node. The current therefore follows the residual offset: 5.4 mV drew 52.7 nA at tt on the extracted blocks before the residual was balanced, and 1 nA needs every sample's offset within about 0.12 mV, so chop_input_current shares chop_offset_sigma's limit. The nominal runs of the balanced residual above, whose offsets lie within 2.7 mV, draw 2.2 to 35.3 nA over the corners and levels, the largest at ss_cold, where the residual is largest.
 
 Budgets and figures
 -------------------
@@ -101,9 +112,9 @@ Each row below runs in CI at tt, low-power mode, chop high, except chop_frequenc
 =====================  ==================  ===================================================  ============================
 Row                    Limit               Figure                                               Status
 =====================  ==================  ===================================================  ============================
-chop_offset_sigma      0.1 mV              0.637 mV at 0.3 V; 0.606 and 0.628 at 0.9 and 1.3 V  pending, out of reach
-chop_input_current     1 nA                29.7 nA (0.3 V, sample 17); 88 of 90 over            pending, out of reach
-chop_ripple            2 mV peak to peak   0.507 mV (1.3 V, sample 10)                          met
+chop_offset_sigma      0.1 mV              0.791 mV at 1.3 V; 0.664 and 0.736 at 0.3 and 0.9 V  pending, out of reach
+chop_input_current     1 nA                24.2 nA (1.3 V, sample 1); 83 of 90 over             pending, out of reach
+chop_ripple            2 mV peak to peak   0.852 mV (0.9 V, sample 23)                          met
 chop_supply            40 uA               42.2 uA at 1.3 V (39.9, 41.2 at 0.3, 0.9 V);         pending, unmet
                                            the chopper's own 8.9 to 9.1 uA
 chop_frequency         5 to 20 MHz         8.41 MHz at tt, 6.23 at ss_cold, 9.76 at ff_hot      met
@@ -113,7 +124,7 @@ chop_function          5 mV                1.70 mV at ss_cold, 0.499 at ff_hot  
 
 The fault chop_static, the bottom chopper's drivers fed from the rails, reads 28.9 mV on chop_function_tt in the faults check (``signoff run signoff/tap.toml --only faults``), and is caught.
 
-The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.51 mV on every sample, against a budget of 2 mV.
+The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.86 mV on every sample, against a budget of 2 mV; the gate charge that xcb_xa moves at each edge adds to it, since it enters the pad as a pulse at f_ch.
 
 Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In that run it reads 39.9, 41.2 and 42.2 uA at 0.3, 0.9 and 1.3 V, of which 8.9 to 9.1 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
 

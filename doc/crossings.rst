@@ -7,7 +7,7 @@ The three corners of signoff/tap.toml pair slow devices with the cold end and th
 
     make crossings
 
-That target runs ``signoff sim records/crossings.toml loop gain settle leak startup mux_ron --corner NAME`` for each crossing, on the extracted mux, core and pad with the decoder from its netlist of kit cells, and then the mux's on-resistance at the three corners of signoff/tap.toml. The runs are those of the committed design, and every figure below is from them.
+That target runs ``signoff sim records/crossings.toml loop gain settle leak startup mux_ron --corner NAME`` for each crossing, on the extracted mux, core and pad with the decoder from its netlist of kit cells, and then the mux's on-resistance at the three corners of signoff/tap.toml. Its runs are of the design with xcb_xa, fbot_a's crossed chopper switch, drawn as one unit at l = 0.7 um; since then xcb_xa is four units at l = 0.9 um, a device that is off whenever the chopper rests, as it does in every run of this table. The gain bench was run again at every crossing on the committed design (``signoff sim records/crossings.toml gain --corner NAME,...``, extracted) and gave every value of the gain_error column to the digits shown; the other benches of the table were not run again.
 
 ================  =======  ======  =======  ====  ===========  =========  ==========  =========  ============  =========
 Crossing          Process  vdd, V  temp, C  R, C  settle_fast  settle_lp  gain_error  ugb_ratio  phase margin  loop gain
@@ -58,3 +58,12 @@ limit             1 nA        20 us    20 kOhm
 At the corners the mux's largest on-resistance is 1.75 kOhm at tt (against the 2.5 kOhm that the noise budget allows), 9.56 kOhm at ss_cold and 1.10 kOhm at ff_hot.
 
 Every block works at every crossing and every row of the specification holds. The gain error holds 0.1 % in both modes at every crossing in the table, at most 0.0436 % (sf_low), so with the three corners it holds at every pairing of the supply ends and the temperature ends with tt, ss and ff devices; the pairing of the low supply with the hot end also runs in CI as the project row gain_error_low_supply at tt, ss and ff. The least phase margin is 56.7 degrees at ss_passives_low, in fast mode at 10 pF, where the low capacitors shrink the Miller capacitor and the fast-mode unity-gain bandwidth reaches 6.1 to 6.8 MHz. The loop gain misses the project's 80 dB at four crossings with the low supply, all in fast mode: 79.9 dB at ss_hot, 72.5 dB at ff_low_hot, 79.6 dB at fs_low and 77.7 dB at tt_low_hot. There the output device has only about 0.22 V across it with the output at 1.4 V, and a fast-mode Vdsat near 0.29 V (Headroom, Output-branch headroom). The gain error, which the 80 dB budget serves, holds there with 0.0337 % at most. The design is not changed for it, because a wider output device raises drive at ff_hot, where it already sits within 21 mV of the PMOS cascode's limit in low-power mode. The case is listed in signoff/pending (loop_gain_crossings).
+
+Gain error with chop high
+-------------------------
+
+The project row chop_gain_error holds the gain error with chop high at the three corners in CI (Chopper mode). ``make chop-gain-crossings`` runs its bench, the ring running, at the crossings of the low supply with tt, ss and ff devices, on the schematic, since the thirteen levels of a crossing take about an hour on the extracted blocks:
+
+CHOPXTABLE
+
+CHOPXTEXT

@@ -65,22 +65,23 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.41 MHz at tt on the schematic ring, 6.23 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.507 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band is judged on the pad's mean over whole chopper periods. Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.41 MHz at tt on the schematic ring, 6.23 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most CG_WORST at the three corners (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most CGX_WORST at the crossings of the low supply with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
 
 .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
 
    ==================  ==================  ===========================================
    Row                 Limit               Extracted
    ==================  ==================  ===========================================
-   chop_offset_sigma   at most 0.1 mV      0.637 mV (0.3 V), 0.606 and 0.628 at 0.9, 1.3 V
-   chop_input_current  at most 1 nA        29.7 nA (0.3 V, sample 17)
-   chop_ripple         at most 2 mV        0.507 mV (1.3 V, sample 10)
+   chop_offset_sigma   at most 0.1 mV      0.791 mV (1.3 V), 0.664 and 0.736 at 0.3, 0.9 V
+   chop_input_current  at most 1 nA        24.2 nA (1.3 V, sample 1)
+   chop_ripple         at most 2 mV        0.852 mV (0.9 V, sample 23)
    chop_supply         at most 40 uA       42.2 uA (1.3 V), of which the chopper 9.1 uA
    chop_frequency      5 to 20 MHz         8.41 MHz (6.23 at ss_cold, 9.76 at ff_hot)
    chop_function       at most 5 mV        0.393 mV (1.70 at ss_cold, 0.499 at ff_hot)
+   chop_gain_error     at most 0.1 %       CG_TT % (CG_SS at ss_cold, CG_FF at ff_hot)
    ==================  ==================  ===========================================
 
-How the mode works, its budgets and what it does not yet meet (offset sigma 0.637 mV against the project's 0.1 mV, 29.7 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
+How the mode works, its budgets and what it does not yet meet (offset sigma 0.791 mV against the project's 0.1 mV, 24.2 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
 
 Performance
 -----------
@@ -378,9 +379,9 @@ gain_error_mismatch   at most 0.1 %, every sample   0.347 % at ss_cold in fast m
                                                     and 1 of 60 over at tt
 noise_10k             at most 40 nV/rtHz            105 nV/rtHz at ss_cold and 99.2 at tt,            unmet, stretch row that gates nothing
                                                     fast mode
-chop_offset_sigma     at most 0.1 mV                0.637 mV at tt, 0.3 V, chop high                  unmet, out of reach after four recorded
+chop_offset_sigma     at most 0.1 mV                0.791 mV at tt, 1.3 V, chop high                  unmet, out of reach after five recorded
                                                                                                       attempts (project row)
-chop_input_current    at most 1 nA                  29.7 nA at tt, 0.3 V, chop high                   unmet, out of reach after the same four
+chop_input_current    at most 1 nA                  24.2 nA at tt, 1.3 V, chop high                   unmet, out of reach after the same five
                                                                                                       attempts (project row)
 chop_supply           at most 40 uA                 42.2 uA at tt, 1.3 V, chop high                   unmet (project row)
 ====================  ============================  ================================================  ========================================

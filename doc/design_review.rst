@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, C1 and C2 from the chopper's runs on the drawn core, and C3 from the gain bench at the low supply and the hot end.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that was shown, its severity, the fix, and the test or run that covers it. Findings S1 and S2 come from a second reading of the plan and the specification. V1 to V4 come from running the first circuit's benches at the corners and at three crossings, W1 to W8 from a reading of the plan for the drawn core and the model against the built project, X1 to X4 from the drawn core run at the corners, Y1 to Y5 from a reading of the plan for the drawn macro and the chopper, Z1 to Z5 from a review of the drawn macro and of the chopper plan against it, C1 and C2 from the chopper's runs on the drawn core, C3 from the gain bench at the low supply and the hot end, and C4 from a gain run with chop high.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - C1
      - The folding choppers move their inner nodes' capacitance between the two cascode sources twice a period, which carries 2 f_ch C between the sides; with x1 0.8 V under drive the sources differ by 12.6 mV (top) and 2.9 mV (bottom) at tt, and the residual offset was 6.23 mV at tt on the extracted blocks.
      - serious
-     - xcb_xa, fbot_a's crossed switch, drawn as one unit at l = 0.7 um, so that its drop in the crossed phase carries the residual back at every corner. The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
+     - xcb_xa, fbot_a's crossed switch, drawn as four units at l = 0.9 um, so that its gate charge and its drop in the crossed phase carry the residual back at every corner (C4). The sigma left from the cascodes' mismatch stays out of reach (Chopper mode).
      - chop_function at every corner; chop_offset_sigma and chop_input_current (pending, records/chop_offset/); the mirror test's check that xcb_xa is long
    * - C2
      - With pd high the input chopper joins vin to vinn, which the output devices' leakage pulls to a rail, so the mux's off switches lose their reverse gate drive and the monitored nodes leak up to 15.4 nA at ff_hot.
@@ -232,6 +232,11 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - xnc_a and xnc_b alike; xcb_xa balances the residual.
      - gain_error_low_supply; make crossings
+   * - C4
+     - xcb_xa's drop follows the branch current, and its effect on the period mean fell at the handover: gain error with chop high 0.217 % at ss_cold.
+     - serious
+     - xcb_xa four units at l = 0.9 um: more gate charge, less drop.
+     - chop_gain_error; make chop-gain-crossings
 
 Recorded runs
 -------------

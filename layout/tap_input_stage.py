@@ -31,7 +31,7 @@ FINGER = {
     "xci_p": (2.5, 0.35),
     "xct": (1.0, 0.15),
     "xcb": (0.45, 0.15),
-    "xcb_long": (0.45, 0.7),  # xcb_xa and its held-off twin, see cir/tap_input_stage.spice
+    "xcb_long": (0.45, 0.9),  # xcb_xa and its held-off twin, see cir/tap_input_stage.spice
 }
 
 # two-finger units of each device outside the pairs (xsteer shares the pmos pair's row and fingers)
@@ -73,11 +73,11 @@ INPUT_P = {"a": [("crossed", "gate_p"), ("straight", "gate_n")],
            "b": [("straight", "gate_p"), ("crossed", "gate_n")]}
 TOP = {"a": [("crossed", "pcas_a"), ("straight", "pcas_b")] * UNITS["xct"],
        "b": [("straight", "pcas_a"), ("crossed", "pcas_b")] * UNITS["xct"]}
-# fbot_a's row holds its crossed units off (gate on drain) and crosses through one long unit beside
-# it, whose twin beside fbot_b's row is held off in turn
+# fbot_a's row holds its crossed units off (gate on drain) and crosses through four long units
+# beside it, whose twins beside fbot_b's row are held off in turn
 BOTTOM = {"a": [("straight_bottom", "ncas_a"), ("ncas_b", "ncas_b")] * UNITS["xcb"],
           "b": [("crossed_bottom", "ncas_a"), ("straight_bottom", "ncas_b")] * UNITS["xcb"]}
-BOTTOM_LONG = {"a": [("crossed_bottom", "ncas_b")], "b": [("ncas_a", "ncas_a")]}
+BOTTOM_LONG = {"a": [("crossed_bottom", "ncas_b")] * 4, "b": [("ncas_a", "ncas_a")] * 4}
 
 # switch device of each unit, by half
 SWITCHES = {

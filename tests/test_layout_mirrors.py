@@ -89,17 +89,17 @@ def test_schematic_follows_the_drawn_units(units):
 
 
 def test_crossed_switch_of_fbot_a_is_long(units):
-    """xcb_xa is one unit of the switch finger at a longer length, whose drop in the crossed phase
-    balances the folding choppers' residual offset, and its held-off twin beside fbot_b's row is the
-    same unit (cir/tap_input_stage.spice)"""
+    """xcb_xa is four units of the switch finger at a longer length, whose gate charge and drop in
+    the crossed phase balance the folding choppers' residual offset, and its held-off twin beside
+    fbot_b's row is the same device (cir/tap_input_stage.spice)"""
     width, length = device_unit(units, "xd_ncas_switch")
     width_long, length_long = device_unit(units, "xcb_xa")
     assert width_long == pytest.approx(width)
     assert length_long == pytest.approx(tap_input_stage.FINGER["xcb_long"][1])
     assert length_long > 4 * length
-    assert finger_count(units, "xcb_xa") == 2
+    assert finger_count(units, "xcb_xa") == 8
     assert device_unit(units, "xcb_xb_off") == (width_long, length_long)
-    assert finger_count(units, "xcb_xb_off") == 2
+    assert finger_count(units, "xcb_xb_off") == 8
 
 
 def test_matching_units_pass():
