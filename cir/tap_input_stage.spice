@@ -57,7 +57,7 @@ xnc_b drive vbn_cas ncas_b vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=10 ad=5.8 as=
 * so the mirror's drains sit level whenever the chopper rests, as it does in fast mode
 xcb_sa ncas_a straight_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units, 7 to 12 mV with the fast-mode current
 xcb_sb ncas_b straight_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
-xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.9 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4 $ four units at l=0.9, 7.5 times xcb_xb's length over width: its gate charge and its drop in the crossed phase balance the residual alike on both sides of the handover
+xcb_xa ncas_b crossed_bottom fbot_a vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.9 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4 $ four units at l=0.9, 7.5 times xcb_xb's length over width: its gate charge and its drop in the crossed phase balance the residual, nearly alike on both sides of the handover
 xcb_xa_off ncas_b ncas_b fbot_a vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ the crossed units of fbot_a's row, held off (gate on drain), so both rows are drawn alike
 xcb_xb ncas_a crossed_bottom fbot_b vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=10 ad=0.6525 as=0.783 pd=7.4 ps=8.88 $ ten xd_ncas_switch units
 xcb_xb_off ncas_a ncas_a fbot_b vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.9 nf=8 ad=0.522 as=0.6525 pd=5.92 ps=7.4 $ twin of xcb_xa, held off, so fbot_b and ncas_a carry its diffusion too

@@ -58,7 +58,7 @@ bottom, xcb_xa     nfet_01v8 w=3.6 l=0.9 nf=8        fbot_a's crossed switch: it
                                                      crossed phase balance the residual offset (below)
 =================  ================================  =============================================================
 
-Phase margin with the input switches in their straight position, on the extracted blocks (``signoff run signoff/tap.toml --only spec`` and the same for tap_core.toml and tap_pad.toml): least phase_margin 65.4 degrees (ff_hot, low power, 30 pF; 65.6 before the choppers, fast mode, 10 pF), least phase_margin_low_supply 61.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 65.4 and pad_phase_margin 65.3 degrees. loop_gain keeps 80.2 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the gain error is at most 0.0285 % at the three corners (ff_hot, low power) and 0.0342 % at 1.62 V and 85 C (gain_error_low_supply).
+Phase margin with the input switches in their straight position, on the extracted blocks (``signoff run signoff/tap.toml --only spec`` and the same for tap_core.toml and tap_pad.toml): least phase_margin 65.4 degrees (ff_hot, low power, 30 pF; 65.6 before the choppers, fast mode, 10 pF), least phase_margin_low_supply 61.1 degrees (ff_hot at 1.62 V, fast mode, 10 pF; 64.4 before), core_phase_margin 65.4 and pad_phase_margin 65.2 degrees. loop_gain keeps 80.2 dB at ff_hot in fast mode at 0.2 V (81.6 dB before, at ff_hot in low-power mode), and the gain error is at most 0.0285 % at the three corners (ff_hot, low power) and 0.0342 % at 1.62 V and 85 C (gain_error_low_supply).
 
 Headroom with the switches in is tabulated in doc/headroom.rst (``make headroom-op``, schematic): every signal-path device that carries current keeps at least 38.4 mV of Vds - Vdsat at tt, ss_cold and ff_hot, the least being xmir_a at ff_hot in low-power mode.
 
@@ -83,9 +83,9 @@ Attempt  Change                                               Offset sigma   Inp
 3        xnc_b lengthened to 3.9 um, xd_ncas_low to 2.1 um    0.439 to       13.5 to         0.53 mV       gain error 0.155 % at ff,
                                                               0.460 mV       22.2 nA                       1.62 V, 85 C, fast mode
 4        xnc_a and xnc_b alike, xcb_xa one unit at l = 0.7    0.606 to       25.0 to         0.51 mV       new mismatch draws; gain
-         um, xd_ncas_low 2.1 um                               0.637 mV       29.7 nA                       error with chop high CMF
+         um, xd_ncas_low 2.1 um                               0.637 mV       29.7 nA                       error with chop high 0.217 %
 5        xcb_xa four units at l = 0.9 um (built)              0.664 to       14.3 to         0.85 mV       gain error with chop high
-                                                              0.791 mV       24.2 nA                       ATT5OTHER
+                                                              0.791 mV       24.2 nA                       at most 0.015 %
 =======  ===================================================  =============  ==============  ============  ===============================
 
 Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt`` on the extracted blocks (30 samples at 0.3, 0.9 and 1.3 V); the ranges are over the three levels, the ripple the largest sample. On the schematic at tt and 0.9 V the sigma halves with f_ch (0.446 mV at 7.5 MHz, 0.246 mV at 3.75 MHz), and four times the area of xnc and xpc brings it from 0.335 to 0.201 mV. Reaching 0.1 mV would take some sixteen times the cascodes' area, which neither the input stage's 103 um width nor the poles at pcas and ncas allow, or a fully differential first stage whose cascodes see equal drains. chop_offset_sigma and chop_input_current therefore stand in signoff/pending as out of reach, with their best figures.
@@ -95,9 +95,9 @@ Gain error with chop high
 
 The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running: bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at 13 levels from 0.2 to 1.4 V, 0.1 V apart, each a transient from its operating point with chop rising at 50 ns, and measure/chop_gain.py fits the least-squares slope of the pad's mean over the last six whole chopper periods before 3 us against the source. Turning the oscillator's bias leg on draws on the beta multiplier, so the period mean still drifts after 3 us, by 0.82 to 0.94 mV at ss_cold and 0.66 to 0.84 mV at tt over the levels up to 10 us, and by under 0.03 mV after 8 us. The drift is nearly the same at every level, and the slope taken at 3 us is within 0.0003 % of that taken at 10 us (-0.0088 against -0.0091 % at ss_cold and -0.0193 against -0.0195 % at tt, on the schematic with xcb_xa of three units at l = 0.7 um, ``signoff sim`` of a single-level copy of the deck run to 10 us at each level), so each level stops at 3 us, which keeps a corner's 13 levels under an hour on the extracted blocks.
 
-CHOPGAINFIGURES
+On the extracted blocks the row reads 0.0097 % at tt, 0.011 % at ss_cold and 0.015 % at ff_hot, from one ngspice run per level of the deck that ``signoff sim signoff/tap.toml chop_gain`` writes at each corner, with its netlist, models and settings, so that the 13 levels ran at once; the sign-off run of CI runs the same deck level after level. The period-mean offsets at 3 us span 1.26 to 1.55 mV at tt, -0.62 to -0.13 mV at ss_cold and 3.25 to 3.77 mV at ff_hot, each still carrying the drift above.
 
-Where the tail hands over from one pair to the other, the balance of the folding choppers' residual changes, since the drop of xcb_xa follows the branch current (The residual offset of the folding choppers, above). With xcb_xa as one unit at l = 0.7 um the period mean stepped by 2.3 mV at ss_cold (schematic, chop_offset bench at 7.5 MHz) and the row read COMMITTEDFIGURE there. Four units at l = 0.9 um give the balance mostly through the switch's gate charge, which does not change at the handover, and keep a smaller drop, which follows the gradual change of the residual with the input level; the step that is left and the rise of the period mean at the low end of the input range at the high supply and the cold end pull the slope opposite ways.
+Where the tail hands over from one pair to the other, the balance of the folding choppers' residual changes, since the drop of xcb_xa follows the branch current (The residual offset of the folding choppers, above). With xcb_xa as one unit at l = 0.7 um the period mean stepped by 2.3 mV at ss_cold (schematic, chop_offset bench at 7.5 MHz) and a run of the whole tap_top on the extracted blocks, 13 levels of 10 us each, read 0.217 % there. Four units at l = 0.9 um give the balance mostly through the switch's gate charge, which does not change at the handover, and keep a smaller drop, which follows the gradual change of the residual with the input level; the step that is left and the rise of the period mean at the low end of the input range at the high supply and the cold end pull the slope opposite ways.
 
 Input current
 -------------
@@ -107,7 +107,7 @@ The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate 
 Budgets and figures
 -------------------
 
-Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency and chop_function, which run at every corner. The figures are from ``signoff run signoff/tap.toml --only spec`` on the committed design, the spec check of CI, on the extracted mux, core and pad.
+Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency, chop_function and chop_gain_error, which run at every corner. The figures are from the committed design on the extracted mux, core and pad: chop_supply, chop_frequency and the chop_function rows from the spec check of a CI run (``signoff run signoff/tap.toml``), the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, and chop_gain_error from one run per level of its deck (Gain error with chop high, above), since that CI run had not finished its 13 levels at every corner when they were written.
 
 =====================  ==================  ===================================================  ============================
 Row                    Limit               Figure                                               Status
@@ -115,18 +115,19 @@ Row                    Limit               Figure                               
 chop_offset_sigma      0.1 mV              0.791 mV at 1.3 V; 0.664 and 0.736 at 0.3 and 0.9 V  pending, out of reach
 chop_input_current     1 nA                24.2 nA (1.3 V, sample 1); 83 of 90 over             pending, out of reach
 chop_ripple            2 mV peak to peak   0.852 mV (0.9 V, sample 23)                          met
-chop_supply            40 uA               42.2 uA at 1.3 V (39.9, 41.2 at 0.3, 0.9 V);         pending, unmet
-                                           the chopper's own 8.9 to 9.1 uA
-chop_frequency         5 to 20 MHz         8.41 MHz at tt, 6.23 at ss_cold, 9.76 at ff_hot      met
-chop_function_tt       5 mV                0.393 mV at tt                                       met
-chop_function          5 mV                1.70 mV at ss_cold, 0.499 at ff_hot                  met
+chop_supply            40 uA               42.5 uA at 1.3 V (40.2, 41.5 at 0.3, 0.9 V);         pending, unmet
+                                           the chopper's own 9.2 to 9.4 uA
+chop_frequency         5 to 20 MHz         8.39 MHz at tt, 6.25 at ss_cold, 9.75 at ff_hot      met
+chop_function_tt       5 mV                1.01 mV at tt                                        met
+chop_function          5 mV                2.74 mV at ff_hot, 0.260 at ss_cold                  met
+chop_gain_error        0.1 %               0.0097 % at tt, 0.011 at ss_cold, 0.015 at ff_hot    met
 =====================  ==================  ===================================================  ============================
 
 The fault chop_static, the bottom chopper's drivers fed from the rails, reads 28.9 mV on chop_function_tt in the faults check (``signoff run signoff/tap.toml --only faults``), and is caught.
 
 The chop_offset bench drives ch and chb from kit buffers at a fixed 7.5 MHz so that each sample is a 3 us transient; the figures are taken over the last six whole chopper periods. The ripple follows the estimate pi f_u V_os / f_ch for the offset that the pairs, sources and mirror carry, and stays under 0.86 mV on every sample, against a budget of 2 mV; the gate charge that xcb_xa moves at each edge adds to it, since it enters the pad as a pulse at f_ch.
 
-Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In that run it reads 39.9, 41.2 and 42.2 uA at 0.3, 0.9 and 1.3 V, of which 8.9 to 9.1 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
+Supply. chop_supply holds the whole buffer with the oscillator and divider running; the bench prints the chopper's own current as the difference from a window with chop low, and takes the mean from 2.5 us after chop rises, about 0.2 uA over the settled value. In that run it reads 40.2, 41.5 and 42.5 uA at 0.3, 0.9 and 1.3 V, of which 9.2 to 9.4 uA are the chopper's. In runs of ``signoff sim signoff/tap.toml chop_supply --corner tt --schematic --at vin=1.3`` the chopper takes 6.3 uA on the schematic: 4.3 uA for the ring, its bias leg and the divider (with the drivers' inputs held), 2.0 uA for the drivers and the switch gates; the extraction adds about 2.7 uA, mostly the phase lines (17 to 24 fF each in tap_core) and ch and chb (20 fF each in the core, 10.5 fF more in the macro). Of the ring's 2.66 uA (bench/osc.sp), the four-unit bias leg burns about 2 uA in the diodes that it mirrors from. The row stands in signoff/pending; a smaller leg with a larger mirror ratio into the ring, and shorter phase lines, are where the current can come from.
 
 Settling with chop high
 -----------------------

@@ -64,6 +64,15 @@ Gain error with chop high
 
 The project row chop_gain_error holds the gain error with chop high at the three corners in CI (Chopper mode). ``make chop-gain-crossings`` runs its bench, the ring running, at the crossings of the low supply with tt, ss and ff devices, on the schematic, since the thirteen levels of a crossing take about an hour on the extracted blocks:
 
-CHOPXTABLE
+================  =======  ======  =======  ==========  =========================
+Crossing          Process  vdd, V  temp, C  gain error  period-mean offset at 3 us
+================  =======  ======  =======  ==========  =========================
+tt_low_cold       tt       1.62    -40      0.0292 %    -2.01 to -1.45 mV
+tt_low_hot        tt       1.62    85       0.0129 %    -3.26 to -1.74 mV
+ss_hot            ss       1.62    85       0.0572 %    -4.56 to -2.25 mV
+ff_low_hot        ff       1.62    85       0.0465 %    -1.74 to -0.92 mV
+ff_low_cold       ff       1.62    -40      0.0375 %    -2.00 to -1.42 mV
+limit                                       0.1 %
+================  =======  ======  =======  ==========  =========================
 
-CHOPXTEXT
+The gain error with chop high holds at the five crossings of the low supply, at most 0.0572 % at ss, 1.62 V, 85 C, where the tail hands over near 1.2 V. The crossings of the high supply with the row's own bench were not run. With the chop_offset bench at a fixed 7.5 MHz on the schematic (13 levels, outside any make target, the runs behind Design failures, Chopper) the slope of the period mean is -0.093 % at ss, 1.98 V, -40 C, -0.084 % at tt, 1.98 V, -40 C and -0.075 % at ff, 1.98 V, -40 C, from a rise of the period mean at the low end of the input range that the high supply and the cold end raise; ss and tt at 1.98 V and 85 C were not run with xcb_xa as drawn. Those crossings stand in signoff/pending (chop_gain_crossings).

@@ -65,7 +65,7 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.41 MHz at tt on the schematic ring, 6.23 MHz at ss_cold and 9.76 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most CG_WORST at the three corners (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most CGX_WORST at the crossings of the low supply with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.75 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most 0.015 % (ff_hot) at the three corners (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most 0.0572 % at the crossings of the low supply with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
 
 .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
 
@@ -75,13 +75,15 @@ With chop high, fast low and pd low, the decoder starts a ring oscillator and di
    chop_offset_sigma   at most 0.1 mV      0.791 mV (1.3 V), 0.664 and 0.736 at 0.3, 0.9 V
    chop_input_current  at most 1 nA        24.2 nA (1.3 V, sample 1)
    chop_ripple         at most 2 mV        0.852 mV (0.9 V, sample 23)
-   chop_supply         at most 40 uA       42.2 uA (1.3 V), of which the chopper 9.1 uA
-   chop_frequency      5 to 20 MHz         8.41 MHz (6.23 at ss_cold, 9.76 at ff_hot)
-   chop_function       at most 5 mV        0.393 mV (1.70 at ss_cold, 0.499 at ff_hot)
-   chop_gain_error     at most 0.1 %       CG_TT % (CG_SS at ss_cold, CG_FF at ff_hot)
+   chop_supply         at most 40 uA       42.5 uA (1.3 V), of which the chopper 9.4 uA
+   chop_frequency      5 to 20 MHz         8.39 MHz (6.25 at ss_cold, 9.75 at ff_hot)
+   chop_function       at most 5 mV        1.01 mV (0.260 at ss_cold, 2.74 at ff_hot)
+   chop_gain_error     at most 0.1 %       0.0097 % (0.011 at ss_cold, 0.015 at ff_hot)
    ==================  ==================  ===========================================
 
-How the mode works, its budgets and what it does not yet meet (offset sigma 0.791 mV against the project's 0.1 mV, 24.2 nA drawn from the node against 1 nA, and 42.2 uA of supply against 40 uA) are in the document Chopper mode.
+chop_gain_error's figures come from one ngspice run per level of the deck that ``signoff sim signoff/tap.toml chop_gain`` writes at each corner, and the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, on the same extracted blocks, since the sign-off run of this design had not finished when the table was written.
+
+How the mode works, its budgets and what it does not yet meet (offset sigma 0.791 mV against the project's 0.1 mV, 24.2 nA drawn from the node against 1 nA, and 42.5 uA of supply against 40 uA) are in the document Chopper mode.
 
 Performance
 -----------
@@ -167,13 +169,13 @@ Accuracy
    =======  =========  ==============  =====
    Corner   Schematic  Extracted       Model
    =======  =========  ==============  =====
-   tt       0.858      0.786           –
-   ss_cold  –          1.70            –
-   ff_hot   –          1.22            –
-   worst    1.29       1.70 (ss_cold)  –
+   tt       0.858      1.01            –
+   ss_cold  –          0.260           –
+   ff_hot   –          2.74            –
+   worst    1.29       2.74 (ff_hot)   –
    =======  =========  ==============  =====
 
-The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3, back to fast mode, a power-down and a return to another channel. The chopped window is judged on the pad's mean over each chopper period: 0.393 mV at tt, 1.70 mV at ss_cold and 0.499 mV at ff_hot (chop_function).
+The function bench runs the whole IP from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3, back to fast mode, a power-down and a return to another channel. The chopped window is judged on the pad's mean over each chopper period: 1.01 mV at tt, 0.260 mV at ss_cold and 2.74 mV at ff_hot (chop_function); it is the worst window at every corner.
 
 Stability
 ~~~~~~~~~
@@ -237,8 +239,8 @@ Stability
    =======  =========  ===============================  =====
    tt       –          67.7 (low power, 30 pF)          –
    ss_cold  –          71.4 (low power, 30 pF)          –
-   ff_hot   –          65.3 (low power, 30 pF)          –
-   worst    –          65.3 (ff_hot, low power, 30 pF)  –
+   ff_hot   –          65.2 (low power, 30 pF)          –
+   worst    –          65.2 (ff_hot, low power, 30 pF)  –
    =======  =========  ===============================  =====
 
 The loop is opened at vinn, the buffer's inverting input, and the loop gain is taken at 34 input levels, in 100 mV steps up to 0.7 V and 25 mV steps from there through the handover to 1.4 V, from 0.1 Hz, below the dominant pole. The core's own loop bench takes 49 levels in 25 mV steps. The pad's bench is the loop bench with the drawn pad cell and the other blocks from their schematics.
@@ -303,7 +305,7 @@ The Python model must match the transistors' fast-mode settling time within 15 %
 ==================  ======================  =================  =======  =======  =======
 Row                 Figure                  Limit              tt       ss_cold  ff_hot
 ==================  ======================  =================  =======  =======  =======
-model_settle        model.settle_error_pct  at most 15 %       5.34     0.816    6.37
+model_settle        model.settle_error_pct  at most 15 %       5.36     0.834    6.43
 model_phase_margin  model.pm_deg            at least 55 deg    63.4     69.0     61.8
 ==================  ======================  =================  =======  =======  =======
 
@@ -383,14 +385,14 @@ chop_offset_sigma     at most 0.1 mV                0.791 mV at tt, 1.3 V, chop 
                                                                                                       attempts (project row)
 chop_input_current    at most 1 nA                  24.2 nA at tt, 1.3 V, chop high                   unmet, out of reach after the same five
                                                                                                       attempts (project row)
-chop_supply           at most 40 uA                 42.2 uA at tt, 1.3 V, chop high                   unmet (project row)
+chop_supply           at most 40 uA                 42.5 uA at tt, 1.3 V, chop high                   unmet (project row)
 ====================  ============================  ================================================  ========================================
 
 The gain error under mismatch comes from the step in offset where the tail moves from one pair to the other. Its samples, like every mismatch row's, are drawn per device, and they were drawn anew when the input stage gained two held-off switches. The two pairs' random offsets differ, so the offset steps at the handover by about 1.3 mV sigma, and closing the row needs about a quarter of that. The attempts and the reason the row is out of reach are given in Design review, Gain error under mismatch.
 
 Most of the noise at 10 kHz is the flicker noise of the summing mirror. It rose from 79 to 99 nV/rtHz at tt when the mirror went from W/L 20 to 80, which the output at 0.2 V needs for its loop gain (Design review, X3).
 
-Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 59.2 degrees at ff_hot with the unit missing, and the model 57.7, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses. The project's loop-gain target of 80 dB is missed at four crossings with the low supply in fast mode, down to 72.5 dB at ff, 1.62 V, 85 C, while the gain error there holds (Crossings). The least phase margin of any crossing is 56.7 degrees, at ss, 1.62 V, -40 C with low passives in fast mode (Crossings).
+Two planted faults, cc_slip and cc_slip_model (one of the four fast-mode Miller capacitor units left out), are not caught. The design keeps 59.2 degrees at ff_hot with the unit missing, and the model 57.7, so neither phase-margin row can fail on that slip. Both stand in the pending list as listed misses. The project's loop-gain target of 80 dB is missed at four crossings with the low supply in fast mode, down to 72.5 dB at ff, 1.62 V, 85 C, while the gain error there holds (Crossings). The least phase margin of any crossing is 56.7 degrees, at ss, 1.62 V, -40 C with low passives in fast mode (Crossings). The gain error with chop high has not been run with its own bench at the crossings of the high supply, where a faster bench at a fixed chopper rate gives down to -0.093 % (Crossings); the item stands in the pending list.
 
 Runs
 ----

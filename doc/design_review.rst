@@ -186,7 +186,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The low-power supply with the chopper did not close: about 42 uA against 40.
      - serious
      - The ring biased from tap_bias, and a project row holding the whole buffer at 40 uA with chop high, with the chopper's own current printed beside it.
-     - chop_supply at tt, unmet: 42.2 uA at 1.3 V on the extracted blocks in the CI run, the chopper's own 9.2 uA (Chopper mode, Budgets and figures)
+     - chop_supply at tt, unmet: 42.5 uA at 1.3 V on the extracted blocks in the CI run, the chopper's own 9.4 uA (Chopper mode, Budgets and figures)
    * - Y5
      - A low-power chopper cannot clear the fast-mode misses: gain_error_mismatch's worst and noise_10k are fast-mode rows.
      - serious (scope)
@@ -233,7 +233,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - xnc_a and xnc_b alike; xcb_xa balances the residual.
      - gain_error_low_supply; make crossings
    * - C4
-     - xcb_xa's drop follows the branch current, and its effect on the period mean fell at the handover: gain error with chop high 0.217 % at ss_cold.
+     - xcb_xa's drop, which follows the branch current, balanced the residual: with chop high the gain error reached 0.217 % at ss_cold.
      - serious
      - xcb_xa four units at l = 0.9 um: more gate charge, less drop.
      - chop_gain_error; make chop-gain-crossings
@@ -279,8 +279,8 @@ wiring between the blocks      ``make wire-loads`` (Magic extraction of the     
 control-net loads              ``make control-loads`` (extracted tap_analog,    on0 to on3 22.9 to 31.3 fF, run 55.6 fF, boost 95.5 fF, ch
                                each net swung from a buf_2 at tt)               38.6 fF, chb 38.3 fF; the set_load values of
                                                                                 flow/tap_control.sdc
-chopper residual at corners    ``signoff sim signoff/tap.toml chop_offset       nominal offset with chop high -0.57 to -0.83 mV at tt,
-                               --corner tt,ss_cold,ff_hot --samples 0 --at      -1.96 to 1.50 mV at ss_cold and -0.67 to -0.73 mV at
+chopper residual at corners    ``signoff sim signoff/tap.toml chop_offset       nominal offset with chop high 0.02 to -0.37 mV at tt, 
+                               --corner tt,ss_cold,ff_hot --samples 0 --at      -1.93 to -2.71 mV at ss_cold and 0.95 to 1.59 mV at
                                vin=0.3,0.9,1.3`` (extracted)                    ff_hot (Chopper mode)
 model records                  ``make model-records`` (offset on the            offset sigma of 1,000 dice 1.06 to 1.72 mV; loop gain under
                                schematic at tt, the rest on the extracted       80 dB below 0.5 V at ff_hot (67 dB at 0.2 V in fast mode);

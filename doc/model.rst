@@ -71,7 +71,7 @@ Figure                                  tt          ss_cold     ff_hot
 ======================================  ==========  ==========  ==========
 settling time, model (us)               0.392       0.559       0.303
 settling time, transistors (us)         0.372       0.564       0.324
-settle_error_pct (at most 15)           5.34        0.82        6.37
+settle_error_pct (at most 15)           5.36        0.83        6.43
 pm_deg, model (at least 55)             63.4        69.0        61.8
 least phase margin, loop bench (deg)    67.4        69.9        65.4
 gain error, model (%)                   0.0248      0.0250      0.0386

@@ -33,7 +33,7 @@ The whole analog path is drawn with gdstk. Each drawn block is signed off on its
 
 signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
-The extracted column comes from `signoff run signoff/tap.toml --only spec` on the committed design, the spec check of the CI run (`make test`), where the mux, core and pad are extracted, and the rows of the other configurations from `signoff run signoff/CELL.toml --only spec` for tap_core, tap_mux, tap_pad and tap_analog; the decoder's rows (logic_bench and the flow) come from the same tap.toml run. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
+The extracted column comes from `signoff run signoff/tap.toml --only spec` on the committed design, the spec check of the CI run (`make test`), where the mux, core and pad are extracted; the CI run of this design had not finished when the table was written, so chop_gain_error comes from one ngspice run per level of the deck that `signoff sim signoff/tap.toml chop_gain` writes at each corner, and the three chop_offset rows from `signoff sim signoff/tap.toml chop_offset --corner tt`, on the same extracted blocks; and the rows of the other configurations from `signoff run signoff/CELL.toml --only spec` for tap_core, tap_mux, tap_pad and tap_analog; the decoder's rows (logic_bench and the flow) come from the same tap.toml run. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
 
 | Row | Limit | tt, extracted | Worst, extracted | Worst at | Worst, schematic (before the choppers) | Status |
 |---|---|---|---|---|---|---|
@@ -51,27 +51,27 @@ The extracted column comes from `signoff run signoff/tap.toml --only spec` on th
 | leakage_pd | at most 1 nA | - | 0.0592 | ff_hot vdd=1.62 | 0.0467 | met |
 | noise_10k (stretch) | at most 40 nV/rtHz | 99.2 | 105 | ss_cold fast=1 | 105 | unmet, stretch |
 | core_area | reported only | - | 41,489 um2 | drawn core | - | reported |
-| function_tt | at most 5 mV | 0.786 | 0.786 | tt | 0.858 | met |
-| function | at most 5 mV | 0.786 | 1.70 | ss_cold | 1.29 | met |
+| function_tt | at most 5 mV | 1.01 | 1.01 | tt | 0.858 | met |
+| function | at most 5 mV | 1.01 | 2.74 | ff_hot | 1.29 | met |
 | startup | at most 20 us | 3.81 | 9.19 | ss_cold fast=0 | 9.29 | met |
 | gain_error_mismatch (project) | at most 0.1 %, every sample | 0.102 | 0.347 | ss_cold fast=1 sample 20 | 0.331 | unmet, out of reach after three attempts |
-| model_settle | at most 15 % | 5.34 | 6.37 | ff_hot | - | met |
+| model_settle | at most 15 % | 5.36 | 6.43 | ff_hot | - | met |
 | model_phase_margin (project) | at least 55 deg | 63.4 | 61.8 | ff_hot | - | met |
 | logic_bench | 0 failed checks | - | 0 | Icarus, 23,223 checks | - | met |
 | flow_slack_slow | at least 0 ns | - | 0.207 | ss_n40C_1v60 Liberty, budget 1.30 ns, clk 50 ns, loads from the macro's extraction | - | met |
 | flow_slack_fast | at least 0 ns | - | 0.946 | ff_100C_1v95 Liberty | - | met |
 | flow_violations | 0 | - | 0 | routed decoder | - | met |
-| chop_supply (project) | at most 40 uA | 42.2 | 42.2 | tt vin=1.3, chopper's own 9.1 uA | - | unmet, pending |
-| chop_frequency (project) | 5 to 20 MHz | 8.41 | 6.23 | ss_cold (9.76 at ff_hot) | - | met |
+| chop_supply (project) | at most 40 uA | 42.5 | 42.5 | tt vin=1.3, chopper's own 9.4 uA | - | unmet, pending |
+| chop_frequency (project) | 5 to 20 MHz | 8.39 | 6.25 | ss_cold (9.75 at ff_hot) | - | met |
 | chop_offset_sigma (project) | at most 0.1 mV | 0.791 | 0.791 | tt vin=1.3 | - | unmet, out of reach after five attempts |
 | chop_input_current (project) | at most 1 nA | 24.2 | 24.2 | tt vin=1.3 sample 1 | - | unmet, out of reach after five attempts |
 | chop_ripple (project) | at most 2 mV | 0.852 | 0.852 | tt vin=0.9 sample 23 | - | met |
-| chop_function_tt (project) | at most 5 mV | 0.393 | 0.393 | tt | - | met |
-| chop_function (project) | at most 5 mV | 0.393 | 1.70 | ss_cold | - | met |
-| chop_gain_error (project) | at most 0.1 % | CG_TT | CG_WORSTV | CG_WORSTAT | - | met |
+| chop_function_tt (project) | at most 5 mV | 1.01 | 1.01 | tt | - | met |
+| chop_function (project) | at most 5 mV | 1.01 | 2.74 | ff_hot | - | met |
+| chop_gain_error (project) | at most 0.1 % | 0.0097 | 0.015 | ff_hot | - | met |
 | core_phase_margin (tap_core.toml) | at least 55 deg | 67.4 | 65.4 | ff_hot cload=30p fast=0 | - | met |
 | mux_leakage (tap_mux.toml) | at most 1 nA | - | 0.0589 | ff_hot vdd=1.62 | - | met |
-| pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.7 | 65.3 | ff_hot cload=30p fast=0 | - | met |
+| pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.7 | 65.2 | ff_hot cload=30p fast=0 | - | met |
 | macro_settle_fast (tap_analog.toml) | at most 1 us | 0.372 | 0.564 | ss_cold | - | met |
 
 The macro takes 51,883 um2, 1.18 times the 43,847 um2 of its three blocks (budget 1.3). The wiring that vin gains between the mux and the core is 0.39 fF (budget 30 fF), from `make wire-loads`. The whole vin net carries 32.7 fF of wiring in the macro's extraction (`make wire-loads`); the pairs' gate buses, 80 and 86 fF, now lie behind the input chopper's switches on gate_p and gate_n.
