@@ -93,7 +93,7 @@ Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt
 Gain error with chop high
 -------------------------
 
-The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running: bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at 13 levels from 0.2 to 1.4 V, 0.1 V apart, each a transient from its operating point with chop rising at 50 ns, and measure/chop_gain.py fits the least-squares slope of the pad's mean over the last six whole chopper periods before 3 us against the source. Turning the oscillator's bias leg on draws on the beta multiplier, so the period mean still drifts after 3 us, by 0.82 to 0.94 mV at ss_cold and 0.66 to 0.84 mV at tt over the levels up to 10 us, and by under 0.03 mV after 8 us. The drift is nearly the same at every level, and the slope taken at 3 us is within 0.0003 % of that taken at 10 us (-0.0088 against -0.0091 % at ss_cold and -0.0193 against -0.0195 % at tt, on the schematic with xcb_xa of three units at l = 0.7 um, ``signoff sim`` of a single-level copy of the deck run to 10 us at each level), so each level stops at 3 us, which keeps a corner's 13 levels under an hour on the extracted blocks.
+The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running: bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at 13 levels from 0.2 to 1.4 V, 0.1 V apart, each a transient from its operating point with chop rising at 50 ns, and measure/chop_gain.py fits the least-squares slope of the pad's mean over the last six whole chopper periods before 3 us against the source. Turning the oscillator's bias leg on draws on the beta multiplier, so the period mean still drifts after 3 us, by 0.82 to 0.94 mV at ss_cold and 0.66 to 0.84 mV at tt over the levels up to 10 us, and by under 0.03 mV after 8 us. The drift is nearly the same at every level, and the slope taken at 3 us is within 0.0003 % of that taken at 10 us (-0.0088 against -0.0091 % at ss_cold and -0.0193 against -0.0195 % at tt, on the schematic with xcb_xa of three units at l = 0.7 um, ``signoff sim`` of a single-level copy of the deck run to 10 us at each level), so each level stops at 3 us, which keeps a corner's 13 levels near an hour on the extracted blocks.
 
 On the extracted blocks the row reads 0.0097 % at tt, 0.011 % at ss_cold and 0.015 % at ff_hot, from one ngspice run per level of the deck that ``signoff sim signoff/tap.toml chop_gain`` writes at each corner, with its netlist, models and settings, so that the 13 levels ran at once; the sign-off run of CI runs the same deck level after level. The period-mean offsets at 3 us span 1.26 to 1.55 mV at tt, -0.62 to -0.13 mV at ss_cold and 3.25 to 3.77 mV at ff_hot, each still carrying the drift above.
 
