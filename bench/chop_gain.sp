@@ -17,7 +17,8 @@ vpd pd_drive 0 0
 * rises at 50 ns: the ring starts on the edge and runs at its settled rate within a few periods.
 * turning the oscillator's bias leg on draws on the beta multiplier, so the pad's period mean drifts
 * by up to 0.94 mV after 3 us, nearly alike at every level: the slope at 3 us is within 0.0003 % of
-* the one at 10 us (schematic, tt and ss_cold), and each level stops at 3 us
+* the one at 10 us (schematic, tt and ss_cold, xcb_xa at three units of l=0.7), and each level
+* stops at 3 us
 vchop chop_drive 0 pwl(0 0 50n 0 52n {vdd})
 vsrc src 0 0.2
 rsrc src in0 10k
