@@ -139,9 +139,9 @@ CROSSINGS := ss_hot ff_low_hot ff_cold sf_low sf_high fs_low fs_high ss_passives
 	tt_low_cold tt_low_hot tt_high_cold tt_high_hot ss_high_cold ss_high_hot ff_low_cold
 
 # recorded outside CI, doc/crossings.rst: the gain error with chop high, the ring running, at the
-# crossings of the low supply with tt, ss and ff devices. On the schematic, since a crossing's
-# thirteen levels take about an hour on the extracted blocks against about 20 minutes here
-CHOP_CROSSINGS := tt_low_cold,tt_low_hot,ss_hot,ff_low_hot,ff_low_cold
+# crossings of both supply ends and both temperature ends with tt, ss and ff devices, on the
+# schematic
+CHOP_CROSSINGS := tt_low_cold,tt_low_hot,ss_hot,ff_low_hot,ff_low_cold,tt_high_cold,tt_high_hot,ss_high_cold,ss_high_hot,ff_cold
 
 chop-gain-crossings: netlists
 	mkdir -p build/records

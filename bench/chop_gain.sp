@@ -1,7 +1,9 @@
-kansa-tap gain error in low-power mode with chop high, on the pad's mean over whole chopper periods
+kansa-tap gain error in low-power mode with chop high: one level of the sweep, the pad's mean over whole chopper periods
 .include cir/tap_top.spice
 .include bench/fixture/pins.spice
-.param cload=10p
+* measure.chop_gain runs this deck once for each level from 0.2 to 1.4 V, 0.1 V apart, with vin
+* set on this line
+.param cload=10p vin=0.8
 * the divider's flops need tight truncation control: with the default tolerances, steps of half a
 * nanosecond or more let them toggle on the wrong clock edge. KLU takes a third off each step
 .option trtol=1 reltol=1e-4 klu
@@ -13,14 +15,15 @@ vsel1 sel1_drive 0 0
 vfast fast_drive 0 0
 vpd pd_drive 0 0
 
-* each level starts from its operating point with chop low, so the pad sits on the node, and chop
-* rises at 50 ns: the ring starts on the edge and runs at its settled rate within a few periods.
-* turning the oscillator's bias leg on draws on the beta multiplier, so the pad's period mean drifts
-* by up to 0.94 mV after 3 us, nearly alike at every level: the slope at 3 us is within 0.0003 % of
-* the one at 10 us (schematic, tt and ss_cold, xcb_xa at three units of l=0.7), and each level
-* stops at 3 us
-vchop chop_drive 0 pwl(0 0 50n 0 52n {vdd})
-vsrc src 0 0.2
+* chop is high at the operating point too, so the oscillator's bias leg already draws on the beta
+* multiplier there and the bias starts settled. the ring's first node and the divider's two slave
+* latches are held for the operating point alone: the ring would sit at its balanced state and
+* the latches could take either state, and the chopper starts in its straight position (ch low,
+* chb high), where chop rising leaves it. the ring runs from the first step
+vchop chop_drive 0 {vdd}
+.ic v(xdut.xosc.s1)=0 v(xdut.xcontrol.x10.a_1429_21#)={vdd} v(xdut.xcontrol.x11.a_1429_21#)=0
+
+vsrc src 0 {vin}
 rsrc src in0 10k
 vidle idle 0 0.9
 ridle1 idle in1 10k
@@ -30,25 +33,17 @@ ridle3 idle in3 10k
 xdut vdd 0 in0 in1 in2 in3 sel0 sel1 fast pd chop pad tap_top
 cpad pad 0 {cload}
 
-* thirteen levels from 0.2 to 1.4 V, 0.1 V apart, one transient and one file each
+* the pad's period mean moves from the straight phase's offset to the chopped one as the loop
+* settles in low-power mode, slowest at ss_cold: run to 8 us there, 0.8 and 1.2 V had 0.23 and
+* 0.15 mV left to go at 2 us, and over the 13 levels the slope at 2 us is that at 3 us within
+* 0.0001 %, since the rest of the settling is nearly the same at every level. the last six periods
+* end at 2 us
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let level = 0
-while level < 13
-  let vin = 0.2 + 0.1*level
-  alter vsrc dc = vin
-  save vdd xdut.ch src pad
-  tran 1n 3u 0 2n
-  if level < 10
-    set name = chop_gain_0{$&level}.dat
-  else
-    set name = chop_gain_{$&level}.dat
-  end
-  wrdata $name vdd xdut.ch src pad
-  let level = level + 1
-  destroy all
-end
+save vdd xdut.ch xdut.chb src pad
+tran 1n 2u 0 2n
+wrdata chop_gain.dat vdd xdut.ch xdut.chb src pad
 .endc
 .end

@@ -62,17 +62,22 @@ Every block works at every crossing and every row of the specification holds. Th
 Gain error with chop high
 -------------------------
 
-The project row chop_gain_error holds the gain error with chop high at the three corners in CI (Chopper mode). ``make chop-gain-crossings`` runs its bench, the ring running, at the crossings of the low supply with tt, ss and ff devices, on the schematic, since the thirteen levels of a crossing take about an hour on the extracted blocks:
+The project row chop_gain_error holds the gain error with chop high at the three corners in CI (Chopper mode). ``make chop-gain-crossings`` runs its bench, the ring running, at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices, on the schematic (13 levels from 0.2 to 1.4 V, each 2 us from an operating point with chop high):
 
 ================  =======  ======  =======  ==========  =========================
-Crossing          Process  vdd, V  temp, C  gain error  period-mean offset at 3 us
+Crossing          Process  vdd, V  temp, C  gain error  period-mean offset at 2 us
 ================  =======  ======  =======  ==========  =========================
-tt_low_cold       tt       1.62    -40      0.0292 %    -2.01 to -1.45 mV
-tt_low_hot        tt       1.62    85       0.0129 %    -3.26 to -1.74 mV
-ss_hot            ss       1.62    85       0.0572 %    -4.56 to -2.25 mV
-ff_low_hot        ff       1.62    85       0.0465 %    -1.74 to -0.92 mV
-ff_low_cold       ff       1.62    -40      0.0375 %    -2.00 to -1.42 mV
+tt_low_cold       tt       1.62    -40      0.0253 %    -2.80 to -2.26 mV
+tt_low_hot        tt       1.62    85       0.0134 %    -4.10 to -2.54 mV
+tt_high_cold      tt       1.98    -40      0.0436 %    -1.56 to -1.03 mV
+tt_high_hot       tt       1.98    85       0.0386 %    -2.09 to -1.57 mV
+ss_hot            ss       1.62    85       0.0548 %    -5.30 to -3.04 mV
+ss_high_cold      ss       1.98    -40      0.0446 %    -1.84 to -1.31 mV
+ss_high_hot       ss       1.98    85       0.0390 %    -2.35 to -1.85 mV
+ff_low_hot        ff       1.62    85       0.0468 %    -2.69 to -1.84 mV
+ff_low_cold       ff       1.62    -40      0.0338 %    -2.73 to -2.11 mV
+ff_cold           ff       1.98    -40      0.0435 %    -1.07 to -0.53 mV
 limit                                       0.1 %
 ================  =======  ======  =======  ==========  =========================
 
-The gain error with chop high holds at the five crossings of the low supply, at most 0.0572 % at ss, 1.62 V, 85 C, where the tail hands over near 1.2 V. The crossings of the high supply with the row's own bench were not run. With the chop_offset bench at a fixed 7.5 MHz on the schematic (13 levels, outside any make target, the runs behind Design failures, Chopper) the slope of the period mean is -0.093 % at ss, 1.98 V, -40 C, -0.084 % at tt, 1.98 V, -40 C and -0.075 % at ff, 1.98 V, -40 C, from a rise of the period mean at the low end of the input range that the high supply and the cold end raise; ss and tt at 1.98 V and 85 C were not run with xcb_xa as drawn. Those crossings stand in signoff/pending (chop_gain_crossings).
+The gain error with chop high holds at every crossing, at most 0.0548 % at ss, 1.62 V, 85 C, where the tail hands over near 1.2 V; with the three corners in CI it holds at every pairing of the supply ends and the temperature ends with tt, ss and ff devices. At the high supply the slope is negative (0.9995 to 0.9996), from the rise of the period mean at the low end of the input range that the high supply and the cold end raise; the chop_offset bench at a fixed 7.5 MHz had put it near -0.09 % at the cold end (Design failures, Chopper), twice what the row's own bench reads with the ring running.

@@ -65,7 +65,7 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.75 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most 0.015 % (ff_hot) at the three corners (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most 0.0572 % at the crossings of the low supply with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.75 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most 0.0208 % (ff_hot) at the three corners on the extracted blocks (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most 0.0548 % (ss, 1.62 V, 85 C) at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
 
 .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
 
@@ -78,10 +78,10 @@ With chop high, fast low and pd low, the decoder starts a ring oscillator and di
    chop_supply         at most 40 uA       42.5 uA (1.3 V), of which the chopper 9.4 uA
    chop_frequency      5 to 20 MHz         8.39 MHz (6.25 at ss_cold, 9.75 at ff_hot)
    chop_function       at most 5 mV        1.01 mV (0.260 at ss_cold, 2.74 at ff_hot)
-   chop_gain_error     at most 0.1 %       0.0097 % (0.011 at ss_cold, 0.015 at ff_hot)
+   chop_gain_error     at most 0.1 %       0.0057 % (0.0080 at ss_cold, 0.0208 at ff_hot)
    ==================  ==================  ===========================================
 
-chop_gain_error's figures come from one ngspice run per level of the deck that ``signoff sim signoff/tap.toml chop_gain`` writes at each corner, and the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, on the same extracted blocks, since the sign-off run of this design had not finished when the table was written.
+chop_gain_error's figure at tt comes from ``signoff sim signoff/tap.toml chop_gain --corner tt``, and those at ss_cold and ff_hot from single-level copies of the same deck on the same extracted blocks, run to 3 us and read at 2 us (Chopper mode, Gain error with chop high); the three chop_offset rows come from ``signoff sim signoff/tap.toml chop_offset --corner tt``.
 
 How the mode works, its budgets and what it does not yet meet (offset sigma 0.791 mV against the project's 0.1 mV, 24.2 nA drawn from the node against 1 nA, and 42.5 uA of supply against 40 uA) are in the document Chopper mode.
 

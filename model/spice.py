@@ -29,11 +29,22 @@ def run(folder, name, deck, minutes=20):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise ModelError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
+    fatal = fatal_line(log)
+    if fatal:
+        raise ModelError(f"{path}: {fatal}")
+    return log
+
+
+def fatal_line(log):
+    """the first line of an ngspice log that voids the run, or None; the echo of the deck's title
+    on the line 'Circuit: ...' is the deck's own words, whatever they say"""
     for line in log.splitlines():
         lower = line.lower()
+        if lower.lstrip().startswith("circuit:"):
+            continue
         if any(word in lower for word in FATAL) and "warning" not in lower:
-            raise ModelError(f"{path}: {line.strip()}")
-    return log
+            return line.strip()
+    return None
 
 
 def printed(log, names):

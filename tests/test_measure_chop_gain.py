@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 from measure import MeasureError
-from measure.chop_gain import LEVELS, figures
+from measure.chop_gain import LEVELS, figures, level_deck, main, top_subcircuits
 from measure.data import write
 
 VDD = 1.8
@@ -24,7 +24,7 @@ def level_wave(vin, offset, ripple=0.5e-3, step=PERIOD / 100):
     ch = np.where(running & (((time - START) % PERIOD) < PERIOD / 2), VDD, 0.0)
     square = np.where(ch > 0, ripple / 2, -ripple / 2)
     pad = vin + offset + np.where(running, square, 3e-3)
-    return {"time": time, "vdd": np.full_like(time, VDD), "xdut.ch": ch,
+    return {"time": time, "vdd": np.full_like(time, VDD), "xdut.ch": ch, "xdut.chb": VDD - ch,
             "src": np.full_like(time, vin), "pad": pad}
 
 
@@ -106,8 +106,13 @@ def stopped_clock(wave):
     wave["xdut.ch"] = np.where(wave["time"] > 1e-6, 0.0, wave["xdut.ch"])
 
 
+def phases_alike(wave):
+    wave["xdut.chb"] = wave["xdut.ch"].copy()
+
+
 @pytest.mark.parametrize("spoil, message", [(moving_source, "source moves"),
-                                            (stopped_clock, "rising clock edges")])
+                                            (stopped_clock, "rising clock edges"),
+                                            (phases_alike, "same state")])
 def test_a_spoilt_level_fails(tmp_path, spoil, message):
     write_levels(tmp_path, np.zeros(len(LEVELS)))
     wave = level_wave(LEVELS[4], 0.0)
@@ -137,3 +142,42 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["error_pct"]) == pytest.approx(0.02, abs=1e-4)
+
+
+HEADER = Path("/corner/header.spice")
+NETLIST = Path("/corner/netlist.spice")
+DEFINED = {"tap_control", "tap_osc", "tap_mux", "tap_core", "tap_pad"}
+
+
+def test_a_deck_for_each_level():
+    text = (ROOT / "bench" / "chop_gain.sp").read_text()
+    top = top_subcircuits(DEFINED)
+    decks = [level_deck(text, level, HEADER, NETLIST, top) for level in LEVELS]
+    for level, deck in zip(LEVELS, decks):
+        lines = deck.splitlines()
+        assert lines[0].endswith(f", {level:.9g} V")
+        assert f".param cload=10p vin={level:.9g}" in lines
+        assert lines.index(f".include {HEADER}") < lines.index(f".include {NETLIST}")
+        assert f".include {ROOT / 'bench' / 'fixture' / 'pins.spice'}" in lines
+        assert ".include cir/tap_top.spice" not in deck
+        assert deck.count(".subckt tap_top ") == deck.count(".subckt tap_analog ") == 1
+        assert ".include tap_core.spice" not in deck and ".subckt tap_core" not in deck
+    assert len(set(decks)) == len(LEVELS)
+
+
+def test_a_deck_without_its_vin_line_fails():
+    text = (ROOT / "bench" / "chop_gain.sp").read_text().replace(" vin=0.8", "")
+    with pytest.raises(MeasureError, match="vin"):
+        level_deck(text, 0.2, HEADER, NETLIST, "")
+
+
+def test_a_netlist_without_a_cell_fails():
+    with pytest.raises(MeasureError, match="no tap_osc"):
+        top_subcircuits(DEFINED - {"tap_osc"})
+
+
+def test_run_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert main(["--run"]) != 0
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
