@@ -28,9 +28,12 @@ LEVEL_TOLERANCE = 1e-6
 # means that the chopper was not running in its two phases
 SAME_PHASE = 0.05
 
-# ngspice runs at once within one run of the bench, each on one thread in its own folder
+# ngspice runs at once within one run of the bench, each on one thread in its own folder. signoff
+# counts the bench as one core, so the levels run at the lowest priority and take only the cores
+# that its other runs leave; a level waits that long at most
 WORKERS = 4
-MINUTES = 30
+NICE = 19
+MINUTES = 60
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 VIN = re.compile(r"^(\.param\b.*\bvin=)(\S+)(.*)$", re.MULTILINE)
@@ -113,7 +116,7 @@ def sweep(folder, header, netlist):
     jobs = [(folder / f"level_{index:02d}", level_deck(text, level, header, netlist, top))
             for index, level in enumerate(LEVELS)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run_deck, level_folder, "chop_gain", deck, MINUTES)
+        futures = [pool.submit(run_deck, level_folder, "chop_gain", deck, MINUTES, NICE)
                    for level_folder, deck in jobs]
         try:
             for future in futures:

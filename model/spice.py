@@ -11,14 +11,18 @@ FATAL = ("error", "no such vector", "singular matrix", "timestep too small", "ab
          "run simulation(s) aborted", "could not find")
 
 
-def run(folder, name, deck, minutes=20):
-    """runs one deck in batch mode in folder and returns its log"""
+def run(folder, name, deck, minutes=20, nice=0):
+    """runs one deck in batch mode in folder and returns its log; nice lowers its priority, so that
+    a run that signoff's count of cores does not see gives way to those that it does"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    command = ["ngspice", "-b", path.name]
+    if nice:
+        command = ["nice", "-n", str(nice)] + command
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+        result = subprocess.run(command, cwd=folder, capture_output=True,
                                 text=True, timeout=60 * minutes)
     except FileNotFoundError:
         raise ModelError("ngspice is not on PATH")
