@@ -85,7 +85,7 @@ Attempt  Change                                               Offset sigma   Inp
 4        xnc_a and xnc_b alike, xcb_xa one unit at l = 0.7    0.606 to       25.0 to         0.51 mV       new mismatch draws; gain
          um, xd_ncas_low 2.1 um                               0.637 mV       29.7 nA                       error with chop high 0.217 %
 5        xcb_xa four units at l = 0.9 um (built)              0.664 to       14.3 to         0.85 mV       gain error with chop high
-                                                              0.791 mV       24.2 nA                       at most 0.0208 %
+                                                              0.791 mV       24.2 nA                       at most 0.0199 %
 =======  ===================================================  =============  ==============  ============  ===============================
 
 Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt`` on the extracted blocks (30 samples at 0.3, 0.9 and 1.3 V); the ranges are over the three levels, the ripple the largest sample. On the schematic at tt and 0.9 V the sigma halves with f_ch (0.446 mV at 7.5 MHz, 0.246 mV at 3.75 MHz), and four times the area of xnc and xpc brings it from 0.335 to 0.201 mV. Reaching 0.1 mV would take some sixteen times the cascodes' area, which neither the input stage's 103 um width nor the poles at pcas and ncas allow, or a fully differential first stage whose cascodes see equal drains. chop_offset_sigma and chop_input_current therefore stand in signoff/pending as out of reach, with their best figures.
@@ -93,11 +93,11 @@ Each attempt was run with ``signoff sim signoff/tap.toml chop_offset --corner tt
 Gain error with chop high
 -------------------------
 
-The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running. bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at one level; the bench's command, ``python3 -m measure.chop_gain --run``, runs that deck at 13 levels from 0.2 to 1.4 V, 0.1 V apart, four at once, each in its own folder on one thread, on the cells that signoff gives it in $SIGNOFF_NETLIST, and fits the least-squares slope of the pad's mean over the last six whole chopper periods before 2 us against the source. The measurement refuses a level whose ch and chb do not run in opposite phases.
+The specification's gain error names no mode, so it holds with chop high as well, on the pad's period mean. The project row chop_gain_error takes it at tt, ss_cold and ff_hot with the ring running. bench/chop_gain.sp holds tap_top in low-power mode on in0 (in1 to in3 at 0.9 V, all through 10 kOhm, 10 pF at the pad) at one level; the bench's command, ``python3 -m measure.chop_gain --run``, runs that deck at 13 levels from 0.2 to 1.4 V, 0.1 V apart, four at once at the lowest priority, each in its own folder on one thread, on the cells that signoff gives it in $SIGNOFF_NETLIST, and fits the least-squares slope of the pad's mean over the last six whole chopper periods before 2 us against the source. The measurement refuses a level whose ch and chb do not run in opposite phases.
 
 chop is high at the operating point too, so the oscillator's bias leg already draws on the beta multiplier there and the bias starts settled. The ring's first node and the divider's two slave latches are held by ``.ic`` for the operating point alone: the ring would otherwise sit at its balanced state, and at ff_hot the latches took the same state, so that ch and chb were both low and the pad sat near the upper rail. The chopper starts in its straight position, where chop rising leaves it, and the ring runs from the first step. Started with chop low and chop rising after the operating point, the period mean took some 8 us to settle while the bias did, and moved by about 5 mV on the way (tt, 0.8 V, extracted: -3.55 mV over the period ending at 0.46 us, +1.43 mV at 2.16 us, +0.40 mV from 8 us on); from the operating point with chop high the same level reads +0.57 mV over the first period and +0.41 mV over the last six before 2 us. What is left is the loop's settling from the straight phase's offset to the chopped one, slowest at ss_cold: run to 8 us there, 0.8 and 1.2 V had 0.23 and 0.15 mV left to go at 2 us, and over the 13 levels the slope at 2 us is +0.0080 %, as at 3 us, since the rest of the settling is nearly the same at every level. At ff_hot the slope at 2 us is -0.0208 % against -0.0204 % at 3 us. Each level therefore stops at 2 us. These runs were single-level copies of the deck on the extracted blocks, run by hand outside any make target: the 13 levels at ss_cold and at ff_hot to 3 us, two levels at ss_cold to 8 us, and 0.8 V at tt to 10 us from chop low and to 2 us from chop high.
 
-On the extracted blocks the row reads 0.0057 % at tt (``signoff sim signoff/tap.toml chop_gain --corner tt``), and 0.0080 % at ss_cold and 0.0208 % at ff_hot from the 3 us runs above read at 2 us. The period-mean offsets at 2 us span 0.38 to 0.57 mV at tt, -1.35 to -0.97 mV at ss_cold and 2.52 to 3.07 mV at ff_hot.
+On the extracted blocks the row reads 0.0057 % at tt, 0.0080 % at ss_cold and 0.0199 % at ff_hot in the spec check of a CI run (``make test``); ``signoff sim signoff/tap.toml chop_gain --corner tt`` gives the same at tt, and the 3 us runs above, read at 2 us, 0.0080 % at ss_cold and 0.0208 % at ff_hot. The period-mean offsets at 2 us span 0.38 to 0.57 mV at tt, -1.35 to -0.97 mV at ss_cold and 2.52 to 3.07 mV at ff_hot.
 
 Where the tail hands over from one pair to the other, the balance of the folding choppers' residual changes, since the drop of xcb_xa follows the branch current (The residual offset of the folding choppers, above). With xcb_xa as one unit at l = 0.7 um the period mean stepped by 2.3 mV at ss_cold (schematic, chop_offset bench at 7.5 MHz) and a run of the whole tap_top on the extracted blocks, 13 levels of 10 us each, read 0.217 % there. Four units at l = 0.9 um give the balance mostly through the switch's gate charge, which does not change at the handover, and keep a smaller drop, which follows the gradual change of the residual with the input level; the step that is left and the rise of the period mean at the low end of the input range at the high supply and the cold end pull the slope opposite ways.
 
@@ -109,7 +109,7 @@ The input chopper moves the pairs' gate capacitance (about 0.54 pF on each gate 
 Budgets and figures
 -------------------
 
-Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency, chop_function and chop_gain_error, which run at every corner. The figures are from the committed design on the extracted mux, core and pad: chop_supply, chop_frequency and the chop_function rows from the spec check of a CI run (``signoff run signoff/tap.toml``), the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, and chop_gain_error from the runs given in Gain error with chop high, above.
+Each row below runs in CI at tt, low-power mode, chop high, except chop_frequency, chop_function and chop_gain_error, which run at every corner. The figures are from the committed design on the extracted mux, core and pad: chop_supply, chop_frequency and the chop_function rows from the spec check of a CI run (``signoff run signoff/tap.toml``), the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, and chop_gain_error from the spec check of a CI run (Gain error with chop high, above).
 
 =====================  ==================  ===================================================  ============================
 Row                    Limit               Figure                                               Status
@@ -122,7 +122,7 @@ chop_supply            40 uA               42.5 uA at 1.3 V (40.2, 41.5 at 0.3, 
 chop_frequency         5 to 20 MHz         8.39 MHz at tt, 6.25 at ss_cold, 9.75 at ff_hot      met
 chop_function_tt       5 mV                1.01 mV at tt                                        met
 chop_function          5 mV                2.74 mV at ff_hot, 0.260 at ss_cold                  met
-chop_gain_error        0.1 %               0.0057 % at tt, 0.0080 at ss_cold, 0.0208 at ff_hot  met
+chop_gain_error        0.1 %               0.0057 % at tt, 0.0080 at ss_cold, 0.0199 at ff_hot  met
 =====================  ==================  ===================================================  ============================
 
 The fault chop_static, the bottom chopper's drivers fed from the rails, reads 28.9 mV on chop_function_tt in the faults check (``signoff run signoff/tap.toml --only faults``), and is caught.

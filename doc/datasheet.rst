@@ -65,7 +65,7 @@ The supply currents and bandwidths come from the sign-off run on the extracted b
 Chopper mode
 ~~~~~~~~~~~~
 
-With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.75 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most 0.0208 % (ff_hot) at the three corners on the extracted blocks (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most 0.0548 % (ss, 1.62 V, 85 C) at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
+With chop high, fast low and pd low, the decoder starts a ring oscillator and divides its clock by 2 into complementary phases at f_ch (8.39 MHz at tt on the schematic ring, 6.25 MHz at ss_cold and 9.75 MHz at ff_hot). The input stage then chops its pairs, folding sources and summing mirror, so their offset and the step between the pairs' offsets at the handover move to f_ch. The pad carries a ripple at f_ch (0.852 mV peak to peak at most at tt over 30 mismatch samples), so with chop high the 0.1 % settling band and the gain error are judged on the pad's mean over whole chopper periods. With the ring running, the gain error with chop high is at most 0.0199 % (ff_hot) at the three corners on the extracted blocks (chop_gain_error, 13 levels from 0.2 to 1.4 V) and at most 0.0548 % (ss, 1.62 V, 85 C) at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices on the schematic (Crossings). Fast mode is never chopped, and with chop low, fast high or pd high the oscillator is stopped and every chopper switch rests in its straight position, where the specification's rows are met.
 
 .. table:: Chopper mode at tt, low-power mode, chop high, sign-off run on the extracted blocks (project rows)
 
@@ -78,10 +78,10 @@ With chop high, fast low and pd low, the decoder starts a ring oscillator and di
    chop_supply         at most 40 uA       42.5 uA (1.3 V), of which the chopper 9.4 uA
    chop_frequency      5 to 20 MHz         8.39 MHz (6.25 at ss_cold, 9.75 at ff_hot)
    chop_function       at most 5 mV        1.01 mV (0.260 at ss_cold, 2.74 at ff_hot)
-   chop_gain_error     at most 0.1 %       0.0057 % (0.0080 at ss_cold, 0.0208 at ff_hot)
+   chop_gain_error     at most 0.1 %       0.0057 % (0.0080 at ss_cold, 0.0199 at ff_hot)
    ==================  ==================  ===========================================
 
-chop_gain_error's figure at tt comes from ``signoff sim signoff/tap.toml chop_gain --corner tt``, and those at ss_cold and ff_hot from single-level copies of the same deck on the same extracted blocks, run to 3 us and read at 2 us (Chopper mode, Gain error with chop high); the three chop_offset rows come from ``signoff sim signoff/tap.toml chop_offset --corner tt``.
+chop_gain_error's figures come from the spec check of a CI run (``make test``), and the three chop_offset rows from ``signoff sim signoff/tap.toml chop_offset --corner tt``, on the same extracted blocks; the same CI run gives the three chop_offset rows alike.
 
 How the mode works, its budgets and what it does not yet meet (offset sigma 0.791 mV against the project's 0.1 mV, 24.2 nA drawn from the node against 1 nA, and 42.5 uA of supply against 40 uA) are in the document Chopper mode.
 
@@ -149,9 +149,9 @@ Accuracy
    =============  =========  =======================  =======================
    Corner         Schematic  Extracted                Model
    =============  =========  =======================  =======================
-   tt, fast       –          1.77 (0.3 V)             1.68 (0.3 V)
-   tt, low power  –          1.77 (0.3 V)             1.75 (0.3 V)
-   worst          1.73       1.77 (low power, 0.3 V)  1.75 (low power, 0.3 V)
+   tt, fast       –          1.58 (0.3 V)             1.68 (0.3 V)
+   tt, low power  –          1.67 (0.3 V)             1.75 (0.3 V)
+   worst          1.73       1.67 (low power, 0.3 V)  1.75 (low power, 0.3 V)
    =============  =========  =======================  =======================
 
 .. table:: Gain error under mismatch, every one of 30 samples in each mode, % (at most 0.1 %, project row)
@@ -159,9 +159,9 @@ Accuracy
    =======  =========  ======================================  =====
    Corner   Schematic  Extracted                               Model
    =======  =========  ======================================  =====
-   tt       –          0.102 (fast, sample 14), 1 of 60 over   –
-   ss_cold  –          0.347 (fast, sample 20), 40 of 60 over  –
-   worst    0.331      0.347 (ss_cold, fast, sample 20)        –
+   tt       –          0.122 (fast, sample 18), 2 of 60 over   –
+   ss_cold  –          0.363 (fast, sample 25), 26 of 60 over  –
+   worst    0.331      0.363 (ss_cold, fast, sample 25)        –
    =======  =========  ======================================  =====
 
 .. table:: Function, worst pad error against the selected node at a window's end, every channel and both modes, mV (at most 5 mV)
@@ -376,9 +376,9 @@ Five rows are not met. Each is printed by every sign-off run with its value, and
 ====================  ============================  ================================================  ========================================
 Row                   Limit                         Value on the extracted blocks                     Status
 ====================  ============================  ================================================  ========================================
-gain_error_mismatch   at most 0.1 %, every sample   0.347 % at ss_cold in fast mode, 40 of 60         unmet, out of reach after three recorded
-                                                    samples over 0.1 % at ss_cold, worst 0.102 %      attempts (project row)
-                                                    and 1 of 60 over at tt
+gain_error_mismatch   at most 0.1 %, every sample   0.363 % at ss_cold in fast mode, 26 of 60         unmet, out of reach after three recorded
+                                                    samples over 0.1 % at ss_cold, worst 0.122 %      attempts (project row)
+                                                    and 2 of 60 over at tt
 noise_10k             at most 40 nV/rtHz            105 nV/rtHz at ss_cold and 99.2 at tt,            unmet, stretch row that gates nothing
                                                     fast mode
 chop_offset_sigma     at most 0.1 mV                0.791 mV at tt, 1.3 V, chop high                  unmet, out of reach after five recorded

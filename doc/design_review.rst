@@ -324,6 +324,6 @@ base     NMOS pair w=24 l=1                                     0.157% (3 of 60)
 3        as 1, and the PMOS pair w=600 l=1                      0.124% (1 of 60)        0.255% (23 of 60)       0.90 mV       phase margin 59.6 deg, ugb_ratio 1.37
 =======  =====================================================  ======================  ======================  ============  ===============================================
 
-With the mux, core and pad extracted, the sign-off run (``signoff run signoff/tap.toml --only spec``) gives 0.347 % at ss_cold in fast mode (sample 20), with 40 of 60 samples over 0.1 % at ss_cold and 1 of 60 at tt (0.102 %), on samples drawn anew when the input stage gained two held-off switches. The row carries the out_of_reach key, which names the three attempts' records in records/gain_error_mismatch/, and it stays printed as unmet with this figure.
+With the mux, core and pad extracted, the sign-off run (``signoff run signoff/tap.toml --only spec``) gives 0.363 % at ss_cold in fast mode (sample 25), with 26 of 60 samples over 0.1 % at ss_cold and 2 of 60 at tt (0.122 %), on the design with xcb_xa and its held-off twin as four units at l = 0.9 um (the spec check of a CI run, ``make test``). The row carries the out_of_reach key, which names the three attempts' records in records/gain_error_mismatch/, and it stays printed as unmet with this figure.
 
 Attempt 1 is built, because it keeps every binding row with the margin that extraction needs. Attempt 2 loses the phase margin to the mirror's gate pole, and attempt 3 gives up the 60 degrees kept for extraction and a third of the Gm flatness budget for a row that it still misses in a third of the samples. Closing the row needs about four times less step, that is about 16 times the area of both pairs and the mirror, with gate capacitance that neither the folding nodes nor the input source can carry. The row stays unmet and listed with the figure of the built design.

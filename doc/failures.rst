@@ -131,9 +131,9 @@ Chopper
 
 **Gain error at the low supply from unequal cascodes.** The residual was first balanced by drawing xnc_b longer than xnc_a (3.9 against 3 um), which set ncas_b, and fbot_b with it, under their twins. In fast mode at the low supply the summing mirror's halves keep only tens of millivolts above Vdsat, so at unequal drains their currents part by an amount that changes with the output level and through the handover, and the fast-mode gain error on the extracted blocks reached 0.138 % at tt, 0.134 % at ss and 0.155 % at ff, all at 1.62 V and 85 C (``signoff sim signoff/tap.toml gain --corner tt,ss_cold,ff_hot --at vdd=1.62 --at temp=85 --at fast=0,1``), a pairing that none of the three corners makes and that the crossings had last run before the choppers. The project row gain_error_low_supply now runs there. xnc_a and xnc_b are alike again, and the residual is balanced in the bottom chopper's crossed phase alone (Chopper mode). Tried on the schematic at tt, ss_cold and ff_hot with the chop_offset bench at 7.5 MHz: moving the balance to the PMOS cascodes (xpc_b at l = 0.8 or 0.9 um or w = 200 um, or xpc_a at l = 1.3 um) left -2.2 to -3.7 mV at ss_cold against +2.4 to +2.8 mV at ff_hot, because the same shift of pcas_b moved the residual nearly twice as far at ss_cold as at tt (-5.9 against -3.2 mV for xpc_b at l = 0.8 um); a weaker xcb_xb moved the residual the wrong way (+0.7 mV at tt), and one unit of xcb_xa at the least length moved it by only 0.5 mV. One unit of xcb_xa at l = 0.7 um follows the corners as the residual does, and leaves -0.57 to -0.83 mV at tt, -1.96 to 1.50 mV at ss_cold and -0.67 to -0.73 mV at ff_hot on the extracted blocks (``signoff sim signoff/tap.toml chop_offset --corner tt,ss_cold,ff_hot --samples 0 --at vin=0.3,0.9,1.3``), while the gain error at 1.62 V and 85 C is 0.015 to 0.024 % in fast mode and 0.032 to 0.034 % in low-power mode at tt, ss and ff (the gain run above). With xnc_b as short as xnc_a the fast-mode phase margin at ff_hot rose from 63.8 to 66.4 degrees at 10 pF; under the cc_slip patch the model's least margin rose with it from 54.2 to 57.7 degrees, so cc_slip_model no longer fails model_phase_margin and stands in signoff/pending as a listed miss beside cc_slip.
 
-**Gain error with chop high from a balance that steps at the handover.** One unit of xcb_xa at l = 0.7 um balanced the folding choppers' residual mostly through its drop, which follows the current of fbot_a's cascode branch, and the effect of that drop on the pad's period mean fell by about four fifths where the tail handed over to the NMOS pair (at ss_cold on the schematic, from -3.5 mV below the handover to -0.6 mV above it, chop_offset bench at 7.5 MHz). No row held the slope with chop high. A run of the whole tap_top at ss_cold on the extracted mux, core and pad, 13 levels of 10 us each with the ring running, read 0.217 % against 0.1 %, and the chop_offset bench at 13 levels on the schematic gave 0.189 % at ss_cold, 0.486 % at ss, 1.62 V, 85 C and 0.306 % at tt, 1.62 V, 85 C. The project row chop_gain_error now holds the slope, with the ring running (bench/chop_gain.sp); its own bench was not completed on that design. The gate charge of the switch, which its edges move at f_ch whatever the current, balances alike on both sides of the handover: a unit of four times the gate area at the same on-resistance (w = 1.8, l = 1.4 um) moved the period mean by a further -2.2 mV at ff_hot, -2.8 to -3.2 mV at tt and -3.7 to -4.8 mV at ss_cold, the same below and above the handover within 0.4 mV at tt and ff_hot and 1.1 mV at ss_cold. The attempts, each on the schematic with the chop_offset bench at 7.5 MHz at 13 levels from 0.2 to 1.4 V, at tt, ss_cold and ff_hot and at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices (largest slope of the period mean, in percent): xcb_xa of two units at l = 0.7 um, 0.035 at the corners and 0.162 at ss, 1.62 V, 85 C; of two and a half units, 0.037 and 0.105 at the same crossing; of three units, 0.044 at the corners (ff_hot) and 0.079 at the crossings (ss, 1.98 V, -40 C); of three units at l = 1.0 um, 0.150 at ss, 1.62 V, 85 C; of four units at l = 0.9 um, 0.047 at the corners and 0.093 at the crossings (ss, 1.98 V, -40 C). More drop raises the step at the handover at the hot end, more gate charge the gradual slope at the low end of the input range that the high supply and the cold end raise. Also tried: the balance on the PMOS cascodes (xpc_b at l = 0.8 um: flat through the handover at ss_cold, -0.018, but -0.057 at tt and -0.079 at ff_hot, since that shift does not follow the corners), a weak crossed switch in the top chopper (0.069 at ss_cold, -0.098 at ff_hot), and more room for the summing mirror (xd_ncas_low at l = 5 um, 0.118 at ss_cold). Three units at l = 0.7 um were drawn first, but on the extracted blocks their gate charge balanced about 1.4 mV less than on the schematic at every corner, and the nominal residual there rose to 2.3 to 2.5 mV at tt and 3.4 to 3.9 mV at ff_hot, where the chopped window of the function bench would have come near its 5 mV at 9.8 MHz. xcb_xa is drawn as four units at l = 0.9 um (w = 3.6 um, eight fingers), with its held-off twin alike, and the row reads 0.0057 % at tt, 0.0080 % at ss_cold and 0.0208 % at ff_hot on the extracted blocks (Chopper mode, Gain error with chop high).
+**Gain error with chop high from a balance that steps at the handover.** One unit of xcb_xa at l = 0.7 um balanced the folding choppers' residual mostly through its drop, which follows the current of fbot_a's cascode branch, and the effect of that drop on the pad's period mean fell by about four fifths where the tail handed over to the NMOS pair (at ss_cold on the schematic, from -3.5 mV below the handover to -0.6 mV above it, chop_offset bench at 7.5 MHz). No row held the slope with chop high. A run of the whole tap_top at ss_cold on the extracted mux, core and pad, 13 levels of 10 us each with the ring running, read 0.217 % against 0.1 %, and the chop_offset bench at 13 levels on the schematic gave 0.189 % at ss_cold, 0.486 % at ss, 1.62 V, 85 C and 0.306 % at tt, 1.62 V, 85 C. The project row chop_gain_error now holds the slope, with the ring running (bench/chop_gain.sp); its own bench was not completed on that design. The gate charge of the switch, which its edges move at f_ch whatever the current, balances alike on both sides of the handover: a unit of four times the gate area at the same on-resistance (w = 1.8, l = 1.4 um) moved the period mean by a further -2.2 mV at ff_hot, -2.8 to -3.2 mV at tt and -3.7 to -4.8 mV at ss_cold, the same below and above the handover within 0.4 mV at tt and ff_hot and 1.1 mV at ss_cold. The attempts, each on the schematic with the chop_offset bench at 7.5 MHz at 13 levels from 0.2 to 1.4 V, at tt, ss_cold and ff_hot and at the ten crossings of the supply ends and temperature ends with tt, ss and ff devices (largest slope of the period mean, in percent): xcb_xa of two units at l = 0.7 um, 0.035 at the corners and 0.162 at ss, 1.62 V, 85 C; of two and a half units, 0.037 and 0.105 at the same crossing; of three units, 0.044 at the corners (ff_hot) and 0.079 at the crossings (ss, 1.98 V, -40 C); of three units at l = 1.0 um, 0.150 at ss, 1.62 V, 85 C; of four units at l = 0.9 um, 0.047 at the corners and 0.093 at the crossings (ss, 1.98 V, -40 C). More drop raises the step at the handover at the hot end, more gate charge the gradual slope at the low end of the input range that the high supply and the cold end raise. Also tried: the balance on the PMOS cascodes (xpc_b at l = 0.8 um: flat through the handover at ss_cold, -0.018, but -0.057 at tt and -0.079 at ff_hot, since that shift does not follow the corners), a weak crossed switch in the top chopper (0.069 at ss_cold, -0.098 at ff_hot), and more room for the summing mirror (xd_ncas_low at l = 5 um, 0.118 at ss_cold). Three units at l = 0.7 um were drawn first, but on the extracted blocks their gate charge balanced about 1.4 mV less than on the schematic at every corner, and the nominal residual there rose to 2.3 to 2.5 mV at tt and 3.4 to 3.9 mV at ff_hot, where the chopped window of the function bench would have come near its 5 mV at 9.8 MHz. xcb_xa is drawn as four units at l = 0.9 um (w = 3.6 um, eight fingers), with its held-off twin alike, and the row reads 0.0057 % at tt, 0.0080 % at ss_cold and 0.0199 % at ff_hot on the extracted blocks (Chopper mode, Gain error with chop high).
 
-**CI past its time limit with the gain bench with chop high.** The first chop_gain bench started each level from an operating point with chop low, raised chop at 50 ns and ran for 3 us, the 13 levels one after another in a single ngspice run. A level took 6 minutes at tt on the extracted blocks with the machine otherwise idle and up to 13 minutes beside the rest of CI, so a corner took well over an hour and CI did not finish within 7,200 s. The start was also slow to settle: turning the oscillator's bias leg on moved the period mean by about 5 mV over some 8 us, so at 3 us the slope rested on that drift being alike at every level. The bench now starts from an operating point with chop high, the ring and the divider's latches held for the operating point alone, so that the bias starts settled and 2 us suffices, and its command runs the 13 levels four at once.
+**CI past its time limit with the gain bench with chop high.** The first chop_gain bench started each level from an operating point with chop low, raised chop at 50 ns and ran for 3 us, the 13 levels one after another in a single ngspice run. A level took 6 minutes at tt on the extracted blocks with the machine otherwise idle and up to 13 minutes beside the rest of CI, so a corner took well over an hour and CI did not finish within 7,200 s. The start was also slow to settle: turning the oscillator's bias leg on moved the period mean by about 5 mV over some 8 us, so at 3 us the slope rested on that drift being alike at every level. The bench now starts from an operating point with chop high, the ring and the divider's latches held for the operating point alone, so that the bias starts settled and 2 us suffices, and its command runs the 13 levels four at once. signoff counts that command as one core, so at first the four levels at each of the three corners slowed CI's other runs to about half speed, and the func runs at tt and ss_cold and the three chop_supply runs passed their 20-minute time-outs; the levels now run under nice 19 and take only the cores that the counted runs leave.
 
 **Chopper supply over its budget.** With the oscillator and divider running the buffer draws 42.1 uA at tt and 1.3 V on the extracted blocks against 40, the chopper's own share 9.0 uA against the plan's 5.4. The ring's four-unit bias leg burns about 2 uA in the diodes it mirrors from, the divider and the drivers take about 2 uA more than planned, and the extracted phase lines and ch and chb add 2.7 uA. It stands in signoff/pending.
 

@@ -104,7 +104,7 @@ charge injection                                                                
 Offset
 ~~~~~~
 
-1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.06 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases on the core before its mirror units were made equal, and the 30-sample offset_sigma row of the sign-off run (``signoff run signoff/tap.toml --only spec``) gives 1.25 to 1.77 mV now.
+1,000 dice at each level and mode, from the block sigmas of tap_core's three blocks. The input stage carries almost all of it, the bias block 0.06 mV at most and the output stage 0.001 mV. The 300-sample transistor run (``make offset-300``, Design review, Recorded runs) gave 1.27 to 1.66 mV over the same cases on the core before its mirror units were made equal, and the 30-sample offset_sigma row of the spec check of a CI run (``make test``) gives 1.13 to 1.67 mV on the design with xcb_xa as four units at l = 0.9 um.
 
 =====  ===========  ===============  ===============  ==========  ==========  ===============
 Level  Mode         Systematic (mV)  Input stage      Sigma (mV)  Worst of    Dice beyond

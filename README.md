@@ -33,7 +33,7 @@ The whole analog path is drawn with gdstk. Each drawn block is signed off on its
 
 signoff/tap.toml lists the leaf cells tap_mux, tap_core and tap_pad with their layout keys, so every row there simulates the three blocks as extracted, joined by the wire loads that cir/tap_analog.spice takes from the macro's extraction. Only the decoder, tap_control, is simulated from its netlist of kit cells. The macro is never listed in tap.toml, because signoff follows a listed cell's instances no further and the rows name the leaf cells.
 
-The extracted column comes from `signoff run signoff/tap.toml --only spec` on the committed design, the spec check of the CI run (`make test`), where the mux, core and pad are extracted; chop_gain_error comes from `signoff sim signoff/tap.toml chop_gain --corner tt` at tt and, at ss_cold and ff_hot, from single-level copies of the same deck on the same extracted blocks, run to 3 us and read at 2 us (Chopper mode, Gain error with chop high), and the three chop_offset rows from `signoff sim signoff/tap.toml chop_offset --corner tt`, on the same extracted blocks; and the rows of the other configurations from `signoff run signoff/CELL.toml --only spec` for tap_core, tap_mux, tap_pad and tap_analog; the decoder's rows (logic_bench and the flow) come from the same tap.toml run. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
+The extracted column comes from `signoff run signoff/tap.toml --only spec` on the committed design, the spec check of the CI run (`make test`), where the mux, core and pad are extracted; chop_gain_error and gain_error_mismatch come from the spec check of a CI run of this design, and the three chop_offset rows from `signoff sim signoff/tap.toml chop_offset --corner tt`, on the same extracted blocks, which the same CI run gives alike; and the rows of the other configurations from `signoff run signoff/CELL.toml --only spec` for tap_core, tap_mux, tap_pad and tap_analog; the decoder's rows (logic_bench and the flow) come from the same tap.toml run. The schematic column comes from `signoff sim signoff/tap.toml BENCH --schematic` for each bench, with every block simulated from cir/, in the drawn-macro stage before the choppers and the power-down clamp were added; it was not rerun. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Worst is the worst value over the corners that the row runs at. signoff marks the rows of tap.toml "met on the schematic" because the decoder, which has no layout of its own in the project, is simulated from its netlist of kit cells. Every row that is not met is listed in signoff/pending with its value.
 
 | Row | Limit | tt, extracted | Worst, extracted | Worst at | Worst, schematic (before the choppers) | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The extracted column comes from `signoff run signoff/tap.toml --only spec` on th
 | phase_margin | at least 55 deg | 67.4 | 65.4 | ff_hot cload=30p fast=0 | 65.3 | met |
 | phase_margin_low_supply (project) | at least 55 deg | - | 61.1 | ff 1.62 V 85 C cload=10p fast=1 | 64.3 | met |
 | loop_gain (project) | at least 80 dB | 88.4 | 80.2 | ff_hot cload=10p fast=1 | 81.6 | met |
-| offset_sigma | at most 4 mV | 1.77 | 1.77 | tt fast=0 vin=0.3 | 1.73 | met |
+| offset_sigma | at most 4 mV | 1.67 | 1.67 | tt fast=0 vin=0.3 | 1.73 | met |
 | supply_fast | at most 350 uA | 247 | 247 | tt fast=1 | 247 | met |
 | supply_lp | at most 40 uA | 33.1 | 33.1 | tt fast=0 | 33.1 | met |
 | leakage_pd | at most 1 nA | - | 0.0592 | ff_hot vdd=1.62 | 0.0467 | met |
@@ -54,7 +54,7 @@ The extracted column comes from `signoff run signoff/tap.toml --only spec` on th
 | function_tt | at most 5 mV | 1.01 | 1.01 | tt | 0.858 | met |
 | function | at most 5 mV | 1.01 | 2.74 | ff_hot | 1.29 | met |
 | startup | at most 20 us | 3.81 | 9.19 | ss_cold fast=0 | 9.29 | met |
-| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.102 | 0.347 | ss_cold fast=1 sample 20 | 0.331 | unmet, out of reach after three attempts |
+| gain_error_mismatch (project) | at most 0.1 %, every sample | 0.122 | 0.363 | ss_cold fast=1 sample 25 | 0.331 | unmet, out of reach after three attempts |
 | model_settle | at most 15 % | 5.36 | 6.43 | ff_hot | - | met |
 | model_phase_margin (project) | at least 55 deg | 63.4 | 61.8 | ff_hot | - | met |
 | logic_bench | 0 failed checks | - | 0 | Icarus, 23,223 checks | - | met |
@@ -68,7 +68,7 @@ The extracted column comes from `signoff run signoff/tap.toml --only spec` on th
 | chop_ripple (project) | at most 2 mV | 0.852 | 0.852 | tt vin=0.9 sample 23 | - | met |
 | chop_function_tt (project) | at most 5 mV | 1.01 | 1.01 | tt | - | met |
 | chop_function (project) | at most 5 mV | 1.01 | 2.74 | ff_hot | - | met |
-| chop_gain_error (project) | at most 0.1 % | 0.0057 | 0.0208 | ff_hot | - | met |
+| chop_gain_error (project) | at most 0.1 % | 0.0057 | 0.0199 | ff_hot | - | met |
 | core_phase_margin (tap_core.toml) | at least 55 deg | 67.4 | 65.4 | ff_hot cload=30p fast=0 | - | met |
 | mux_leakage (tap_mux.toml) | at most 1 nA | - | 0.0589 | ff_hot vdd=1.62 | - | met |
 | pad_phase_margin (tap_pad.toml) | at least 55 deg | 67.7 | 65.2 | ff_hot cload=30p fast=0 | - | met |
@@ -162,7 +162,7 @@ Every bench feeds the nodes through 10 kOhm, drives the pins through kit buffers
 | noise | .noise at 0.3, 0.9 and 1.3 V with noiseless source resistors | vn_nv at 10 kHz, the largest |
 | func | tap_top from a 10 us supply ramp through every channel in fast mode, a change to low-power mode with a window of chop high on in3 (62 to 66 us, the oscillator running) and back, a power-down and a return to another channel | error_mv, the worst pad error at a window's end, and chop_error_mv, the chopped window's, on the mean over each chopper period |
 | chop_offset | tap_analog in low-power mode on in0, ch and chb from kit buffers at 7.5 MHz from 100 ns, 3 us transient | vos_mv (the pad's mean over the last six whole chopper periods minus the source), iin_na (the mean current from the source over the same periods), ripple_mv (peak to peak) and f_ch_mhz |
-| chop_gain | tap_top in low-power mode on in0, one deck a level, which `python3 -m measure.chop_gain --run` runs at 13 levels from 0.2 to 1.4 V, 0.1 V apart, four at once; each level starts from its operating point with chop high, the ring and the divider's latches held there alone, and runs for 2 us with the oscillator and divider running | error_pct (the best-fit slope of the pad's mean over the last six whole chopper periods against the source, less one), slope, offset_least_mv and offset_most_mv (the least and largest period-mean offset at 2 us) |
+| chop_gain | tap_top in low-power mode on in0, one deck a level, which `python3 -m measure.chop_gain --run` runs at 13 levels from 0.2 to 1.4 V, 0.1 V apart, four at once at the lowest priority; each level starts from its operating point with chop high, the ring and the divider's latches held there alone, and runs for 2 us with the oscillator and divider running | error_pct (the best-fit slope of the pad's mean over the last six whole chopper periods against the source, less one), slope, offset_least_mv and offset_most_mv (the least and largest period-mean offset at 2 us) |
 | chop_supply | tap_top in low-power mode, chop low for 1 us and then high for 5 us, the oscillator and divider running | idd_ua (the mean over the second half of the chopped window, from 2.5 us after chop rises), chop_ua (what chopping adds to the first window's second half) and unchopped_ua |
 | osc | tap_top's decoder and tap_osc on the core's bias leg, chop rising at 300 ns | f_ch_mhz, half the ring's frequency over 15 periods once the bias has settled |
 | startup | 100 us supply ramp with the input at 0.3 V, then pd high for 20 us while the input moves to 1.3 V, then pd low | t_start_us, the longer of the times from the ramp's end and from pd falling to the pad's last entry into 10 mV of the input |
